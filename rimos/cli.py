@@ -11,6 +11,12 @@ def cmd_layout_params(args):
     print(f"rimos: wrote {path}")
 
 
+def cmd_schematic(args):
+    from .schematic import write_schematics
+    for path in write_schematics(args.sizing, args.out):
+        print(f"rimos: wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rimos")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -19,6 +25,11 @@ def main(argv=None):
     layout_params.add_argument("sizing")
     layout_params.add_argument("out")
     layout_params.set_defaults(run=cmd_layout_params)
+
+    schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols")
+    schematic.add_argument("sizing")
+    schematic.add_argument("--out", help="output folder (default: xschem/ beside the sizing file)")
+    schematic.set_defaults(run=cmd_schematic)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,24 @@
+* ring3_sky130 start-up from a supply ramp
+X1 VDD VSS VCTRL OUT1 OUT2 OUT3 ring3_sky130
+
+* Output loads
+C1 OUT1 VSS 10f
+C2 OUT2 VSS 10f
+C3 OUT3 VSS 10f
+
+* Supplies
+* VDD ramps over 20 ns from the all-zero operating point. The bench has no
+* uic, .ic or kick, so the ring must leave its equilibrium by itself.
+Vsupply VDD 0 pwl(0 0 20n {vdd})
+Vground VSS 0 0
+Vcontrol VCTRL 0 {vctrl}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Run 280 ns past the ramp
+tran 20p 300n
+wrdata startup.txt v(vdd) v(x1.n1) v(out1) v(out2) v(out3) i(vsupply)
+.endc
+.end
