@@ -1,0 +1,57 @@
+# RIMOS
+
+RIMOS sizes ring oscillators from their closed-loop poles and a model of the current sources' output
+resistance, and proves the result on one block: `ring3_sky130`, a three-stage ring on sky130A at 1.8 V.
+Each stage charges its loop node from a cascode pfet source and clamps it with a small diode-connected
+nfet. Interface stages restore full swing on the three outputs, and a bias block sets the stage current
+from VCTRL.
+
+## Fresh machine
+
+Run the whole flow on sky130A (sizing file to schematic, netlist, layout and LEF, then a summary of the
+block's figures):
+
+    pip install -e . && make
+
+Run the tests, then the sign-off of what was just built:
+
+    pip install -e . && make test
+
+`.ci/run` does the same from a clean clone and installs what it uses first.
+
+## Tools
+
+The flow calls these as installed, with `PDK_ROOT` pointing at the kits (default `/opt/pdk`):
+
+| Tool | Used for |
+|---|---|
+| ngspice | every simulation, one thread a run |
+| xschem | the LVS netlist from the committed schematics, in batch mode |
+| Magic | layout, GDS and LEF from `designs/ring3_sky130/layout/ring3_sky130.tcl` |
+| netgen | LVS, run by `signoff` |
+| `signoff` | the project's sign-off (`signoff help`) |
+
+`signoff` judges the block against the locked specification in `signoff/ring3_sky130.limits.toml`. Only
+a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, the list of items not met or not built yet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `rimos/` | the tool and its templates |
+| `designs/ring3_sky130/` | sizing file, xschem schematics and symbols, Magic script |
+| `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
+| `signoff/` | sign-off configuration, locked specification and pending list |
+| `tests/` | pytest suites, with `cases/` and `faults/` |
+| `doc/` | design review table, saturation table |
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `make` | views, saturation table, summary at tt |
+| `make views` | schematic, netlist, layout, LEF |
+| `make saturation` | the saturation table at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V |
+| `make own` | the own start-up and VCTRL tuning checks at every corner (slow) |
+| `make test` | pytest, then `signoff run signoff/ring3_sky130.toml` |
