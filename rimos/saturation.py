@@ -25,7 +25,7 @@ CHECKED = {
     "ring3_stage": ("MPS", "MPC"),
     "ring3_iface": ("MRP",),
 }
-SWITCHES = ("MSP", "MSN", "MSK")
+SWITCHES = ("MSP", "MSN", "MSK", "MSC")
 INSTANCE = {"ring3_bias": "xb", "ring3_stage": "xs", "ring3_iface": "xi"}
 CURRENTS = (("reference", "ring3_bias", "MPD"), ("stage", "ring3_stage", "MPS"), ("vbc branch", "ring3_bias", "MPB"))
 
