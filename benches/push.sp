@@ -20,17 +20,17 @@ set wr_vecnames
 * Run at 0.9, 1.0 and 1.1 times VDD
 alterparam vscale=0.9
 reset
-tran 20p 200n
+tran 20p 300n
 wrdata push_lo.txt v(vdd) v(x1.n1) v(out1) v(out2) v(out3) i(vsupply)
 
 alterparam vscale=1.0
 reset
-tran 20p 200n
+tran 20p 300n
 wrdata push_nom.txt v(vdd) v(x1.n1) v(out1) v(out2) v(out3) i(vsupply)
 
 alterparam vscale=1.1
 reset
-tran 20p 200n
+tran 20p 300n
 wrdata push_hi.txt v(vdd) v(x1.n1) v(out1) v(out2) v(out3) i(vsupply)
 .endc
 .end

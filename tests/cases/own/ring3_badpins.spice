@@ -1,0 +1,11 @@
+* ring3_sky130 whose bias instance lacks a pin
+.subckt ring3_bias VDD VSS VCTRL vbp vbc
+XMPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=1
+.ends
+.subckt ring3_stage VDD VSS vbp vbc in out
+XMPS x vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2
+.ends
+.subckt ring3_sky130 VDD VSS VCTRL OUT1 OUT2 OUT3
+xbias VDD VSS VCTRL vbp ring3_bias
+xs1 VDD VSS vbp vbc n3 n1 ring3_stage
+.ends
