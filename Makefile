@@ -65,7 +65,7 @@ own: $(BUILD)/$(BLOCK).spice
 test: pytest signoff
 
 pytest: views
-	$(PYTHON) -m pytest -q -m "not slow" tests
+	$(PYTHON) -m pytest -q tests
 
 signoff: views
 	signoff run $(CONFIG)
