@@ -3,7 +3,9 @@ Design review table
 
 This table carries each finding of the architecture's design review into the project, with the case that
 fails, how serious it is, what the design does about it, and the test, run or pending row that covers it.
-Rows C1 to C3 are the cases of the second review of the plan. Figures name the run that made them.
+Rows C1 to C3 are the cases of the second review of the plan. Figures name the run that made them;
+"the sign-off run" is ``signoff run signoff/ring3_sky130.toml`` on the extracted netlist of the committed
+sizing, run on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -54,21 +56,27 @@ Rows C1 to C3 are the cases of the second review of the plan. Figures name the r
    * - R5
      - A minimum clamp at k = 4 sticks in a mismatch sample at -40 °C.
      - serious
-     - k is 6 with a 0.84/0.15 µm clamp. The mismatch rows still miss on the schematic, but the failing
-       samples oscillate: one output stays short of full swing (see C2 and the note below).
+     - k is 6 with a 0.84/0.15 µm clamp. The mismatch rows still miss: 7 of 40 samples at tt and 21 of
+       40 at ss, -40 °C, 1.62 V (the sign-off run). The failing samples oscillate, but one output stays
+       short of full swing (see C2 and the note below).
      - ``startup_mc`` and ``startup_mc_cold`` rows, listed as unmet in ``signoff/pending``
    * - R6
      - At a 0.7 V clamp level a 200 MHz stage needs about 23 µA, which breaks the current budget.
      - serious
      - The clamp level is taken as simulated (0.79 V at tt, 0.83 V at ss, -40 °C). The stage runs at
-       6.9 µA at tt, and the supply current is judged at 1.98 V at every corner.
+       6.9 µA at tt, and the supply current is judged at 1.98 V at every corner: at most 124.7 µA, at
+       ff, 125 °C (the sign-off run). The stage current is also why the frequency misses (R7).
      - ``supply_current`` row
    * - R7
      - Loop-wire capacitance that the sizing never sees pulls the extracted frequency 15 to 35 % low.
      - serious
-     - The block is sized with margin on the schematic (225 MHz at tt) and the frequency is judged on
-       the extracted netlist. The wire model in the sizing comes with the tool.
-     - ``freq_typ`` row on the extracted netlist; ``rimos:tool:sizing``
+     - The case holds, and worse than the review says: 225 MHz at tt on the schematic and 118.7 MHz on
+       the extracted netlist (the sign-off run), 47 % low. Each loop node carries 15.5 to 16.0 fF of
+       wiring (caps bench; spread 3.1 %, so the cap_balance row is met). The row stays unmet; the
+       analysis and five attempts are in the section below. The wire model in the sizing comes with
+       the tool.
+     - ``freq_typ`` row, listed as unmet in ``signoff/pending``; ``cap_balance`` row (caps bench);
+       ``rimos:tool:sizing``
    * - R8
      - Sign-off of both kits, the faults and the study overrun the 60-minute CI limit.
      - moderate
@@ -95,7 +103,12 @@ Rows C1 to C3 are the cases of the second review of the plan. Figures name the r
      - serious
      - Start-up branch: MSP (a 0.42/8 µm pfet, always on) pulls node su high while vcn is low; su turns
        on MSK, which pulls vbp down and starts the reference, and MSC, which pulls vbc down. Once vcn
-       is up, MSN pulls su low and both switches turn off.
+       is up, MSN pulls su low and both switches turn off. The own check passes all 36 cases (1 ms VDD
+       ramp, VCTRL stepped from 0 V to 0.75 V with VDD on, at every corner and both supply limits;
+       ``make own`` on 2026-12-25). It also showed that with VCTRL held at 0 V the bias has no stable
+       zero-current state any more: the start-up branch and the bias take turns, and the ring runs in
+       bursts. A user who parks VCTRL at 0 V to stop the clock gets bursts, not silence; this is
+       written here and is not a row of the specification.
      - own checks ``python3 -m rimos.startcheck`` (``make own``); startup row
    * - C2
      - A dead OUT2 or OUT3 passes every row when frequency and swing are read on n1 and OUT1 only.
@@ -107,8 +120,11 @@ Rows C1 to C3 are the cases of the second review of the plan. Figures name the r
    * - C3
      - VCTRL has no stated range and no bench moves it.
      - moderate
-     - The own tuning check sweeps VCTRL at every corner and at both supply limits and checks that the
-       frequency rises by a stated step over a stated range.
+     - VCTRL's range is 0.70 to 0.85 V. Over it, each 50 mV step must raise the frequency by at least
+       3 %, f(0.85 V) / f(0.70 V) must be at least 2.0, and the converter MNV and the stage source MPS
+       must stay 50 mV above Vds,sat. The own tuning check sweeps VCTRL at every corner at 1.62 and
+       1.98 V on the schematic and passes (``make own`` on 2026-12-25). Outside the range nothing is
+       checked.
      - ``python3 -m rimos.tuning`` (``make own``)
 
 Mismatch misses
@@ -122,3 +138,59 @@ clamp's threshold mismatch moves the clamp level by about that much. A lighter l
 point but leaves the restoring node too slow to reach full swing, and a cross-coupled level shifter fed
 from two loop nodes did not latch, because adjacent loop nodes are high together for a sixth of a
 period. This stays open in ``signoff/pending`` with its figure.
+
+Frequency after extraction
+--------------------------
+
+The ``freq_typ`` row asks for 180 to 220 MHz at tt. The committed sizing gives 225.5 MHz on the
+schematic and 118.7 MHz on the extracted netlist (the sign-off run). The runs below locate the loss and
+record the attempts to recover it. Runs marked "edited" are ngspice runs of the tran bench at tt on a
+copy of the extracted netlist of the sign-off run, with capacitors or devices removed or changed by a
+short script in a scratch folder; those netlists and scripts are not committed, and they are evidence
+of where the loss sits, not designs.
+
+Where the loss sits (edited runs, 2026-12-25):
+
+- every wiring capacitor removed: 239.8 MHz; only the loop nodes' wiring capacitors kept: 117.3 MHz.
+  The loss is the wiring of the three loop nodes and nothing else.
+- each loop node carries 15.5 to 16.0 fF of wiring (caps bench): 8.5 fF to VSS, 1.2 fF to each of the
+  other two loop nodes, about 1 fF each to vbp, VDD and the interface's internal node, and less to the
+  rest. Magic's node record of n1 holds 18.7 µm² and 94 µm of edge on metal4, that is the 47 µm loop
+  wire, which by the tech file's area and edge capacitance gives at most 3.6 fF to the substrate; the
+  rest of the node's wiring is inside the pair cell, on li, metal1 to metal3 and the poly gate runners.
+- the loop nodes' capacitors to VSS removed: 164.3 MHz; the couplings between loop nodes removed:
+  134.0 MHz; every loop-node wiring capacitor halved: 159.0 MHz.
+- the discharge device MD at 4 fingers instead of 6: 132.9 MHz; the interface input MRN at 1 finger
+  instead of 2: the outputs stop switching.
+
+So a layout with half the loop wiring would still fall short of 180 MHz at today's current, and more
+current has to come out of the 150 µA supply budget, of which the output inverters take about 50 µA at
+ff, 125 °C, 1.98 V as crowbar current while their input, the interface's restoring node r, moves slowly.
+
+Attempts:
+
+1. Converter MNV at 3 fingers (bias and stage current 1.5 times): 172 MHz at tt, 164.8 µA at ff,
+   125 °C, 1.98 V, over the supply limit (extracted, earlier session).
+2. MNV at 3 fingers of 2/3 µm and a buffer inverter before each output: 196 MHz, 194 µA (extracted,
+   earlier session).
+3. Stage sources MPS and MPC at 5 fingers: the outputs stop switching (extracted, earlier session).
+4. MD at 4 fingers, MNV at 3 fingers, output pfet MOP at 0.42/0.5 µm to cut the crowbar current, and the
+   vcn branch pfet MPN at 2/1.4 µm to keep the cascode MNC in saturation (saturation table passed), in
+   a whole sign-off run on 2026-12-25: 197.8 MHz at tt, 140.0 µA at ff, 125 °C, 1.98 V, loop-node
+   spread 3.3 %, area 2320.6 µm²; but at ff, -40 °C no output switches at any supply, the swing at tt,
+   1.62 V is 1.39 V (below 90 % of VDD), so the startup row misses there, and the mismatch rows fall to
+   27 of 40 samples at tt and 39 of 40 at ss, -40 °C, 1.62 V. The own start-up check failed 5 of 36
+   cases. Not adopted.
+5. On the extracted netlist of attempt 4 (edited runs): MOP at 0.42/0.25 or 0.42/0.35 µm restores the
+   1.62 V swing but not ff, -40 °C; MPN back at 2/1 µm (vcn higher, so the interface cascode MRC pulls
+   harder) brings ff, -40 °C, 1.98 V back at 222.7 MHz, but not at 1.62 V, and the swing at ff, 125 °C,
+   1.98 V falls to 1.66 V; a weaker output nfet MON (0.42/0.35 or 0.42/0.5 µm) stops the outputs at ff,
+   125 °C. Not adopted.
+
+Attempts 4 and 5 show that once the loop runs at 200 MHz the interface stage is the limit: its restoring
+node r carries 8.3 fF of wiring (1.3 fF of it to vbp, 0.9 fF to vbc) and is pulled up only by the load
+MRP at two thirds of the stage current, and pulled down through the cascode MRC, whose drive follows
+vcn, so at the corners its edges no longer fit a half period. Meeting the row needs a pair cell with
+far less wiring on the loop and restoring nodes and an interface whose restoring node is not charged by
+a bias-limited current. The committed sizing is the one of the sign-off run, and ``freq_typ`` stays
+unmet in ``signoff/pending`` at 118.7 MHz; the sizing issue rebuilds the block and takes this up.
