@@ -125,8 +125,9 @@ proc device_cell {name spec} {
 }
 
 # Plan a row of one device type and list its terminals
-proc row_plan {cellname specs} {
+proc row_plan {cellname specs {facing up}} {
     set polarity [string index [dict get [lindex $specs 0] type] 0]
+    set away [expr {$facing eq "up" ? "down" : "up"}]
     set ring_net [dict get [lindex $specs 0] b]
     set placed {}
     set terminals {}
@@ -141,24 +142,27 @@ proc row_plan {cellname specs} {
         set geometry [device_cell $name $spec]
         set origin [expr {$cursor - [lindex [dict get $geometry diffusion] 0]}]
 
-        # List drains (even contacts, up) and sources (odd contacts, down)
+        # List drains (even contacts) on the facing side and sources (odd contacts) away
         set index 0
         foreach contact [dict get $geometry contacts] {
             lassign $contact x1 y1 x2 y2
             set x [expr {$origin + ($x1 + $x2) / 2}]
-            if {$index % 2 == 0} {
-                lappend terminals [list [dict get $spec d] $x up [expr {$y2 + 12}] stripe]
-            } else {
-                lappend terminals [list [dict get $spec s] $x down [expr {$y1 - 12}] stripe]
-            }
+            set side [expr {$index % 2 == 0 ? $facing : $away}]
+            set net [dict get $spec [expr {$index % 2 == 0 ? "d" : "s"}]]
+            set from [expr {$side eq "up" ? $y2 + 12 : $y1 - 12}]
+            lappend terminals [list $net $x $side $from stripe]
             incr index
         }
 
-        # Put the gate link right of the last contact
+        # Put the gate link right of the last contact, taken out on the facing side
         lassign [lindex [dict get $geometry contacts] end] x1 y1 x2 y2
         set link [expr {$origin + ($x1 + $x2) / 2 + 84}]
-        set pad_top [lindex [lindex [dict get $geometry top] 0] 3]
-        lappend terminals [list [dict get $spec g] $link up [expr {$pad_top + 12}] gate]
+        if {$facing eq "up"} {
+            set from [expr {[lindex [lindex [dict get $geometry top] 0] 3] + 12}]
+        } else {
+            set from [expr {[lindex [lindex [dict get $geometry bottom] 0] 1] - 12}]
+        }
+        lappend terminals [list [dict get $spec g] $link $facing $from gate]
 
         lassign [dict get $geometry outline] ox1 oy1 ox2 oy2
         set top [expr {max($top, $oy2)}]
@@ -180,7 +184,7 @@ proc row_plan {cellname specs} {
     }
 
     set margin [expr {$polarity eq "p" ? 17 + 36 : 17}]
-    return [dict create polarity $polarity ring_net $ring_net devices $placed \
+    return [dict create polarity $polarity ring_net $ring_net facing $facing devices $placed \
         terminals $terminals ring $ring margin $margin \
         width [expr {$right + 2 * $margin}] \
         low [expr {[lindex $ring 1] - $margin}] high [expr {[lindex $ring 3] + $margin}]]
@@ -241,7 +245,8 @@ proc row_draw {row x0 y0} {
             [expr {$link + 17}] [tcl::mathfunc::max {*}$high]
 
         # Drop an mcon for the gate column
-        lassign [lindex [dict get $geometry top] 0] px1 py1 px2 py2
+        set side [expr {[dict get $row facing] eq "up" ? "top" : "bottom"}]
+        lassign [lindex [dict get $geometry $side] 0] px1 py1 px2 py2
         paint_rect mcon [expr {$link - 17}] [expr {$y0 + $py1}] [expr {$link + 17}] [expr {$y0 + $py2}]
         paint_rect m1 [expr {$link - 23}] [expr {$y0 + $py1 - 12}] [expr {$link + 23}] [expr {$y0 + $py2 + 12}]
     }

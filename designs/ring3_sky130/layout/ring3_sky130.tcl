@@ -65,7 +65,7 @@ puts "ring3: [llength $pairs] pairs, pair ports $pair_ports"
 # Plan the pair cell, loop input left of loop output
 set pair_specs [concat [device_specs $stage_cell] [device_specs $iface_cell $rename]]
 set pair_plan [cell_plan $pair_cell $pair_specs $pair_ports \
-    [dict create row_limit [to_internal 60] stubs {in out} ordered {in out}]]
+    [dict create row_limit [to_internal 60] stubs {in out} ordered {in out} facing 1]]
 puts "ring3: pair [to_microns [dict get $pair_plan width]] x [to_microns [dict get $pair_plan height]] um"
 
 # Plan the bias

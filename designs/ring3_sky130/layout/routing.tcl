@@ -179,11 +179,13 @@ proc cell_plan {name specs ports options} {
         if {[string index [dict get $spec type] 0] eq "p"} {lappend pfets $spec} else {lappend nfets $spec}
     }
     set rows {}
-    foreach group [list $pfets $nfets] {
+    set facing [expr {[dict exists $options facing] ? [dict get $options facing] : 0}]
+    foreach group [list $pfets $nfets] polarity {p n} {
         if {[llength $group] == 0} continue
         set mode [expr {[dict exists $options packing] ? [dict get $options packing] : "width"}]
+        set side [expr {$facing && $polarity eq "p" && [llength $nfets] > 0 ? "down" : "up"}]
         foreach members [pack_rows $name $group $row_limit $mode] {
-            lappend rows [row_plan $name $members]
+            lappend rows [row_plan $name $members $side]
         }
     }
 
