@@ -91,6 +91,10 @@ proc device_cell {name spec} {
     set params [dict merge [${generator}_defaults] [dict create \
         w [dict get $spec w] l [dict get $spec l] nf [dict get $spec fingers] m 1 \
         guard 0 topc 1 botc 1 viagate 0 viasrc 100 viadrn 100]]
+    if {[dict exists $spec pads]} {
+        dict set params topc [expr {[dict get $spec pads] eq "top"}]
+        dict set params botc [expr {[dict get $spec pads] eq "bottom"}]
+    }
 
     # Generate and save the device cell
     open_cell $name
@@ -142,13 +146,15 @@ proc row_plan {cellname specs {facing up}} {
         set geometry [device_cell $name $spec]
         set origin [expr {$cursor - [lindex [dict get $geometry diffusion] 0]}]
 
-        # List drains (even contacts) on the facing side and sources (odd contacts) away
+        # List drains on the facing side and sources away
+        set parity [expr {[dict exists $spec drains] && [dict get $spec drains] eq "inner"}]
         set index 0
         foreach contact [dict get $geometry contacts] {
             lassign $contact x1 y1 x2 y2
             set x [expr {$origin + ($x1 + $x2) / 2}]
-            set side [expr {$index % 2 == 0 ? $facing : $away}]
-            set net [dict get $spec [expr {$index % 2 == 0 ? "d" : "s"}]]
+            set drain [expr {$index % 2 == $parity}]
+            set side [expr {$drain ? $facing : $away}]
+            set net [dict get $spec [expr {$drain ? "d" : "s"}]]
             set from [expr {$side eq "up" ? $y2 + 12 : $y1 - 12}]
             lappend terminals [list $net $x $side $from stripe]
             incr index
@@ -234,6 +240,7 @@ proc row_draw {row x0 y0} {
         set high {}
         foreach side {top bottom} {
             set pads [dict get $geometry $side]
+            if {[llength $pads] == 0} continue
             set left [lindex [lindex [lsort -integer -index 0 $pads] 0] 0]
             lassign [lindex $pads 0] px1 py1 px2 py2
             paint_rect li [expr {$origin + $left - 16}] [expr {$y0 + $py1}] \

@@ -172,6 +172,22 @@ proc cell_plan {name specs ports options} {
     set stubs [expr {[dict exists $options stubs] ? [dict get $options stubs] : {}}]
     set guard [expr {[dict exists $options guard] ? [dict get $options guard] : ""}]
 
+    # Face pfet rows toward the nfet rows. A single finger then keeps only its facing
+    # gate contact, and an even finger count takes its drains on the inner contacts.
+    set facing [expr {[dict exists $options facing] ? [dict get $options facing] : 0}]
+    if {$facing} {
+        set faced {}
+        foreach spec $specs {
+            if {[dict get $spec fingers] == 1} {
+                dict set spec pads [expr {[string index [dict get $spec type] 0] eq "p" ? "bottom" : "top"}]
+            } elseif {[dict get $spec fingers] % 2 == 0} {
+                dict set spec drains inner
+            }
+            lappend faced $spec
+        }
+        set specs $faced
+    }
+
     # Pack rows, p rows on top
     set pfets {}
     set nfets {}
@@ -179,7 +195,6 @@ proc cell_plan {name specs ports options} {
         if {[string index [dict get $spec type] 0] eq "p"} {lappend pfets $spec} else {lappend nfets $spec}
     }
     set rows {}
-    set facing [expr {[dict exists $options facing] ? [dict get $options facing] : 0}]
     foreach group [list $pfets $nfets] polarity {p n} {
         if {[llength $group] == 0} continue
         set mode [expr {[dict exists $options packing] ? [dict get $options packing] : "width"}]
