@@ -319,10 +319,11 @@ proc cell_plan {name specs ports options} {
         }
         set lo [expr {[tcl::mathfunc::min {*}$ys] - 41}]
         set hi [expr {[tcl::mathfunc::max {*}$ys] + 41}]
-        if {$hi - $lo < 360} {
+        set least [expr {$net in $stubs ? 180 : 360}]
+        if {$hi - $lo < $least} {
             set mid [expr {($hi + $lo) / 2}]
-            set lo [expr {$mid - 180}]
-            set hi [expr {$mid + 180}]
+            set lo [expr {$mid - $least / 2}]
+            set hi [expr {$mid + $least / 2}]
         }
         if {$net in $ports && $net ni $stubs} {
             set lo $bottom
