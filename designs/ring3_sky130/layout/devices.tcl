@@ -96,6 +96,19 @@ proc device_cell {name spec} {
         dict set params botc [expr {[dict get $spec pads] eq "bottom"}]
     }
 
+    # Keep one mcon at the routed end of each contact. A "+" via sits at the bottom
+    # end and a "-" via at the top end, so drain and source metal never run side by side.
+    if {[dict exists $spec facing]} {
+        lassign [expr {[dict get $spec facing] eq "up" ? {-1 +1} : {+1 -1}}] toward away
+        if {[dict exists $spec drains] && [dict get $spec drains] eq "inner"} {
+            dict set params viasrc $toward
+            dict set params viadrn $away
+        } else {
+            dict set params viadrn $toward
+            dict set params viasrc $away
+        }
+    }
+
     # Generate and save the device cell
     open_cell $name
     box values 0 0 0 0
@@ -147,6 +160,7 @@ proc row_plan {cellname specs {facing up}} {
         set origin [expr {$cursor - [lindex [dict get $geometry diffusion] 0]}]
 
         # List drains on the facing side and sources away
+        # Start a stripe inside the contact when its single mcon sits at that end
         set parity [expr {[dict exists $spec drains] && [dict get $spec drains] eq "inner"}]
         set index 0
         foreach contact [dict get $geometry contacts] {
@@ -155,7 +169,8 @@ proc row_plan {cellname specs {facing up}} {
             set drain [expr {$index % 2 == $parity}]
             set side [expr {$drain ? $facing : $away}]
             set net [dict get $spec [expr {$drain ? "d" : "s"}]]
-            set from [expr {$side eq "up" ? $y2 + 12 : $y1 - 12}]
+            set reach [expr {[dict exists $spec facing] ? -40 : 12}]
+            set from [expr {$side eq "up" ? $y2 + $reach : $y1 - $reach}]
             lappend terminals [list $net $x $side $from stripe]
             incr index
         }

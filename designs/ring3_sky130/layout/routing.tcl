@@ -178,8 +178,10 @@ proc cell_plan {name specs ports options} {
     if {$facing} {
         set faced {}
         foreach spec $specs {
+            set polarity [string index [dict get $spec type] 0]
+            dict set spec facing [expr {$polarity eq "p" ? "down" : "up"}]
             if {[dict get $spec fingers] == 1} {
-                dict set spec pads [expr {[string index [dict get $spec type] 0] eq "p" ? "bottom" : "top"}]
+                dict set spec pads [expr {$polarity eq "p" ? "bottom" : "top"}]
             } elseif {[dict get $spec fingers] % 2 == 0} {
                 dict set spec drains inner
             }
