@@ -91,6 +91,8 @@ proc device_cell {name spec} {
     set params [dict merge [${generator}_defaults] [dict create \
         w [dict get $spec w] l [dict get $spec l] nf [dict get $spec fingers] m 1 \
         guard 0 topc 1 botc 1 viagate 0 viasrc 100 viadrn 100]]
+
+    # Draw only the gate contact that is routed
     if {[dict exists $spec pads]} {
         dict set params topc [expr {[dict get $spec pads] eq "top"}]
         dict set params botc [expr {[dict get $spec pads] eq "bottom"}]
@@ -160,7 +162,6 @@ proc row_plan {cellname specs {facing up}} {
         set origin [expr {$cursor - [lindex [dict get $geometry diffusion] 0]}]
 
         # List drains on the facing side and sources away
-        # Start a stripe inside the contact when its single mcon sits at that end
         set parity [expr {[dict exists $spec drains] && [dict get $spec drains] eq "inner"}]
         set index 0
         foreach contact [dict get $geometry contacts] {
@@ -169,6 +170,8 @@ proc row_plan {cellname specs {facing up}} {
             set drain [expr {$index % 2 == $parity}]
             set side [expr {$drain ? $facing : $away}]
             set net [dict get $spec [expr {$drain ? "d" : "s"}]]
+
+            # Start the stripe inside the contact when its single mcon sits at that end
             set reach [expr {[dict exists $spec facing] ? -40 : 12}]
             set from [expr {$side eq "up" ? $y2 + $reach : $y1 - $reach}]
             lappend terminals [list $net $x $side $from stripe]

@@ -175,6 +175,13 @@ proc cell_plan {name specs ports options} {
     # Face pfet rows toward the nfet rows. A single finger then keeps only its facing
     # gate contact, and an even finger count takes its drains on the inner contacts.
     set facing [expr {[dict exists $options facing] ? [dict get $options facing] : 0}]
+    set polarities {}
+    foreach spec $specs {
+        lappend polarities [string index [dict get $spec type] 0]
+    }
+    if {"n" ni $polarities} {
+        set facing 0
+    }
     if {$facing} {
         set faced {}
         foreach spec $specs {
@@ -200,7 +207,7 @@ proc cell_plan {name specs ports options} {
     foreach group [list $pfets $nfets] polarity {p n} {
         if {[llength $group] == 0} continue
         set mode [expr {[dict exists $options packing] ? [dict get $options packing] : "width"}]
-        set side [expr {$facing && $polarity eq "p" && [llength $nfets] > 0 ? "down" : "up"}]
+        set side [expr {$facing && $polarity eq "p" ? "down" : "up"}]
         foreach members [pack_rows $name $group $row_limit $mode] {
             lappend rows [row_plan $name $members $side]
         }
