@@ -34,7 +34,7 @@ current that it feeds moves by 1.4 %/V or less.
      ring3_bias   MPB       1.401     0.345     1.056
      ring3_stage  MPS       0.223     0.134     0.089
      ring3_stage  MPC       0.567     0.124     0.443
-     ring3_iface  MRP       1.601     0.134     1.467
+     ring3_iface  MRP       1.606     0.134     1.472
      currents over VDD (1.62, 1.80, 1.98 V), uA, and half-range slopes, %/V
      reference      3.101   3.103   3.104     0.25   0.19
      stage          4.430   4.440   4.448     1.26   0.99
@@ -53,7 +53,7 @@ current that it feeds moves by 1.4 %/V or less.
      ring3_bias   MPB       1.545     0.665     0.880
      ring3_stage  MPS       0.533     0.255     0.278
      ring3_stage  MPC       0.692     0.227     0.465
-     ring3_iface  MRP       1.951     0.255     1.696
+     ring3_iface  MRP       1.959     0.255     1.704
      currents over VDD (1.62, 1.80, 1.98 V), uA, and half-range slopes, %/V
      reference      7.828   7.833   7.835     0.33   0.18
      stage         11.478  11.506  11.518     1.34   0.57
