@@ -5,7 +5,7 @@ This table carries each finding of the architecture's design review into the pro
 fails, how serious it is, what the design does about it, and the test, run or pending row that covers it.
 Rows C1 to C3 are the cases of the second review of the plan. Figures name the run that made them;
 "the sign-off run" is ``signoff run signoff/ring3_sky130.toml`` on the extracted netlist of the committed
-sizing, run on 2026-12-25.
+sizing and layout script, run on 2026-12-25 after the interface input MRN went to three fingers.
 
 .. list-table::
    :header-rows: 1
@@ -56,25 +56,26 @@ sizing, run on 2026-12-25.
    * - R5
      - A minimum clamp at k = 4 sticks in a mismatch sample at -40 °C.
      - serious
-     - k is 6 with a 0.84/0.15 µm clamp. The mismatch rows still miss: 7 of 40 samples at tt and 21 of
-       40 at ss, -40 °C, 1.62 V (the sign-off run). The failing samples oscillate, but one output stays
-       short of full swing (see C2 and the note below).
+     - k is 6 with a 0.84/0.15 µm clamp, and the interface input MRN is three fingers of 1.68/0.15 µm
+       so that its trip point sits far enough below the clamp level (section Interface trip margin).
+       All 40 samples at tt meet the start-up row. At ss, -40 °C, 1.62 V one sample of 40 still misses:
+       the ring runs, but OUT1 stays low (the sign-off run).
      - ``startup_mc`` and ``startup_mc_cold`` rows, listed as unmet in ``signoff/pending``
    * - R6
      - At a 0.7 V clamp level a 200 MHz stage needs about 23 µA, which breaks the current budget.
      - serious
      - The clamp level is taken as simulated (0.79 V at tt, 0.83 V at ss, -40 °C). The stage runs at
-       6.9 µA at tt, and the supply current is judged at 1.98 V at every corner: at most 124.7 µA, at
+       6.9 µA at tt, and the supply current is judged at 1.98 V at every corner: at most 112.4 µA, at
        ff, 125 °C (the sign-off run). The stage current is also why the frequency misses (R7).
      - ``supply_current`` row
    * - R7
      - Loop-wire capacitance that the sizing never sees pulls the extracted frequency 15 to 35 % low.
      - serious
-     - The case holds, and worse than the review says: 225 MHz at tt on the schematic and 118.7 MHz on
-       the extracted netlist (the sign-off run), 47 % low. Each loop node carries 15.5 to 16.0 fF of
-       wiring (caps bench; spread 3.1 %, so the cap_balance row is met). The row stays unmet; the
-       analysis and five attempts are in the section below. The wire model in the sizing comes with
-       the tool.
+     - The case holds, and worse than the review says: 205.0 MHz at tt on the schematic and 121.0 MHz
+       on the extracted netlist (the sign-off run), 41 % low. Each loop node carries 12.9 to 13.3 fF of
+       wiring after the pair cell was rewired (caps bench; spread 2.4 %, so the cap_balance row is
+       met). The row stays unmet; the analysis and the attempts are in the section below. The wire
+       model in the sizing comes with the tool.
      - ``freq_typ`` row, listed as unmet in ``signoff/pending``; ``cap_balance`` row (caps bench);
        ``rimos:tool:sizing``
    * - R8
@@ -127,27 +128,99 @@ sizing, run on 2026-12-25.
        checked.
      - ``python3 -m rimos.tuning`` (``make own``)
 
-Mismatch misses
----------------
+Interface trip margin
+---------------------
 
-In the failing mismatch samples the ring runs, but one interface stage does not switch on every cycle.
-The interface is an nfet with a cascode under a pfet mirror load. Its trip point must sit below the
-clamp level of its loop node, and at the typical corner it sits only 60 to 130 mV below it, because the
-load current is a fair part of the stage current and the nfet is in moderate inversion there. The
-clamp's threshold mismatch moves the clamp level by about that much. A lighter load lowers the trip
-point but leaves the restoring node too slow to reach full swing, and a cross-coupled level shifter fed
-from two loop nodes did not latch, because adjacent loop nodes are high together for a sixth of a
-period. This stays open in ``signoff/pending`` with its figure.
+The interface input MRN and the clamp MCL both see the loop node. When the node sits at the clamp level,
+MRN carries a multiple of the clamp current and pulls the restoring node r down against the load MRP,
+which carries two thirds of the stage current. The interface trips where the MRN current equals the MRP
+current, so its trip point lies below the clamp level by an amount that grows with the ratio of MRN to
+the clamp. In steady oscillation the loop node is discharged before it settles at the clamp level, and
+r must cross the output inverter's threshold within the time that the node stays high, so the usable
+margin is smaller than the DC one. A mismatch sample whose trip point comes close to the node's peak
+leaves r halfway and one output stuck, while the ring itself keeps running.
+
+With MRN at two fingers the DC margin between clamp level and trip point was 92 mV at tt, 70 mV at
+ss, -40 °C, 1.62 V and 62 mV at ff, -40 °C, 1.62 V (scratch DC sweeps of one stage and one interface
+with the bias, nominal models; not committed). The start-up row then failed in 7 of 40 samples at tt and
+21 of 40 at ss, -40 °C, 1.62 V on the extracted netlist, and in 6 and 14 of 40 on the schematic. A third
+MRN finger raises the margin to 113, 88 and 80 mV.
+
+The attempts below were run as ``signoff sim signoff/ring3_sky130.toml startup tran push --schematic
+--samples 40`` on a scratch copy of the project whose sizing file was changed as listed, on 2026-12-25.
+The counts are the failing samples of 40 at tt and at ss, -40 °C, 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 40
+
+   * - Change from MRN at two fingers
+     - tt
+     - ss_cold
+     - Other result
+   * - none
+     - 6
+     - 14
+     - 225.5 MHz at tt
+   * - load MRP at 2/2 µm (half the load current), with or without the stage source at four fingers
+     - 40
+     - 40
+     - no output switches at any corner; at tt, without the stage change, r rises to 0.49 V only
+   * - pfet cascode under MRP (1/0.35 µm, gate on vbc)
+     - 10
+     - 16
+     - worse
+   * - the same cascode with MRP at one finger or at 2/2 µm
+     - 40
+     - 40
+     - no output switches
+   * - output pfet MOP at 2/0.15 µm (higher inverter threshold)
+     - 6
+     - 16
+     - OUT fails at ff, 125 °C, 1.98 V
+   * - MRN and MRC at one finger of 5.0 µm
+     - 4
+     - 3
+     - outputs fail at ff and ss, 125 °C
+   * - MRN and MRC at one finger of 4.0 µm
+     - 1
+     - 2
+     - 216.3 MHz at tt
+   * - MRN at three fingers and the stage source at four fingers
+     - 0
+     - 0
+     - 258.5 MHz at tt, but the outputs fail at ff and ss, 125 °C
+   * - MRN at four fingers
+     - 0
+     - 0
+     - 188.2 MHz at tt; the layout script finds no floorplan for it
+   * - MRN at three fingers
+     - 0
+     - 1
+     - 205.0 MHz at tt; adopted
+
+On the extracted netlist with the rewired pair cell, MRN at three fingers passes all 40 samples at tt
+and fails one of 40 at ss, -40 °C, 1.62 V (the sign-off run). In that sample the loop node n1 peaks at
+0.80 V and r only falls to 0.95 V, so OUT1 stays low. ``startup_mc_cold`` stays open in
+``signoff/pending`` with that figure.
+
+A lower load current would lower the trip point further, but the hot corners then fail. With MRN at
+three fingers and the rewired pair, on the extracted netlist (``signoff sim signoff/ring3_sky130.toml
+startup tran --samples 40`` on a scratch copy, 2026-12-25), MRP at 2/1.25 µm fails no sample at tt
+and one at ss, -40 °C, 1.62 V, but the start-up row fails at ff and ss, 125 °C, 1.98 V. MRP at
+2/1.5 µm fails 36 and 7 samples, and the start-up row fails at both hot corners at both supply limits
+and at tt, 1.98 V. The hot-corner failures were not probed further.
 
 Frequency after extraction
 --------------------------
 
-The ``freq_typ`` row asks for 180 to 220 MHz at tt. The committed sizing gives 225.5 MHz on the
-schematic and 118.7 MHz on the extracted netlist (the sign-off run). The runs below locate the loss and
-record the attempts to recover it. Runs marked "edited" are ngspice runs of the tran bench at tt on a
-copy of the extracted netlist of the sign-off run, with capacitors or devices removed or changed by a
-short script in a scratch folder; those netlists and scripts are not committed, and they are evidence
-of where the loss sits, not designs.
+The ``freq_typ`` row asks for 180 to 220 MHz at tt. The committed design gives 205.0 MHz on the
+schematic and 121.0 MHz on the extracted netlist (the sign-off run). The loss was located on the earlier
+design, with MRN at two fingers and the pair cell before its rewiring, whose sign-off run gave 225.5 MHz
+on the schematic and 118.7 MHz extracted. Runs marked "edited" are ngspice runs of the tran bench at tt
+on a copy of that extracted netlist, with capacitors or devices removed or changed by a short script in
+a scratch folder; those netlists and scripts are not committed, and they are evidence of where the loss
+sits, not designs.
 
 Where the loss sits (edited runs, 2026-12-25):
 
@@ -187,10 +260,26 @@ Attempts:
    1.98 V falls to 1.66 V; a weaker output nfet MON (0.42/0.35 or 0.42/0.5 µm) stops the outputs at ff,
    125 °C. Not adopted.
 
+6. The pair cell rewired (adopted): pfet drains and gates taken out toward the nfet row, one gate contact
+   on single fingers, inner drains on even fingers, shorter loop stubs, one mcon at the routed end of
+   each contact. The loop nodes went from 15.5 to 16.0 fF of wiring to 12.4 to 12.7 fF and the
+   restoring node r from about 8.6 to 4.2 fF, and the frequency at tt from 118.7 to 130.6 MHz, with the
+   area unchanged (``signoff sim signoff/ring3_sky130.toml caps tran --corner tt`` on the earlier
+   sizing, 2026-12-25). An extraction of the pair cell alone puts about 4.3 fF of each loop node on the
+   metal4 loop wire, 5.6 fF on the output net inside the pair (metal1 across the nfet row's tap ring and
+   a 6.3 µm metal2 track from the MD drains to the MRN gate) and 2.5 fF on the MD gate poly and its li
+   straps. Loop nets on the tracks nearest their rows, a 0.56 µm track pitch and lower loop pins gave
+   no gain.
+7. MRN at three fingers for the mismatch rows (adopted, section Interface trip margin): 121.0 MHz
+   extracted, 205.0 MHz on the schematic (the sign-off run).
+
 Attempts 4 and 5 show that once the loop runs at 200 MHz the interface stage is the limit: its restoring
-node r carries 8.3 fF of wiring (1.3 fF of it to vbp, 0.9 fF to vbc) and is pulled up only by the load
-MRP at two thirds of the stage current, and pulled down through the cascode MRC, whose drive follows
-vcn, so at the corners its edges no longer fit a half period. Meeting the row needs a pair cell with
-far less wiring on the loop and restoring nodes and an interface whose restoring node is not charged by
-a bias-limited current. The committed sizing is the one of the sign-off run, and ``freq_typ`` stays
-unmet in ``signoff/pending`` at 118.7 MHz; the sizing issue rebuilds the block and takes this up.
+node r is pulled up only by the load MRP at two thirds of the stage current, and pulled down through the
+cascode MRC, whose drive follows vcn, so at the corners its edges no longer fit a half period. The
+rewired pair has less wiring on r, but each loop node still carries about 13 fF of wiring, which costs
+41 % of the schematic's frequency, and the current needed to charge it does not fit the 150 µA budget
+with this interface.
+Meeting the row needs a pair cell with far less wiring on the loop nodes, most of all a shorter loop
+wire, and an interface whose restoring node is not charged by a bias-limited current. The committed
+sizing is the one of the sign-off run, and ``freq_typ`` stays unmet in ``signoff/pending`` at
+121.0 MHz; the sizing issue rebuilds the block and takes this up.
