@@ -105,6 +105,21 @@ def pick_corners(corners, names):
     return [known[name] for name in names]
 
 
+def pick_supplies(corners, wanted, scales=SUPPLY_SCALES):
+    supplies = {round(vdd, 2) for vdd in wanted or ()}
+    return [(corner, vdd) for corner in corners for vdd in corner.supplies(scales) if not supplies or vdd in supplies]
+
+
+def check_parser(prog, build):
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("netlist")
+    parser.add_argument("--corner", action="append", help="corner name from the limits file (repeatable)")
+    parser.add_argument("--vdd", action="append", type=float, help="supply in V (repeatable)")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
+    parser.add_argument("--build", default=str(build))
+    return parser
+
+
 # Netlist
 @dataclass
 class Cell:
@@ -640,13 +655,8 @@ def evaluate(design, points, runs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rimos.startcheck")
-    parser.add_argument("netlist")
-    parser.add_argument("--corner", action="append", help="corner name from the limits file (repeatable)")
-    parser.add_argument("--vdd", action="append", type=float, help="supply in V (repeatable)")
+    parser = check_parser("python3 -m rimos.startcheck", BUILD / "startcheck")
     parser.add_argument("--case", action="append", choices=("ramp", "step", "block"))
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
-    parser.add_argument("--build", default=str(BUILD / "startcheck"))
     args = parser.parse_args(argv)
 
     # Read the design and the corners
@@ -656,8 +666,7 @@ def main(argv=None):
     except CheckError as error:
         print(f"startcheck: {error}", file=sys.stderr)
         return 2
-    supplies = {round(vdd, 2) for vdd in args.vdd or ()}
-    points = [(corner, vdd) for corner in corners for vdd in corner.supplies() if not supplies or vdd in supplies]
+    points = pick_supplies(corners, args.vdd)
     if not points:
         print("startcheck: no corner and supply left to run", file=sys.stderr)
         return 2

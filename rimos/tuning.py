@@ -1,5 +1,4 @@
 # VCTRL tuning check of ring3_sky130
-import argparse
 import csv
 import sys
 import time
@@ -8,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .startcheck import (BUILD, MAX_JOBS, CheckError, Design, block_tran, device_probe, harness_dc,
-                         load_corners, pick_corners, read_table, read_trace, rising_crossings, run_all,
-                         simulate)
+from .startcheck import (BUILD, CheckError, Design, block_tran, check_parser, device_probe, harness_dc,
+                         load_corners, pick_corners, pick_supplies, read_table, read_trace, rising_crossings,
+                         run_all, simulate)
 
 # Limits
 LOW = 0.70
@@ -239,14 +238,9 @@ def print_verdicts(verdicts):
 
 # Command line
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rimos.tuning")
-    parser.add_argument("netlist")
-    parser.add_argument("--corner", action="append", help="corner name from the limits file (repeatable)")
-    parser.add_argument("--vdd", action="append", type=float, help="supply in V (repeatable)")
+    parser = check_parser("python3 -m rimos.tuning", BUILD / "tuning")
     parser.add_argument("--span", nargs=2, type=float, metavar=("LOW", "HIGH"),
                         help=f"VCTRL span to simulate, default {LOW} to {HIGH} V")
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
-    parser.add_argument("--build", default=str(BUILD / "tuning"))
     args = parser.parse_args(argv)
 
     # Read the design and the corners
@@ -257,9 +251,7 @@ def main(argv=None):
     except CheckError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 2
-    supplies = {round(vdd, 2) for vdd in args.vdd or ()}
-    cases = [(corner, vdd) for corner in corners for vdd in corner.supplies(SUPPLY_SCALES)
-             if not supplies or vdd in supplies]
+    cases = pick_supplies(corners, args.vdd, SUPPLY_SCALES)
     if not cases:
         print("tuning: no corner and supply left to run", file=sys.stderr)
         return 2

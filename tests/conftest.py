@@ -1,4 +1,5 @@
 # Shared pytest set-up
+import time
 from pathlib import Path
 
 import pytest
@@ -40,3 +41,17 @@ def pytest_collection_modifyitems(config, items):
     unknown = sorted(set(misses) - found)
     if unknown and not config.getoption("keyword") and not config.getoption("markexpr"):
         raise pytest.UsageError("pending list names misses with no test: " + ", ".join(unknown))
+
+
+# Run an own check's command and show its tables
+@pytest.fixture
+def run_check(capsys):
+    def run(main, args, label, first_table):
+        started = time.monotonic()
+        code = main(args)
+        output = capsys.readouterr().out
+        with capsys.disabled():
+            print(f"\n{label}: exit {code} in {time.monotonic() - started:.0f} s")
+            print(output[output.index(first_table):])
+        return code, output
+    return run

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "caps"
 BUILD = ROOT / "build" / "ring3_sky130"
 
 
-def test_hand_case():
+def test_worked_case():
     sums = caps.loop_caps(CASES / "hand.spice", "ring3_sky130")
     assert sums["n1"] == pytest.approx(5e-15)
     assert sums["n2"] == pytest.approx(5e-15)

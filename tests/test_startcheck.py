@@ -2,7 +2,6 @@
 import csv
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -233,14 +232,9 @@ def test_command_fails_without_a_netlist(tmp_path, capsys):
 
 # End to end
 @pytest.mark.slow
-def test_end_to_end_at_tt(tmp_path, capsys):
-    started = time.monotonic()
-    code = startcheck.main([str(NETLIST), "--corner", "tt", "--vdd", "1.8", "--build", str(tmp_path)])
-    output = capsys.readouterr().out
-    seconds = time.monotonic() - started
-    with capsys.disabled():
-        print(f"\nstartcheck at tt, 1.8 V: exit {code} in {seconds:.0f} s")
-        print(output[output.index("slow ramp"):])
+def test_end_to_end_at_tt(tmp_path, run_check):
+    code, output = run_check(startcheck.main, [str(NETLIST), "--corner", "tt", "--vdd", "1.8", "--build", str(tmp_path)],
+                             "startcheck at tt, 1.8 V", "slow ramp")
 
     # Check that every run ran and every case was judged
     assert "void" not in output

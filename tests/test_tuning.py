@@ -2,7 +2,6 @@
 import csv
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -144,14 +143,9 @@ def test_command_fails_without_a_netlist(tmp_path, capsys):
 
 # End to end
 @pytest.mark.slow
-def test_end_to_end_at_tt_low_supply(tmp_path, capsys):
-    started = time.monotonic()
-    code = tuning.main([str(NETLIST), "--corner", "tt", "--vdd", "1.62", "--build", str(tmp_path)])
-    output = capsys.readouterr().out
-    seconds = time.monotonic() - started
-    with capsys.disabled():
-        print(f"\ntuning at tt, 1.62 V: exit {code} in {seconds:.0f} s")
-        print(output[output.index("sweep points"):])
+def test_end_to_end_at_tt_low_supply(tmp_path, run_check):
+    code, output = run_check(tuning.main, [str(NETLIST), "--corner", "tt", "--vdd", "1.62", "--build", str(tmp_path)],
+                             "tuning at tt, 1.62 V", "sweep points")
 
     # Check that every point ran and the corner was judged
     with open(tmp_path / "points.csv") as handle:

@@ -1,5 +1,5 @@
-* Hand case for rimos.caps: three loop nodes with known capacitors
-* Sums by hand, each capacitor counted on every loop node it touches:
+* Worked case for rimos.caps: three loop nodes with known capacitors
+* Expected sums, each capacitor counted on every loop node it touches:
 *   n1: 2f (VSS) + 1f (n2) + 0.5f (n3) + 1.5f (OUT1)            = 5.0 fF
 *   n2: 3f (VSS) + 1f (n1) + 0.25f (n3) + 0.75f (vbp)            = 5.0 fF
 *   n3: 4f (VSS) + 0.5f (n1) + 0.25f (n2) + 0.75f (VDD)

@@ -1,9 +1,9 @@
 * ring3_sky130 whose bias instance lacks a pin
 .subckt ring3_bias VDD VSS VCTRL vbp vbc
-XMPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=1
+XMPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0
 .ends
 .subckt ring3_stage VDD VSS vbp vbc in out
-XMPS x vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 m=2
+XMPS x vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=1.0
 .ends
 .subckt ring3_sky130 VDD VSS VCTRL OUT1 OUT2 OUT3
 xbias VDD VSS VCTRL vbp ring3_bias
