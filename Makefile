@@ -42,8 +42,12 @@ lef: $(BUILD)/$(BLOCK).lef
 $(BUILD)/sizing.tcl: $(DESIGN)/sizing.json rimos/layout.py
 	$(PYTHON) -m rimos layout-params $< $@
 
-$(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef &: $(BUILD)/sizing.tcl $(LAYOUT_SOURCES)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $(DESIGN)/layout/$(BLOCK).tcl < /dev/null
+# Keep Magic's output in layout.log for the loop-wire test. Magic exits 0 even when the
+# script fails, so the old views are removed first and test -s catches a failed run.
+$(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef $(BUILD)/layout.log &: $(BUILD)/sizing.tcl $(LAYOUT_SOURCES)
+	rm -f $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(DESIGN)/layout/$(BLOCK).tcl < /dev/null > $(BUILD)/layout.log 2>&1; \
+	  status=$$?; cat $(BUILD)/layout.log; exit $$status
 	test -s $(BUILD)/$(BLOCK).gds && test -s $(BUILD)/$(BLOCK).lef
 
 # Saturation table at the two headroom corners

@@ -65,22 +65,31 @@ proc pair_nets {pair stage_cell iface_cell rename} {
     return $nets
 }
 
-# Rings and margins (internal units)
+# Rings, gaps and distribution rings (internal units)
 set ring_width 70
 set ring_gap 50
-set core_margin 260
 set cell_gap 100
-
-# Distribution lines and risers
+set line_width 56
 set line_pitch 150
-set column_step 140
+set core_clearance 100
 
-# Base wire clearance above the rings and least drop below the cells
-set wire_room 300
-set wire_drop 240
+# Least metal3 and metal4 spacing
+set metal_space 60
 
-# Loop pins of the pair: both bars take metal4 at one height
+# Metal4 loop wires
+set wire_half 40
+set beside_reach 300
+
+# Keep the facing legs of a detour at the metal4 spacing
+set leg_least [expr {2 * $wire_half + $metal_space}]
+
+# Loop pins of the pair in cell coordinates
 proc loop_pins {pair} {
+    if {[dict exists $pair pins]} {
+        return [dict get $pair pins]
+    }
+
+    # Take both bars to metal4 at one height
     set bars [dict get $pair bars]
     lassign [dict get $bars in] in_x in_lo in_hi
     lassign [dict get $bars out] out_x out_lo out_hi
@@ -91,53 +100,155 @@ proc loop_pins {pair} {
     } else {
         set upper [expr {$out_lo + 60}]
     }
-    set height [dict get $pair height]
-    return [dict create in_x $in_x out_x $out_x upper $upper pin [expr {$upper + $height}]]
+    return [dict create in_x $in_x in_y $upper out_x $out_x out_y $upper]
 }
 
-# Size the block. The base-right pair is turned a quarter clockwise and the base-left
-# pair a quarter anticlockwise, so that each loop wire leaves its output and enters its
-# input the same way inside a pair; equal wire lengths then set the apex height.
-proc floorplan_size {pair_width pair_height bias_width bias_height pins line_count} {
-    global core_margin cell_gap line_pitch wire_room wire_drop
-    set w $pair_width
-    set h $pair_height
-    set in_x [dict get $pins in_x]
-    set out_x [dict get $pins out_x]
-    set pin [dict get $pins pin]
-    set gap $cell_gap
-
-    # Set the columns: base-left, gap, bias, gap, base-right
-    set left $core_margin
-    set bias_x [expr {$left + $h + $gap}]
-    set right [expr {$bias_x + $bias_width + $gap}]
-    set right [expr {$right + ($left + $right + $h - $w) % 2}]
-    set apex_x [expr {($left + $right + $h - $w) / 2}]
-
-    # Measure the horizontal runs
-    set slant_run [expr {$right + $pin - $apex_x - $out_x}]
-    set base_run [expr {$right + 2 * $pin - $left - $h}]
-
-    # Find the apex rise; deepen the base wire while the bias lacks room
-    set needed [expr {max($bias_height, $w) + 130 + max(0, $line_count - 1) * $line_pitch + 128}]
-    set drop $wire_drop
-    while 1 {
-        set base_wire [expr {2 * $drop + $w - $out_x + $in_x + $base_run}]
-        set rise [expr {$base_wire - $slant_run - $pin + $w - $in_x}]
-        if {$rise >= $needed} break
-        incr drop [expr {max(1, ($needed - $rise + 1) / 2)}]
+# Map a pair point (top edge at y = 0) through a placement {orient left bottom width height}
+proc place_point {place x y} {
+    lassign $place orient left bottom width height
+    switch $orient {
+        upright {return [list [expr {$left + $x}] [expr {$bottom + $height + $y}]]}
+        clockwise {return [list [expr {$left + $height + $y}] [expr {$bottom + $width - $x}]]}
+        anticlockwise {return [list [expr {$left - $y}] [expr {$bottom + $x}]]}
     }
-    set low [expr {$core_margin + $wire_room}]
-    set bottom [expr {$low + $drop}]
-    set width [expr {$right + $h + $core_margin}]
-    set height [expr {$bottom + $rise + $h + $core_margin}]
-    return [dict create width $width height $height left $left right $right apex_x $apex_x \
-        bias_x $bias_x bottom $bottom low $low rise $rise gap $gap \
-        line_floor [expr {$bottom + max($bias_height, $w) + 130}]]
+}
+
+proc place_box {place} {
+    lassign $place orient left bottom width height
+    if {$orient ne "upright"} {
+        lassign [list $height $width] width height
+    }
+    return [list $left $bottom [expr {$left + $width}] [expr {$bottom + $height}]]
+}
+
+proc corner_point {corner x y} {
+    global corner_place
+    return [place_point $corner_place($corner) $x $y]
+}
+
+proc manhattan {a b} {
+    lassign $a xa ya
+    lassign $b xb yb
+    return [expr {abs($xb - $xa) + abs($yb - $ya)}]
+}
+
+# Gap between two rectangles; at a corner the larger of the two gaps
+proc spacing {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {max($bx1 - $ax2, $ax1 - $bx2, $by1 - $ay2, $ay1 - $by2)}]
+}
+
+# Height minimising the larger of c1 + |y - p1| and c2 + |y - p2|
+proc balance {c1 p1 c2 p2} {
+    set apart [expr {abs($p2 - $p1)}]
+    if {$c1 >= $c2 + $apart} {return $p1}
+    if {$c2 >= $c1 + $apart} {return $p2}
+    set toward [expr {$p2 > $p1 ? 1 : -1}]
+    return [expr {$p1 + $toward * (($c2 + $apart - $c1) / 2)}]
+}
+
+# Length that a wire of Manhattan length span can take toward the target. A detour adds
+# two legs of at least leg_least each, so a smaller shortfall is left as it is.
+proc reachable {span target} {
+    global leg_least
+    set extra [expr {$target - $span}]
+    if {$extra < 2 * $leg_least} {
+        return $span
+    }
+    return [expr {$span + $extra / 2 * 2}]
+}
+
+# Place the apex upright, the right pair turned clockwise under it and the left pair
+# turned anticlockwise beside both. The left pair's height balances the two wires
+# through it, and the right pair takes the shift with the shortest equal wires.
+proc cluster_place {width height pins} {
+    global cell_gap
+    dict with pins {}
+    set best {}
+    for {set shift 0} {$shift <= max(0, $width - $height)} {incr shift} {
+        set places [dict create \
+            apex [list upright 0 0 $width $height] \
+            right [list clockwise $shift [expr {-$cell_gap - $width}] $width $height] \
+            left [list anticlockwise [expr {min(0, $shift) - $cell_gap - $height}] 0 $width $height]]
+        dict for {corner place} $places {
+            set inputs($corner) [place_point $place $in_x $in_y]
+            set outputs($corner) [place_point $place $out_x $out_y]
+        }
+
+        # Write the two wires through the left pair as c + |lift - p|
+        lassign $outputs(right) right_x right_y
+        lassign $inputs(left) left_in_x left_in_y
+        lassign $outputs(left) left_out_x left_out_y
+        lassign $inputs(apex) apex_x apex_y
+        set c1 [expr {abs($right_x - $left_in_x)}]
+        set p1 [expr {$right_y - $left_in_y}]
+        set c2 [expr {abs($apex_x - $left_out_x)}]
+        set p2 [expr {$apex_y - $left_out_y}]
+        set middle [balance $c1 $p1 $c2 $p2]
+
+        # Score the longest wire and the spread left after padding
+        foreach lift [list [expr {$middle - 1}] $middle [expr {$middle + 1}]] {
+            set spans [list [manhattan $outputs(apex) $inputs(right)] \
+                [expr {$c1 + abs($lift - $p1)}] [expr {$c2 + abs($lift - $p2)}]]
+            set target [tcl::mathfunc::max {*}$spans]
+            set lengths {}
+            foreach span $spans {
+                lappend lengths [reachable $span $target]
+            }
+            set spread [expr {$target - [tcl::mathfunc::min {*}$lengths]}]
+            set score [expr {$target + $spread}]
+            if {$best eq "" || $score < [lindex $best 0] ||
+                ($score == [lindex $best 0] && $spread < [lindex $best 1])} {
+                set best [list $score $spread $target $places $lift]
+            }
+        }
+    }
+    lassign $best score spread target places lift
+    dict set places left [lreplace [dict get $places left] 2 2 $lift]
+
+    # Find the outline of the three
+    set boxes {}
+    dict for {corner place} $places {
+        lappend boxes [place_box $place]
+    }
+    set box [list [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]] \
+        [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]] \
+        [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
+    return [dict create places $places target $target box $box]
+}
+
+# Offset from the block edge of the centre line of each ring, supplies outermost
+proc ring_offsets {shared} {
+    global ring_width ring_gap line_width line_pitch
+    set offsets [dict create VSS [expr {$ring_width / 2}] VDD [expr {$ring_width + $ring_gap + $ring_width / 2}]]
+    set offset [expr {2 * ($ring_width + $ring_gap) + $line_width / 2}]
+    foreach net $shared {
+        dict set offsets $net $offset
+        incr offset $line_pitch
+    }
+    return $offsets
+}
+
+# Margin from the block edge to the cells
+proc core_margin {line_count} {
+    global ring_width ring_gap line_width line_pitch core_clearance
+    return [expr {2 * ($ring_width + $ring_gap) + $line_width + ($line_count - 1) * $line_pitch + $core_clearance}]
+}
+
+# Size the block with the bias under the pairs. The pairs' bars leave them to the
+# north, west and east, so the south side is the one the bias leaves free.
+proc block_size {cluster bias_width bias_height line_count} {
+    global cell_gap
+    lassign [dict get $cluster box] x1 y1 x2 y2
+    set margin [core_margin $line_count]
+    set inner [expr {max($x2 - $x1, $bias_width)}]
+    return [list [expr {$inner + 2 * $margin}] [expr {$y2 - $y1 + $cell_gap + $bias_height + 2 * $margin}]]
 }
 
 # Try bias row widths and keep the smallest block
-proc bias_choose {cell specs ports pair pins line_count} {
+proc bias_choose {cell specs ports cluster line_count} {
     set best {}
     set trials {}
     foreach packing {width height} {
@@ -148,24 +259,259 @@ proc bias_choose {cell specs ports pair pins line_count} {
     foreach {microns packing} $trials {
         set plan [cell_plan $cell $specs $ports \
             [dict create row_limit [to_internal $microns] guard VSS packing $packing]]
-        set size [floorplan_size [dict get $pair width] [dict get $pair height] \
-            [dict get $plan width] [dict get $plan height] $pins $line_count]
-        set area [expr {double([dict get $size width]) * [dict get $size height]}]
+        lassign [block_size $cluster [dict get $plan width] [dict get $plan height] $line_count] width height
+        set area [expr {double($width) * $height}]
         if {$best eq "" || $area < [lindex $best 0]} {
             set best [list $area $plan "$microns um rows packed by $packing"]
         }
     }
     puts "ring3: bias tried [expr {[llength $trials] / 2}] row layouts, kept [lindex $best 2]\
-        ([format %.0f [expr {[lindex $best 0] / $::grid / $::grid}]] um2 block)"
+        ([format %.1f [expr {[lindex $best 0] / $::grid / $::grid}]] um2 block)"
     return [lindex $best 1]
 }
 
-proc paint_m3_span {x y1 y2} {
-    paint_rect m3 [expr {$x - 34}] [expr {min($y1, $y2)}] [expr {$x + 34}] [expr {max($y1, $y2)}]
+# Coordinate of a ring centre line, or of the block edge at offset 0
+proc side_at {side offset width height} {
+    switch $side {
+        north {return [expr {$height - $offset}]}
+        south {return $offset}
+        east {return [expr {$width - $offset}]}
+        west {return $offset}
+    }
 }
 
-proc paint_m3_run {y x1 x2} {
-    paint_rect m3 [expr {min($x1, $x2)}] [expr {$y - 34}] [expr {max($x1, $x2)}] [expr {$y + 34}]
+proc ring_draw {offset thickness width height} {
+    set half [expr {$thickness / 2}]
+    set x1 [expr {$offset - $half}]
+    set x2 [expr {$width - $offset + $half}]
+    set y1 [expr {$offset - $half}]
+    set y2 [expr {$height - $offset + $half}]
+    paint_rect m2 $x1 $y1 $x2 [expr {$y1 + $thickness}]
+    paint_rect m2 $x1 [expr {$y2 - $thickness}] $x2 $y2
+    paint_rect m2 $x1 $y1 [expr {$x1 + $thickness}] $y2
+    paint_rect m2 [expr {$x2 - $thickness}] $y1 $x2 $y2
+    return [list m2 $x1 $y1 $x2 [expr {$y1 + $thickness}]]
+}
+
+# Run a bar out of its cell to its ring, or to a pin at the block edge. Only an end on
+# the cell's edge with a clear way out is used, the shorter if both are.
+proc bar_route {owner net ends offset is_pin footprints width height} {
+    global ring_width metal_space
+    set own [dict get $footprints $owner]
+    set choices {}
+    foreach end $ends other [lreverse $ends] {
+        lassign $end x y
+        lassign $other xo yo
+        if {$x == $xo} {
+            set side [expr {$y > $yo ? "north" : "south"}]
+        } else {
+            set side [expr {$x > $xo ? "east" : "west"}]
+        }
+        set edge [dict get {north 3 south 1 east 2 west 0} $side]
+        if {[lindex $end [expr {$edge % 2}]] != [lindex $own $edge]} continue
+
+        set stop [side_at $side $offset $width $height]
+        set overrun [expr {$is_pin ? 0 : 34}]
+        switch $side {
+            north {set rect [list [expr {$x - 34}] $y [expr {$x + 34}] [expr {$stop + $overrun}]]}
+            south {set rect [list [expr {$x - 34}] [expr {$stop - $overrun}] [expr {$x + 34}] $y]}
+            east {set rect [list $x [expr {$y - 34}] [expr {$stop + $overrun}] [expr {$y + 34}]]}
+            west {set rect [list [expr {$stop - $overrun}] [expr {$y - 34}] $x [expr {$y + 34}]]}
+        }
+        set clear 1
+        dict for {name box} $footprints {
+            if {$name ne $owner && [spacing $rect $box] < $metal_space} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            lassign $rect x1 y1 x2 y2
+            lappend choices [list [expr {$x2 - $x1 + $y2 - $y1}] $side $rect]
+        }
+    }
+    if {[llength $choices] == 0} {
+        error "$owner: the bar of $net has no clear way to its ring"
+    }
+    lassign [lindex [lsort -integer -index 0 $choices] 0] length side rect
+    paint_rect m3 {*}$rect
+
+    # Tie to the ring, or keep the last ring width at the edge as the pin
+    lassign $rect x1 y1 x2 y2
+    set pin {}
+    if {!$is_pin} {
+        set stop [side_at $side $offset $width $height]
+        if {$side in {north south}} {
+            via2_at [expr {($x1 + $x2) / 2}] $stop
+        } else {
+            via2_at $stop [expr {($y1 + $y2) / 2}]
+        }
+    } else {
+        switch $side {
+            north {set pin [list m3 $x1 [expr {$y2 - $ring_width}] $x2 $y2]}
+            south {set pin [list m3 $x1 $y1 $x2 [expr {$y1 + $ring_width}]]}
+            east {set pin [list m3 [expr {$x2 - $ring_width}] $y1 $x2 $y2]}
+            west {set pin [list m3 $x1 $y1 [expr {$x1 + $ring_width}] $y2]}
+        }
+    }
+    return [list $rect $pin]
+}
+
+# Metal4 rectangles of a path
+proc path_rects {points} {
+    global wire_half
+    set rects {}
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+        lappend rects [list [expr {min($xa, $xb) - $wire_half}] [expr {min($ya, $yb) - $wire_half}] \
+            [expr {max($xa, $xb) + $wire_half}] [expr {max($ya, $yb) + $wire_half}]]
+    }
+    return $rects
+}
+
+# Length a path runs beside the legs of other wires, parallel and within beside_reach
+proc beside_length {points legs} {
+    global beside_reach
+    set total 0
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+        foreach leg $legs {
+            lassign $leg xc yc xd yd
+            if {$ya == $yb && $yc == $yd && abs($ya - $yc) < $beside_reach} {
+                set run [expr {min(max($xa, $xb), max($xc, $xd)) - max(min($xa, $xb), min($xc, $xd))}]
+            } elseif {$xa == $xb && $xc == $xd && abs($xa - $xc) < $beside_reach} {
+                set run [expr {min(max($ya, $yb), max($yc, $yd)) - max(min($ya, $yb), min($yc, $yd))}]
+            } else {
+                continue
+            }
+            incr total [expr {max(0, $run)}]
+        }
+    }
+    return $total
+}
+
+# Length of a leg over the cells, and its clearance from the cells' bars that run along it
+proc leg_over {leg cells} {
+    lassign $leg xa ya xb yb
+    set over 0
+    set clearance 1000000
+    foreach cell $cells {
+        lassign $cell box bars
+        lassign $box x1 y1 x2 y2
+        if {$ya == $yb} {
+            set run [expr {min(max($xa, $xb), $x2) - max(min($xa, $xb), $x1)}]
+            set inside [expr {$ya > $y1 && $ya < $y2}]
+        } else {
+            set run [expr {min(max($ya, $yb), $y2) - max(min($ya, $yb), $y1)}]
+            set inside [expr {$xa > $x1 && $xa < $x2}]
+        }
+        if {!$inside || $run <= 0} continue
+        incr over $run
+        foreach bar $bars {
+            lassign $bar xc yc xd yd
+            if {$ya == $yb && $yc == $yd &&
+                min(max($xa, $xb), max($xc, $xd)) > max(min($xa, $xb), min($xc, $xd))} {
+                set clearance [expr {min($clearance, abs($yc - $ya))}]
+            } elseif {$xa == $xb && $xc == $xd &&
+                min(max($ya, $yb), max($yc, $yd)) > max(min($ya, $yb), min($yc, $yd))} {
+                set clearance [expr {min($clearance, abs($xc - $xa))}]
+            }
+        }
+    }
+    return [list $over $clearance]
+}
+
+# List two-bend metal4 paths of the given length, best of each shape first. A better
+# path runs less beside other loop wires, then has its middle leg less over the cells,
+# farther from their bars and nearer the middle.
+proc loop_paths {from to length blocked legs outline cells} {
+    global leg_least metal_space
+    lassign $from xa ya
+    lassign $to xb yb
+    lassign $outline left bottom right top
+    set extra [expr {$length - abs($xb - $xa) - abs($yb - $ya)}]
+    set candidates {}
+    foreach axis {x y} {
+        if {$axis eq "x"} {
+            lassign [lsort -integer [list $xa $xb]] low high
+        } else {
+            lassign [lsort -integer [list $ya $yb]] low high
+        }
+
+        # List the middle-leg positions: outside the span for a detour, inside for a step
+        set middles {}
+        if {$extra >= 2 * $leg_least} {
+            lappend middles [expr {$high + $extra / 2}] [expr {$low - $extra / 2}]
+        } else {
+            for {set middle [expr {$low + $leg_least}]} {$middle <= $high - $leg_least} {incr middle 10} {
+                lappend middles $middle
+            }
+        }
+
+        foreach middle $middles {
+            set shape $axis[expr {$middle > $high ? "high" : $middle < $low ? "low" : "step"}]
+            if {$axis eq "x"} {
+                set points [list $xa $ya $middle $ya $middle $yb $xb $yb]
+            } else {
+                set points [list $xa $ya $xa $middle $xb $middle $xb $yb]
+            }
+
+            # Keep every leg long enough to be a bend and the path over the pairs
+            set usable 1
+            foreach {xc yc} [lrange $points 0 end-2] {xd yd} [lrange $points 2 end] {
+                if {abs($xd - $xc) + abs($yd - $yc) < $leg_least} {set usable 0}
+            }
+            foreach {x y} $points {
+                if {$x < $left || $x > $right || $y < $bottom || $y > $top} {set usable 0}
+            }
+            if {!$usable} continue
+
+            # Keep metal4 spacing to the other pins and wires
+            foreach rect [path_rects $points] {
+                foreach other $blocked {
+                    if {[spacing $rect $other] < $metal_space} {set usable 0}
+                }
+            }
+            if {!$usable} continue
+            lassign [leg_over [lrange $points 2 5] $cells] over clearance
+            lappend candidates [list [beside_length $points $legs] $over [expr {-$clearance}] \
+                [expr {abs(2 * $middle - $low - $high)}] $shape $points]
+        }
+    }
+
+    # Rank, then keep the best of each shape
+    foreach index {3 2 1 0} {
+        set candidates [lsort -integer -index $index $candidates]
+    }
+    set paths {}
+    set shapes {}
+    foreach candidate $candidates {
+        if {[lindex $candidate 4] ni $shapes} {
+            lappend shapes [lindex $candidate 4]
+            lappend paths [lindex $candidate 5]
+        }
+    }
+    return $paths
+}
+
+# Route the loop wires {from to pads} in order, going back to an earlier wire's next
+# path when a later wire finds none
+proc loop_routes {wires length outline cells {done {}}} {
+    if {[llength $done] == [llength $wires]} {
+        return $done
+    }
+    lassign [lindex $wires [llength $done]] from to blocked
+    set legs {}
+    foreach points $done {
+        lappend blocked {*}[path_rects $points]
+        foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+            lappend legs [list $xa $ya $xb $yb]
+        }
+    }
+    foreach points [loop_paths $from $to $length $blocked $legs $outline $cells] {
+        set routes [loop_routes $wires $length $outline $cells [concat $done [list $points]]]
+        if {[llength $routes]} {
+            return $routes
+        }
+    }
+    return {}
 }
 
 # Draw a metal4 loop wire through its corners and return its length
@@ -174,9 +520,8 @@ proc loop_wire {net points} {
     via3_at {*}[lrange $points end-1 end]
     set length 0
     set longest -1
-    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
-        paint_rect m4 [expr {min($xa, $xb) - 40}] [expr {min($ya, $yb) - 40}] \
-            [expr {max($xa, $xb) + 40}] [expr {max($ya, $yb) + 40}]
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] rect [path_rects $points] {
+        paint_rect m4 {*}$rect
         set leg [expr {abs($xb - $xa) + abs($yb - $ya)}]
         incr length $leg
         if {$leg > $longest} {
@@ -192,60 +537,10 @@ proc loop_wire {net points} {
     return $length
 }
 
-# Stack the distribution lines so no apex drop meets another net's riser
-proc line_order {shared apex_xs risers} {
-    set below [dict create]
-    foreach net $shared {
-        dict set below $net {}
-    }
-    dict for {apex_net ax} $apex_xs {
-        foreach {bias_net bx} $risers {
-            if {$apex_net ne $bias_net && abs($ax - $bx) < 140} {
-                dict lappend below $apex_net $bias_net
-            }
-        }
-    }
-
-    # Take lines bottom up once all they must clear are placed
-    set order {}
-    while {[llength $order] < [llength $shared]} {
-        set progress 0
-        foreach net $shared {
-            if {$net in $order} continue
-            set ready 1
-            foreach other [dict get $below $net] {
-                if {$other ni $order} {set ready 0}
-            }
-            if {$ready} {
-                lappend order $net
-                set progress 1
-            }
-        }
-        if {!$progress} {
-            return {}
-        }
-    }
-    return $order
-}
-
-# Map a pair point (top edge at y = 0) into the block
-proc corner_point {corner x y} {
-    global corner_place
-    lassign $corner_place($corner) orient left bottom width height
-    switch $orient {
-        upright {return [list [expr {$left + $x}] [expr {$bottom + $height + $y}]]}
-        clockwise {return [list [expr {$left + $height + $y}] [expr {$bottom + $width - $x}]]}
-        anticlockwise {return [list [expr {$left - $y}] [expr {$bottom + $x}]]}
-    }
-}
-
-# Place the pairs on the triangle round the bias and wire the block
-proc top_build {block pair_plan bias_plan pairs rename bias_nets} {
-    global ring_width ring_gap core_margin line_pitch column_step cell_gap ports \
-        stage_cell iface_cell bias_cell corner_place
-    set pins [loop_pins $pair_plan]
-    set w [dict get $pair_plan width]
-    set h [dict get $pair_plan height]
+# Place the pairs over the bias and wire the block
+proc top_build {block pair pins bias_plan pairs rename bias_nets cluster} {
+    global ring_width cell_gap line_width wire_half metal_space ports stage_cell iface_cell bias_cell corner_place
+    set bars [dict get $pair bars]
     set bias_width [dict get $bias_plan width]
     set bias_height [dict get $bias_plan height]
 
@@ -256,14 +551,12 @@ proc top_build {block pair_plan bias_plan pairs rename bias_nets} {
             lappend shared $net
         }
     }
-    set size [floorplan_size $w $h $bias_width $bias_height $pins [llength $shared]]
-    dict with size {}
+    lassign [block_size $cluster $bias_width $bias_height [llength $shared]] width height
+    set margin [core_margin [llength $shared]]
+    set offsets [ring_offsets $shared]
 
-    # Draw the pair and the bias
-    set pair [cell_draw $pair_plan [dict create in [list [dict get $pins upper]] \
-        out [list [dict get $pins upper]]]]
+    # Draw the bias
     set bias [cell_draw $bias_plan]
-    set bars [dict get $pair bars]
 
     # Order the pairs round the loop
     set apex [lindex $pairs 0]
@@ -277,211 +570,121 @@ proc top_build {block pair_plan bias_plan pairs rename bias_nets} {
         }
     }
 
-    # Set corner orientations and outlines
-    set apex_y [expr {$bottom + $rise}]
-    set corner_place(apex) [list upright $apex_x $apex_y $w $h]
-    set corner_place(right) [list clockwise $right $bottom $w $h]
-    set corner_place(left) [list anticlockwise $left $bottom $w $h]
-
-    # Assign riser columns over the outer part of each base pair, clear of its loop wire.
-    # A riser leaves the pair on metal4, across the pair's own bars, and climbs on metal3.
-    foreach corner {left right} {
-        set step 0
-        dict for {port bar} $bars {
-            set net [dict get $nets($corner) $port]
-            if {$net ni $shared} continue
-            if {$corner eq "left"} {
-                set x [expr {$left + 100 + $step}]
-            } else {
-                set x [expr {$right + $h - 100 - $step}]
-            }
-            set column($corner,$net) $x
-            incr step $column_step
-        }
-        if {$step + 100 > $h - [dict get $pins pin] - $column_step} {
-            error "no room for the distribution risers over a base pair"
-        }
+    # Centre the bias and the pairs above it between the margins
+    lassign [dict get $cluster box] x1 y1 x2 y2
+    set inner [expr {$width - 2 * $margin}]
+    set bias_left [expr {$margin + ($inner - $bias_width) / 2}]
+    set bias_top [expr {$margin + $bias_height}]
+    set dx [expr {$margin + ($inner - ($x2 - $x1)) / 2 - $x1}]
+    set dy [expr {$bias_top + $cell_gap - $y1}]
+    set footprints [dict create bias [list $bias_left $margin [expr {$bias_left + $bias_width}] $bias_top]]
+    foreach corner {apex right left} {
+        lassign [dict get $cluster places $corner] orient left bottom w h
+        set corner_place($corner) [list $orient [expr {$left + $dx}] [expr {$bottom + $dy}] $w $h]
+        dict set footprints $corner [place_box $corner_place($corner)]
     }
-
-    # Slide the bias until the lines stack
-    set order {}
-    foreach shift {0 20 -20 40 -40 60 -60 80 -80} {
-        if {abs($shift) > $cell_gap / 2} continue
-        set bias_left [expr {$bias_x + $shift}]
-        set apex_xs [dict create]
-        set risers {}
-        dict for {port bar} $bars {
-            set net [dict get $nets(apex) $port]
-            if {$net in $shared} {dict set apex_xs $net [lindex [corner_point apex [lindex $bar 0] 0] 0]}
-        }
-        dict for {port bar} [dict get $bias bars] {
-            set net [lindex $bias_nets [lsearch $ports($bias_cell) $port]]
-            if {$net in $shared} {lappend risers $net [expr {$bias_left + [lindex $bar 0]}]}
-        }
-        set order [line_order $shared $apex_xs $risers]
-        if {[llength $order] == [llength $shared]} break
-    }
-    if {[llength $order] != [llength $shared]} {
-        error "no order of the distribution lines clears the apex drops"
-    }
+    set outline [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 
     open_cell $block
 
     # Place the cells
-    foreach corner {apex right left} magic_orient {{} 90 270} {
+    foreach corner {apex right left} {
+        set magic_orient [dict get {upright {} clockwise 90 anticlockwise 270} [lindex $corner_place($corner) 0]]
         lassign [corner_point $corner 0 0] px py
         box values ${px}i ${py}i ${px}i ${py}i
         getcell [dict get $pair name] {*}$magic_orient child 0 0 parent ${px}i ${py}i
         identify x$corner
     }
-    set bias_top [expr {$bottom + $bias_height}]
     box values ${bias_left}i ${bias_top}i ${bias_left}i ${bias_top}i
     getcell $bias_cell child 0 0 parent ${bias_left}i ${bias_top}i
     identify xbias
 
-    # Draw the supply rings
-    foreach net {VSS VDD} offset [list 0 [expr {$ring_width + $ring_gap}]] {
-        set x1 $offset
-        set y1 $offset
-        set x2 [expr {$width - $offset}]
-        set y2 [expr {$height - $offset}]
-        set r $ring_width
-        paint_rect m2 $x1 $y1 $x2 [expr {$y1 + $r}]
-        paint_rect m2 $x1 [expr {$y2 - $r}] $x2 $y2
-        paint_rect m2 $x1 $y1 [expr {$x1 + $r}] $y2
-        paint_rect m2 [expr {$x2 - $r}] $y1 $x2 $y2
-        set ring_west($net) [expr {$x1 + $r / 2}]
-        set ring_east($net) [expr {$x2 - $r / 2}]
-        set ring_south($net) [expr {$y1 + $r / 2}]
-        set ring_north($net) [expr {$y2 - $r / 2}]
-        set pin_rect($net) [list m2 $x1 $y1 $x2 [expr {$y1 + $r}]]
-    }
-
-    # Stack the distribution lines
-    set line_y [dict create]
-    set index 0
-    foreach net $order {
-        dict set line_y $net [expr {$line_floor + $index * $line_pitch}]
-        incr index
-    }
-    set line_xs [dict create]
-
-    # Route the pair bars
-    foreach corner {apex right left} {
-        set orient [lindex $corner_place($corner) 0]
-        dict for {port bar} $bars {
-            lassign $bar x lo hi
-            set net [dict get $nets($corner) $port]
-            if {$port in {in out}} continue
-            lassign [corner_point $corner $x $lo] xa ya
-            lassign [corner_point $corner $x $hi] xb yb
-            if {$net in {VDD VSS}} {
-                switch $orient {
-                    upright {
-                        paint_m3_span $xa $yb [expr {$ring_north($net) + 34}]
-                        via2_at $xa $ring_north($net)
-                    }
-                    clockwise {
-                        paint_m3_run $ya $xb [expr {$ring_east($net) + 34}]
-                        via2_at $ring_east($net) $ya
-                    }
-                    anticlockwise {
-                        paint_m3_run $ya $xb [expr {$ring_west($net) - 34}]
-                        via2_at $ring_west($net) $ya
-                    }
-                }
-            } elseif {$net in $ports($block)} {
-                switch $orient {
-                    upright {
-                        paint_m3_span $xa $yb $height
-                        set pin_rect($net) [list m3 [expr {$xa - 34}] [expr {$height - $ring_width}] [expr {$xa + 34}] $height]
-                    }
-                    clockwise {
-                        paint_m3_run $ya $xb $width
-                        set pin_rect($net) [list m3 [expr {$width - $ring_width}] [expr {$ya - 34}] $width [expr {$ya + 34}]]
-                    }
-                    anticlockwise {
-                        paint_m3_run $ya $xb 0
-                        set pin_rect($net) [list m3 0 [expr {$ya - 34}] $ring_width [expr {$ya + 34}]]
-                    }
-                }
-            } elseif {[dict exists $line_y $net]} {
-                set ly [dict get $line_y $net]
-                if {$orient eq "upright"} {
-                    paint_m3_span $xa $ya [expr {$ly - 41}]
-                    via2_at $xa $ly
-                    dict lappend line_xs $net $xa
-                } else {
-                    set cx $column($corner,$net)
-                    set exit [expr {$bottom + $w + 120}]
-                    via3_at $cx $ya
-                    paint_rect m4 [expr {$cx - 40}] [expr {$ya - 40}] [expr {$cx + 40}] [expr {$exit + 40}]
-                    via3_at $cx $exit
-                    paint_m3_span $cx [expr {$exit - 41}] [expr {$ly + 41}]
-                    via2_at $cx $ly
-                    dict lappend line_xs $net $cx
-                }
-            } else {
-                error "pair port $port (net $net) has no route"
-            }
+    # Draw the supply rings and the distribution rings inside them
+    dict for {net offset} $offsets {
+        set thickness [expr {$net in {VDD VSS} ? $ring_width : $line_width}]
+        set ring_pin [ring_draw $offset $thickness $width $height]
+        if {$net in $ports($block)} {
+            set pin_rect($net) $ring_pin
         }
     }
 
-    # Route the bias bars
+    # Collect the bars with their nets
+    set routes {}
+    set cells {}
+    foreach corner {apex right left} {
+        set lines {}
+        dict for {port bar} $bars {
+            if {$port in {in out}} continue
+            lassign $bar x lo hi
+            set ends [list [corner_point $corner $x $hi] [corner_point $corner $x $lo]]
+            lappend routes $corner [dict get $nets($corner) $port] $ends
+            lappend lines [concat {*}$ends]
+        }
+        lappend cells [list [dict get $footprints $corner] $lines]
+    }
     dict for {port bar} [dict get $bias bars] {
         lassign $bar x lo hi
         set x [expr {$bias_left + $x}]
-        set net [lindex $bias_nets [lsearch $ports($bias_cell) $port]]
-        if {$net in {VDD VSS}} {
-            paint_m3_span $x $bottom [expr {$ring_south($net) - 34}]
-            via2_at $x $ring_south($net)
-        } elseif {$net in $ports($block)} {
-            paint_m3_span $x $bottom 0
-            set pin_rect($net) [list m3 [expr {$x - 34}] 0 [expr {$x + 34}] $ring_width]
-        } elseif {[dict exists $line_y $net]} {
-            set ly [dict get $line_y $net]
-            paint_m3_span $x $bias_top [expr {$ly + 41}]
-            via2_at $x $ly
-            dict lappend line_xs $net $x
-        } else {
-            error "bias port $port (net $net) has no route"
-        }
+        lappend routes bias [lindex $bias_nets [lsearch $ports($bias_cell) $port]] \
+            [list [list $x [expr {$bias_top + $hi}]] [list $x [expr {$bias_top + $lo}]]]
     }
 
-    # Draw the distribution lines. Metal3 ends of one net closer than the metal3
-    # spacing are bridged, because DRC sees them as separate shapes.
-    dict for {net xs} $line_xs {
-        set ly [dict get $line_y $net]
-        set xs [lsort -integer $xs]
-        paint_rect m2 [expr {[lindex $xs 0] - 40}] [expr {$ly - 28}] [expr {[lindex $xs end] + 40}] [expr {$ly + 28}]
-        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
-            if {$xb - $xa < 140} {
-                paint_rect m3 [expr {$xa - 34}] [expr {$ly - 41}] [expr {$xb + 34}] [expr {$ly + 41}]
+    # Route every bar out to its ring or the block edge
+    set drawn {}
+    foreach {owner net ends} $routes {
+        if {[dict exists $offsets $net]} {
+            set route [bar_route $owner $net $ends [dict get $offsets $net] 0 $footprints $width $height]
+        } elseif {$net in $ports($block)} {
+            set route [bar_route $owner $net $ends 0 1 $footprints $width $height]
+            set pin_rect($net) [lindex $route 1]
+        } else {
+            error "$owner: net $net has no ring and no pin"
+        }
+        lappend drawn $net [lindex $route 0]
+    }
+
+    # Check metal3 spacing between the routes of different nets
+    foreach {net rect} $drawn {
+        foreach {other_net other} $drawn {
+            if {$net ne $other_net && [spacing $rect $other] < $metal_space} {
+                error "the metal3 routes of $net and $other_net come closer than 0.3 um"
             }
         }
     }
 
-    # Draw the loop wires
-    set upper [dict get $pins upper]
+    # Find the loop pins in the block
     foreach corner {apex right left} {
-        set in_pin($corner) [corner_point $corner [dict get $pins in_x] $upper]
-        set out_pin($corner) [corner_point $corner [dict get $pins out_x] $upper]
+        set inputs($corner) [corner_point $corner [dict get $pins in_x] [dict get $pins in_y]]
+        set outputs($corner) [corner_point $corner [dict get $pins out_x] [dict get $pins out_y]]
     }
-    lassign $out_pin(apex) ax ay
-    lassign $in_pin(right) rx ry
+
+    # Route the loop wires round the ring
+    set wires {}
+    foreach from {apex right left} to {right left apex} {
+        set pads {}
+        foreach corner {apex right left} {
+            foreach point [list $inputs($corner) $outputs($corner)] {
+                if {$point ne $outputs($from) && $point ne $inputs($to)} {
+                    lassign $point x y
+                    lappend pads [list [expr {$x - $wire_half}] [expr {$y - $wire_half}] \
+                        [expr {$x + $wire_half}] [expr {$y + $wire_half}]]
+                }
+            }
+        }
+        lappend wires [list $outputs($from) $inputs($to) $pads]
+    }
+    set target [dict get $cluster target]
+    set routes [loop_routes $wires $target $outline $cells]
+    if {[llength $routes] == 0} {
+        error "no set of two-bend loop wires of [to_microns $target] um fits round the pairs"
+    }
+
+    # Draw the loop wires
     set lengths [dict create]
-    dict set lengths [dict get $nets(apex) out] [loop_wire [dict get $nets(apex) out] \
-        [list $ax $ay $rx $ay $rx $ry]]
-    lassign $out_pin(right) rx ry
-    lassign $in_pin(left) lx ly
-    dict set lengths [dict get $nets(right) out] [loop_wire [dict get $nets(right) out] \
-        [list $rx $ry $rx $low $lx $low $lx $ly]]
-    lassign $out_pin(left) lx ly
-    lassign $in_pin(apex) ax ay
-    dict set lengths [dict get $nets(left) out] [loop_wire [dict get $nets(left) out] \
-        [list $lx $ly $lx $ay $ax $ay]]
-    lassign $in_pin(right) rx ry
-    set triangle [list [expr {$rx - $lx}] [expr {$ay - $ry}]]
+    foreach from {apex right left} points $routes {
+        set net [dict get $nets($from) out]
+        dict set lengths $net [loop_wire $net $points]
+    }
 
     # Label the block ports in order
     foreach port $ports($block) {
@@ -496,5 +699,5 @@ proc top_build {block pair_plan bias_plan pairs rename bias_nets} {
         select clear
     }
     save
-    return [dict create width $width height $height lengths $lengths triangle $triangle]
+    return [dict create width $width height $height lengths $lengths]
 }

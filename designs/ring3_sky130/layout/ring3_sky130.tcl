@@ -68,25 +68,35 @@ set pair_plan [cell_plan $pair_cell $pair_specs $pair_ports \
     [dict create row_limit [to_internal 60] stubs {in out} ordered {in out} facing 1]]
 puts "ring3: pair [to_microns [dict get $pair_plan width]] x [to_microns [dict get $pair_plan height]] um"
 
+# Draw the pair cell and take its loop pins
+set pins [loop_pins $pair_plan]
+set pair [cell_draw $pair_plan [dict create in [list [dict get $pins in_y]] out [list [dict get $pins out_y]]]]
+if {[dict exists $pair pins]} {
+    set pins [dict get $pair pins]
+}
+
+# Place the pairs
+set cluster [cluster_place [dict get $pair width] [dict get $pair height] $pins]
+lassign [dict get $cluster box] x1 y1 x2 y2
+puts "ring3: pairs fill [to_microns [expr {$x2 - $x1}]] x [to_microns [expr {$y2 - $y1}]] um,\
+    loop wires [to_microns [dict get $cluster target]] um"
+
 # Plan the bias
 foreach instance $instances($block) {
     if {[lindex $instance 1] eq $bias_cell} {set bias_nets [lindex $instance 2]}
 }
 set bias_specs [device_specs $bias_cell]
 set line_count [llength [lsearch -all -inline -not -regexp $bias_nets {^(VDD|VSS|VCTRL)$}]]
-set bias_plan [bias_choose $bias_cell $bias_specs $ports($bias_cell) $pair_plan [loop_pins $pair_plan] \
-    $line_count]
+set bias_plan [bias_choose $bias_cell $bias_specs $ports($bias_cell) $cluster $line_count]
 puts "ring3: bias [to_microns [dict get $bias_plan width]] x [to_microns [dict get $bias_plan height]] um"
 
 # Build the block
-set top [top_build $block $pair_plan $bias_plan $pairs $rename $bias_nets]
+set top [top_build $block $pair $pins $bias_plan $pairs $rename $bias_nets $cluster]
 puts "ring3: block [to_microns [dict get $top width]] x [to_microns [dict get $top height]] um,\
     area [format %.1f [expr {[dict get $top width] * [dict get $top height] / double($grid * $grid)}]] um2"
 dict for {net length} [dict get $top lengths] {
     puts "ring3: loop wire $net [to_microns $length] um"
 }
-lassign [dict get $top triangle] base rise
-puts "ring3: loop corners span [to_microns $base] um across and [to_microns $rise] um up"
 
 # Check every cell
 foreach cell [list $pair_cell $bias_cell $block] {
