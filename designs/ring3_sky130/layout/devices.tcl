@@ -123,7 +123,8 @@ proc device_cell {name spec} {
     set contacts [merge_columns [dict get $rects ${polarity}diffc]]
     set top {}
     set bottom {}
-    foreach pad [dict get $rects polycont] {
+    set pads [expr {[dict exists $rects polycont] ? [dict get $rects polycont] : {}}]
+    foreach pad $pads {
         if {[lindex $pad 1] > 0} {lappend top $pad} else {lappend bottom $pad}
     }
     set outline {}
@@ -171,9 +172,7 @@ proc row_plan {cellname specs {facing up}} {
             set side [expr {$drain ? $facing : $away}]
             set net [dict get $spec [expr {$drain ? "d" : "s"}]]
 
-            # Start the stripe inside the contact when its single mcon sits at that end
-            set reach [expr {[dict exists $spec facing] ? -40 : 12}]
-            set from [expr {$side eq "up" ? $y2 + $reach : $y1 - $reach}]
+            set from [expr {$side eq "up" ? $y2 + 12 : $y1 - 12}]
             lappend terminals [list $net $x $side $from stripe]
             incr index
         }

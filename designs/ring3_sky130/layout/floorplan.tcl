@@ -83,26 +83,6 @@ set beside_reach 300
 # Keep the facing legs of a detour at the metal4 spacing
 set leg_least [expr {2 * $wire_half + $metal_space}]
 
-# Loop pins of the pair in cell coordinates
-proc loop_pins {pair} {
-    if {[dict exists $pair pins]} {
-        return [dict get $pair pins]
-    }
-
-    # Take both bars to metal4 at one height
-    set bars [dict get $pair bars]
-    lassign [dict get $bars in] in_x in_lo in_hi
-    lassign [dict get $bars out] out_x out_lo out_hi
-    set lo [expr {max($in_lo, $out_lo)}]
-    set hi [expr {min($in_hi, $out_hi)}]
-    if {$hi - $lo >= 140} {
-        set upper [expr {($lo + $hi) / 2}]
-    } else {
-        set upper [expr {$out_lo + 60}]
-    }
-    return [dict create in_x $in_x in_y $upper out_x $out_x out_y $upper]
-}
-
 # Map a pair point (top edge at y = 0) through a placement {orient left bottom width height}
 proc place_point {place x y} {
     lassign $place orient left bottom width height
@@ -159,6 +139,12 @@ proc reachable {span target} {
     return [expr {$span + $extra / 2 * 2}]
 }
 
+# Whether a wire running dx across and dy up can take two bends
+proc bendable {dx dy} {
+    global leg_least
+    return [expr {abs($dx) >= $leg_least && abs($dy) >= $leg_least}]
+}
+
 # Place the apex upright, the right pair turned clockwise under it and the left pair
 # turned anticlockwise beside both. The left pair's height balances the two wires
 # through it, and the right pair takes the shift with the shortest equal wires.
@@ -187,8 +173,13 @@ proc cluster_place {width height pins} {
         set p2 [expr {$apex_y - $left_out_y}]
         set middle [balance $c1 $p1 $c2 $p2]
 
-        # Score the longest wire and the spread left after padding
-        foreach lift [list [expr {$middle - 1}] $middle [expr {$middle + 1}]] {
+        # Score the longest wire and the spread left after padding. A two-bend wire needs
+        # both of its runs at least a leg long, so lifts that leave one shorter are skipped.
+        lassign $outputs(apex) apex_out_x apex_out_y
+        lassign $inputs(right) right_in_x right_in_y
+        if {!([bendable [expr {$right_in_x - $apex_out_x}] [expr {$right_in_y - $apex_out_y}]])} continue
+        for {set lift [expr {$middle - 300}]} {$lift <= $middle + 300} {incr lift 5} {
+            if {![bendable $c1 [expr {$lift - $p1}]] || ![bendable $c2 [expr {$lift - $p2}]]} continue
             set spans [list [manhattan $outputs(apex) $inputs(right)] \
                 [expr {$c1 + abs($lift - $p1)}] [expr {$c2 + abs($lift - $p2)}]]
             set target [tcl::mathfunc::max {*}$spans]

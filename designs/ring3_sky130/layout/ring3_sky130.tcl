@@ -17,6 +17,7 @@ source $sizing_file
 source $layout_dir/devices.tcl
 source $layout_dir/routing.tcl
 source $layout_dir/floorplan.tcl
+source $layout_dir/pair.tcl
 file mkdir $build_mag
 
 # List a cell's devices with renamed nets
@@ -62,18 +63,11 @@ foreach pair [lrange $pairs 1 end] {
 }
 puts "ring3: [llength $pairs] pairs, pair ports $pair_ports"
 
-# Plan the pair cell, loop input left of loop output
-set pair_specs [concat [device_specs $stage_cell] [device_specs $iface_cell $rename]]
-set pair_plan [cell_plan $pair_cell $pair_specs $pair_ports \
-    [dict create row_limit [to_internal 60] stubs {in out} ordered {in out} facing 1]]
-puts "ring3: pair [to_microns [dict get $pair_plan width]] x [to_microns [dict get $pair_plan height]] um"
-
 # Draw the pair cell and take its loop pins
-set pins [loop_pins $pair_plan]
-set pair [cell_draw $pair_plan [dict create in [list [dict get $pins in_y]] out [list [dict get $pins out_y]]]]
-if {[dict exists $pair pins]} {
-    set pins [dict get $pair pins]
-}
+set pair_specs [concat [device_specs $stage_cell] [device_specs $iface_cell $rename]]
+set pair [pair_build $pair_cell $pair_specs $pair_ports]
+set pins [dict get $pair pins]
+puts "ring3: pair [to_microns [dict get $pair width]] x [to_microns [dict get $pair height]] um"
 
 # Place the pairs
 set cluster [cluster_place [dict get $pair width] [dict get $pair height] $pins]

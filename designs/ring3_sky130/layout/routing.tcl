@@ -96,41 +96,13 @@ proc assign_tracks {intervals} {
 }
 
 # Give each metal3 net its own column
-proc assign_columns {wanted left right {ordered {}}} {
+proc assign_columns {wanted left right} {
     global column_pitch
     set slots {}
     for {set x $left} {$x <= $right} {incr x $column_pitch} {
         lappend slots $x
     }
     set columns [dict create]
-
-    # Put an ordered pair in neighbouring slots
-    if {[llength $ordered] == 2} {
-        set sum 0.0
-        foreach item $wanted {
-            if {[lindex $item 0] in $ordered} {
-                set sum [expr {$sum + [lindex $item 1]}]
-            }
-        }
-        set desired [expr {$sum / 2}]
-        set best 0
-        for {set index 1} {$index < [llength $slots] - 1} {incr index} {
-            if {abs([lindex $slots $index] + $column_pitch / 2 - $desired) <
-                abs([lindex $slots $best] + $column_pitch / 2 - $desired)} {
-                set best $index
-            }
-        }
-        dict set columns [lindex $ordered 0] [lindex $slots $best]
-        dict set columns [lindex $ordered 1] [lindex $slots [expr {$best + 1}]]
-        set slots [lreplace $slots $best [expr {$best + 1}]]
-        set kept {}
-        foreach item $wanted {
-            if {[lindex $item 0] ni $ordered} {
-                lappend kept $item
-            }
-        }
-        set wanted $kept
-    }
 
     foreach item [lsort -real -index 1 $wanted] {
         lassign $item net desired
@@ -169,33 +141,7 @@ proc via3_at {x y} {
 proc cell_plan {name specs ports options} {
     global track_pitch channel_edge column_half
     set row_limit [dict get $options row_limit]
-    set stubs [expr {[dict exists $options stubs] ? [dict get $options stubs] : {}}]
     set guard [expr {[dict exists $options guard] ? [dict get $options guard] : ""}]
-
-    # Face pfet rows toward the nfet rows. A single finger then keeps only its facing
-    # gate contact, and an even finger count takes its drains on the inner contacts.
-    set facing [expr {[dict exists $options facing] ? [dict get $options facing] : 0}]
-    set polarities {}
-    foreach spec $specs {
-        lappend polarities [string index [dict get $spec type] 0]
-    }
-    if {"n" ni $polarities} {
-        set facing 0
-    }
-    if {$facing} {
-        set faced {}
-        foreach spec $specs {
-            set polarity [string index [dict get $spec type] 0]
-            dict set spec facing [expr {$polarity eq "p" ? "down" : "up"}]
-            if {[dict get $spec fingers] == 1} {
-                dict set spec pads [expr {$polarity eq "p" ? "bottom" : "top"}]
-            } elseif {[dict get $spec fingers] % 2 == 0} {
-                dict set spec drains inner
-            }
-            lappend faced $spec
-        }
-        set specs $faced
-    }
 
     # Pack rows, p rows on top
     set pfets {}
@@ -207,9 +153,8 @@ proc cell_plan {name specs ports options} {
     foreach group [list $pfets $nfets] polarity {p n} {
         if {[llength $group] == 0} continue
         set mode [expr {[dict exists $options packing] ? [dict get $options packing] : "width"}]
-        set side [expr {$facing && $polarity eq "p" ? "down" : "up"}]
         foreach members [pack_rows $name $group $row_limit $mode] {
-            lappend rows [row_plan $name $members $side]
+            lappend rows [row_plan $name $members]
         }
     }
 
@@ -253,8 +198,7 @@ proc cell_plan {name specs ports options} {
             error "cell $name: port $port has no terminal"
         }
     }
-    set ordered [expr {[dict exists $options ordered] ? [dict get $options ordered] : {}}]
-    set columns [assign_columns $wanted [expr {$x0 + $column_half}] [expr {$width - $column_half}] $ordered]
+    set columns [assign_columns $wanted [expr {$x0 + $column_half}] [expr {$width - $column_half}]]
     dict for {net x} $columns {
         set width [expr {max($width, $x + $column_half + 20)}]
     }
@@ -328,13 +272,12 @@ proc cell_plan {name specs ports options} {
         }
         set lo [expr {[tcl::mathfunc::min {*}$ys] - 41}]
         set hi [expr {[tcl::mathfunc::max {*}$ys] + 41}]
-        set least [expr {$net in $stubs ? 180 : 360}]
-        if {$hi - $lo < $least} {
+        if {$hi - $lo < 360} {
             set mid [expr {($hi + $lo) / 2}]
-            set lo [expr {$mid - $least / 2}]
-            set hi [expr {$mid + $least / 2}]
+            set lo [expr {$mid - 180}]
+            set hi [expr {$mid + 180}]
         }
-        if {$net in $ports && $net ni $stubs} {
+        if {$net in $ports} {
             set lo $bottom
             set hi 0
         }
@@ -343,14 +286,14 @@ proc cell_plan {name specs ports options} {
             dict set bars $net [list $x $lo $hi]
         }
     }
-    return [dict create name $name ports $ports stubs $stubs guard $guard rows $rows \
+    return [dict create name $name ports $ports guard $guard rows $rows \
         x0 $x0 width $width bottom $bottom height [expr {-$bottom}] row_y $row_y \
         columns $columns spans $spans bars $bars \
         channel_terms $channel_terms channel_tracks $channel_tracks track_y $track_y]
 }
 
-# Draw a planned cell; extend names heights that bars must also reach
-proc cell_draw {plan {extend {}}} {
+# Draw a planned cell
+proc cell_draw {plan} {
     global column_half
     dict with plan {}
 
@@ -425,13 +368,6 @@ proc cell_draw {plan {extend {}}} {
     # Draw the columns
     dict for {net span} $spans {
         lassign $span x lo hi
-        if {[dict exists $extend $net]} {
-            foreach target [dict get $extend $net] {
-                set lo [expr {min($lo, $target - 41)}]
-                set hi [expr {max($hi, $target + 41)}]
-            }
-            dict set bars $net [list $x $lo $hi]
-        }
         dict for {key ty} $track_y {
             if {[lindex $key 2] eq $net} {via2_at $x $ty}
         }

@@ -1,0 +1,396 @@
+# Stage and interface pair cell
+
+# Nets each pair device must have, terminal by terminal
+set pair_topology {
+    MPS {d x g vbp s VDD b VDD}
+    MPC {d out g vbc s x b VDD}
+    MD {d out g in s VSS b VSS}
+    MCL {d out g out s VSS b VSS}
+    MRN {d iface_m g out s VSS b VSS}
+    MRC {d iface_r g iface_vcn s iface_m b VSS}
+    MRP {d iface_r g vbp s VDD b VDD}
+    MON {d iface_out g iface_r s VSS b VSS}
+    MOP {d iface_out g iface_r s VDD b VDD}
+}
+
+# Contact sides and gate pads: facing is where a device's drain mcons sit
+set pair_options {
+    MPS {facing down pads top}
+    MPC {facing down pads top}
+    MD {facing up drains inner}
+    MCL {facing up pads top}
+    MRN {facing up drains inner}
+    MRC {facing up drains inner}
+    MRP {facing down drains inner pads top}
+    MON {facing up drains inner pads top}
+    MOP {facing down drains inner pads none}
+}
+
+# Rule values (internal units)
+set pair_rule [dict create diff_space 54 li_space 34 li_half 17 well_ndiff 68 well_pdiff 36 \
+    poly_diff 15 poly_pad 10 tap_gap 60 bar_pitch 130 bar_half 34]
+
+# Paint in pair coordinates
+proc pp {layer x1 y1 x2 y2} {
+    global pair_dx pair_dy
+    paint_rect $layer [expr {min($x1, $x2) + $pair_dx}] [expr {min($y1, $y2) + $pair_dy}] \
+        [expr {max($x1, $x2) + $pair_dx}] [expr {max($y1, $y2) + $pair_dy}]
+}
+
+proc pp_mcon {x y} {
+    pp mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    pp m1 [expr {$x - 23}] [expr {$y - 29}] [expr {$x + 23}] [expr {$y + 29}]
+}
+
+proc pp_m1 {x1 y1 x2 y2} {
+    pp m1 [expr {$x1 - 23}] [expr {$y1 - 23}] [expr {$x2 + 23}] [expr {$y2 + 23}]
+}
+
+# Stack from m1 up to m2 or m3 at a point, with via sizes as Magic draws them
+proc pp_stack {x y {top m3}} {
+    pp via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    pp m1 [expr {$x - 26}] [expr {$y - 38}] [expr {$x + 26}] [expr {$y + 38}]
+    pp m2 [expr {$x - 32}] [expr {$y - 40}] [expr {$x + 32}] [expr {$y + 40}]
+    if {$top eq "m2"} return
+    pp_via2 $x $y
+}
+
+proc pp_via2 {x y} {
+    pp m2 [expr {$x - 32}] [expr {$y - 40}] [expr {$x + 32}] [expr {$y + 40}]
+    pp via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    pp m3 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
+}
+
+# Tap strip under a metal1 rail, contacts along its length
+proc pp_tap {x1 x2 yc polarity} {
+    set contact [expr {$polarity eq "p" ? "psc" : "nsc"}]
+    set diffusion [expr {$polarity eq "p" ? "psd" : "nsd"}]
+    pp $diffusion $x1 [expr {$yc - 17}] $x2 [expr {$yc + 17}]
+    pp $contact [expr {$x1 + 24}] [expr {$yc - 17}] [expr {$x2 - 24}] [expr {$yc + 17}]
+    pp li [expr {$x1 + 8}] [expr {$yc - 17}] [expr {$x2 - 8}] [expr {$yc + 17}]
+    pp m1 [expr {$x1 + 8}] [expr {$yc - 35}] [expr {$x2 - 8}] [expr {$yc + 35}]
+    for {set x [expr {$x1 + 40}]} {$x + 57 <= $x2} {incr x 72} {
+        pp mcon $x [expr {$yc - 17}] [expr {$x + 34}] [expr {$yc + 17}]
+    }
+}
+
+# Generate the pair devices and check their nets against the fixed topology
+proc pair_devices {name specs} {
+    global pair_topology pair_options
+    set found [dict create]
+    foreach spec $specs {
+        set device [dict get $spec name]
+        if {![dict exists $pair_topology $device]} {
+            error "pair cell: device $device has no place in the pair"
+        }
+        dict for {terminal net} [dict get $pair_topology $device] {
+            if {[dict get $spec $terminal] ne $net} {
+                error "pair cell: $device $terminal is on [dict get $spec $terminal], the pair needs $net"
+            }
+        }
+        set spec [dict merge $spec [dict get $pair_options $device]]
+        dict set found $device [dict merge [device_cell ${name}_$device $spec] \
+            [dict create cell ${name}_$device spec $spec]]
+    }
+    if {[dict size $found] != [dict size $pair_topology]} {
+        error "pair cell: expected [dict size $pair_topology] devices, found [dict size $found]"
+    }
+    return $found
+}
+
+# Geometry of a placed device in pair coordinates
+proc dev_x {dev index} {
+    lassign [lindex [dict get $dev contacts] $index] x1 y1 x2 y2
+    return [expr {[dict get $dev x] + ($x1 + $x2) / 2}]
+}
+
+proc dev_contact {dev index} {
+    lassign [lindex [dict get $dev contacts] $index] x1 y1 x2 y2
+    set x [dict get $dev x]
+    set y [dict get $dev y]
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+proc dev_diff {dev} {
+    lassign [dict get $dev diffusion] x1 y1 x2 y2
+    set x [dict get $dev x]
+    set y [dict get $dev y]
+    return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+proc dev_pads {dev side} {
+    set pads {}
+    foreach pad [dict get $dev $side] {
+        lassign $pad x1 y1 x2 y2
+        lappend pads [list [expr {[dict get $dev x] + $x1}] [expr {[dict get $dev y] + $y1}] \
+            [expr {[dict get $dev x] + $x2}] [expr {[dict get $dev y] + $y2}]]
+    }
+    return [lsort -integer -index 0 $pads]
+}
+
+# Mcon on the top or bottom end of a contact column, as the generator sets it
+proc contact_end {dev index side} {
+    lassign [dev_contact $dev $index] x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    return [list $x [expr {$side eq "top" ? $y2 - 34 : $y1 + 34}]]
+}
+
+# Strap the gate pads of one side on li from x_from to x_to
+proc pad_strap {dev side x_from x_to} {
+    set pads [dev_pads $dev $side]
+    lassign [lindex $pads 0] px1 py1 px2 py2
+    set left [expr {min($x_from, [lindex $pads 0 0] - 16)}]
+    set right [expr {max($x_to, [lindex $pads end 2] + 16)}]
+    pp li $left $py1 $right $py2
+    return [list $py1 $py2]
+}
+
+# Place the devices, wire the pair and return its plan
+proc pair_build {name specs ports} {
+    global pair_rule pair_dx pair_dy
+    dict with pair_rule {}
+    set devs [pair_devices $name $specs]
+    set pair_dx 0
+    set pair_dy 0
+
+    # Place the nfet row, diffusion tops on y = 0
+    set place [dict create]
+    foreach device {MD MCL MRN MRC MON} {
+        lassign [dict get $devs $device diffusion] dx1 dy1 dx2 dy2
+        dict set devs $device y [expr {-$dy2}]
+    }
+    dict set devs MD x [expr {-[lindex [dict get $devs MD diffusion] 0]}]
+    lassign [dev_diff [dict merge [dict get $devs MCL] {x 0 y 0}]] mx1
+    dict set devs MCL x [expr {[lindex [dev_diff [dict get $devs MD]] 2] + $diff_space - $mx1}]
+
+    # MRN sits right of its gate link, which passes beside MCL
+    set mcl_source [lindex [dev_contact [dict get $devs MCL] 1] 2]
+    set link_x1 [expr {$mcl_source + 16 + $li_space}]
+    set link_x2 [expr {$link_x1 + 2 * $li_half}]
+    lassign [lindex [dict get $devs MRN contacts] 0] cx1
+    dict set devs MRN x [expr {$link_x2 + $li_space + 16 - $cx1}]
+
+    # MRC clears MRN by the diffusion spacing; its gate link lies to its right
+    lassign [dict get $devs MRC diffusion] rx1
+    dict set devs MRC x [expr {[lindex [dev_diff [dict get $devs MRN]] 2] + $diff_space - $rx1}]
+    set vcn_x1 [expr {[lindex [dev_contact [dict get $devs MRC] end] 2] + 16 + $li_space}]
+    set vcn_x2 [expr {$vcn_x1 + 2 * $li_half}]
+    lassign [lindex [dict get $devs MON contacts] 0] ox1
+    dict set devs MON x [expr {$vcn_x2 + $li_space + 16 - $ox1}]
+
+    # Lower pfet level: MPC over MD, MOP over MON. The generator's n-well reaches 0.31 um
+    # below a pfet's diffusion, and MPC's gate end must clear MD's gate pads.
+    set md_pad [lindex [dev_pads [dict get $devs MD] top] 0 3]
+    set lower [expr {max($well_ndiff + 64, $md_pad + $poly_pad + 42 + 32)}]
+    foreach device {MPC MOP} {
+        dict set devs $device y [expr {$lower - [lindex [dict get $devs $device diffusion] 1]}]
+    }
+    dict set devs MPC x [expr {[dev_x [dict get $devs MD] 1] - [dev_x [dict merge [dict get $devs MPC] {x 0}] 0]}]
+    dict set devs MOP x [dict get $devs MON x]
+
+    # Upper pfet level: MPS over MPC, x contacts lined up, MRP to its right
+    set pad_top [lindex [dev_pads [dict get $devs MPC] top] 0 3]
+    set upper [expr {$pad_top + $poly_pad + 42 + 36}]
+    foreach device {MPS MRP} {
+        dict set devs $device y [expr {$upper - [lindex [dict get $devs $device diffusion] 1]}]
+    }
+    dict set devs MPS x [expr {[dev_x [dict get $devs MPC] 3] - [dev_x [dict merge [dict get $devs MPS] {x 0}] 2]}]
+    lassign [dict get $devs MRP diffusion] px1
+    set mrp_x [expr {[lindex [dev_diff [dict get $devs MPS]] 2] + $diff_space - $px1}]
+    set clear_x [expr {[dev_x [dict get $devs MRN] 3] + 60 - [dev_x [dict merge [dict get $devs MRP] {x 0}] 1]}]
+    dict set devs MRP x [expr {max($mrp_x, $clear_x)}]
+
+    # Find the extents
+    set mps_pad [lindex [dev_pads [dict get $devs MPS] top] 0 3]
+    set vdd_y [expr {$mps_pad + $poly_pad + $tap_gap + 17}]
+    set low 0
+    foreach device {MD MCL MRN MRC MON} {
+        foreach pad [dev_pads [dict get $devs $device] bottom] {
+            set low [expr {min($low, [lindex $pad 1])}]
+        }
+    }
+    set vss_y [expr {$low - $poly_pad - $tap_gap - 17}]
+    set in_x [expr {[lindex [dev_diff [dict get $devs MD]] 0] - $li_space - 16 - $li_half}]
+    set left [expr {$in_x - 90}]
+    set bars_x [expr {[lindex [dev_diff [dict get $devs MRN]] 2] + 60}]
+    set bar_names {VSS vbc vbp VDD iface_vcn iface_out}
+    set right [expr {$bars_x + ([llength $bar_names] - 1) * $bar_pitch + $bar_half + 40}]
+    foreach device {MON MOP MRP} {
+        set right [expr {max($right, [lindex [dev_diff [dict get $devs $device]] 2] + 80)}]
+    }
+    set top [expr {$vdd_y + 35 + 40}]
+    set bottom [expr {$vss_y - 35 - 40}]
+
+    # Shift so that the cell's top left corner is the origin
+    set pair_dx [expr {-$left}]
+    set pair_dy [expr {-$top}]
+    open_cell $name
+
+    # Place the devices
+    dict for {device dev} $devs {
+        set x [expr {[dict get $dev x] + $pair_dx}]
+        set y [expr {[dict get $dev y] + $pair_dy}]
+        box values ${x}i ${y}i ${x}i ${y}i
+        getcell [dict get $dev cell] child 0 0 parent ${x}i ${y}i
+    }
+    foreach device [dict keys $devs] {
+        set $device [dict get $devs $device]
+    }
+
+    # Rails and taps
+    pp_tap [expr {$left + 40}] [expr {$right - 40}] $vss_y p
+    pp_tap [expr {[lindex [dev_diff $MPS] 0] - 60}] [expr {[lindex [dev_diff $MOP] 2] + 60}] $vdd_y n
+    pp m1 [expr {$left + 40}] [expr {$vdd_y - 35}] [expr {$right - 40}] [expr {$vdd_y + 35}]
+    set well_x1 [expr {[lindex [dev_diff $MPS] 0] - 60 - 36}]
+    set well_x2 [expr {[lindex [dev_diff $MOP] 2] + 60 + 36}]
+    pp nwell $well_x1 $well_ndiff $well_x2 [expr {$vdd_y + 17 + 36}]
+
+    # Source drops to the rails
+    foreach {device contacts side rail} [list MD {0 2 4 6} bottom $vss_y MCL {1} bottom $vss_y \
+        MRN {0 2} bottom $vss_y MON {0} bottom $vss_y MPS {1 3} top $vdd_y MRP {0 2} top $vdd_y \
+        MOP {0} top $vdd_y] {
+        foreach index $contacts {
+            lassign [contact_end [set $device] $index $side] x y
+            pp_m1 $x $y $x $rail
+        }
+    }
+
+    # Output bus over MD's top gate pads. The drain and source mcons of a short contact
+    # are too close for a bus at mcon height.
+    set drains {}
+    foreach index {1 3 5} {lappend drains [contact_end $MD $index top]}
+    lappend drains [contact_end $MCL 0 top]
+    lassign [lindex [dev_pads $MD top] 0] px1 py1 px2 py2
+    set bus_y [expr {($py1 + $py2) / 2}]
+    pp_m1 [lindex $drains 0 0] $bus_y [lindex $drains end 0] $bus_y
+    foreach drain $drains {
+        lassign $drain x y
+        pp_m1 $x $y $x $bus_y
+    }
+    foreach index {0 2} {
+        lassign [contact_end $MPC $index bottom] x y
+        pp_m1 $x $bus_y $x $y
+    }
+
+    # Tie MCL's gate to its drain on li
+    lassign [dev_contact $MCL 0] cx1 cy1 cx2 cy2
+    lassign [lindex [dev_pads $MCL top] 0] gx1 gy1 gx2 gy2
+    pp li [expr {$cx1 - 16}] $cy2 [expr {$cx2 + 16}] $gy2
+    pp li [expr {$cx1 - 16}] $gy1 [expr {$gx2 + 16}] $gy2
+
+    # Strap MRN's gate to MCL's pad, round its left side
+    lassign [pad_strap $MRN top [expr {$gx1 - 16}] $link_x2] ty1 ty2
+    lassign [pad_strap $MRN bottom $link_x1 $link_x2] by1 by2
+    pp li $link_x1 $by1 $link_x2 $ty2
+
+    # Strap MD's gate round its left side and take the input pin there
+    set md_left [expr {$in_x - $li_half}]
+    lassign [pad_strap $MD top $md_left $md_left] ty1 ty2
+    lassign [pad_strap $MD bottom $md_left $md_left] by1 by2
+    pp li $md_left $by1 [expr {$in_x + $li_half}] $ty2
+    set in_y [expr {($ty1 + $by2) / 2}]
+    pp_mcon $in_x $in_y
+    pp_stack $in_x $in_y
+
+    # Output pin on the bus end over MCL
+    set out_x [lindex $drains end 0]
+    pp_stack $out_x $bus_y
+
+    # Join the stack node x between MPC and MPS
+    set x_low [lindex [contact_end $MPC 1 top] 1]
+    set x_high [lindex [contact_end $MPS 0 bottom] 1]
+    set x_mid [expr {($x_low + $x_high) / 2}]
+    foreach point [list [contact_end $MPC 1 top] [contact_end $MPC 3 top] \
+        [contact_end $MPS 0 bottom] [contact_end $MPS 2 bottom]] {
+        lassign $point x y
+        pp_m1 $x $y $x $x_mid
+    }
+    pp_m1 [lindex [contact_end $MPS 0 bottom] 0] $x_mid [lindex [contact_end $MPC 3 top] 0] $x_mid
+
+    # Join MRN's drains to MRC's sources down the shared side
+    lassign [contact_end $MRN 1 top] ax ay
+    lassign [contact_end $MRN 3 top] bx by
+    pp_m1 $ax $ay $bx $by
+    lassign [contact_end $MRC 0 bottom] cx cy
+    lassign [contact_end $MRC 2 bottom] dx dy
+    pp_m1 $bx $by $bx $cy
+    pp_m1 $bx $cy $dx $dy
+
+    # Strap MRC's gate round its right side
+    lassign [pad_strap $MRC top $vcn_x1 $vcn_x2] ty1 ty2
+    lassign [pad_strap $MRC bottom $vcn_x1 $vcn_x2] by1 by2
+    pp li $vcn_x1 $by1 $vcn_x2 $ty2
+    set vcn_y [expr {($ty1 + $by2) / 2}]
+    pp_mcon [expr {($vcn_x1 + $vcn_x2) / 2}] $vcn_y
+
+    # Restoring node r: MRP drain down to MRC drain and the inverter gate
+    lassign [contact_end $MRP 1 bottom] rx ry
+    lassign [contact_end $MRC 1 top] sx sy
+    lassign [lindex [dev_pads $MON top] 0] mx1 my1 mx2 my2
+    set r_y [expr {($my1 + $my2) / 2}]
+    set tap_x [dev_x $MON 0]
+    pp_m1 $rx $ry $rx $r_y
+    pp_m1 $sx $sy $sx $r_y
+    pp_m1 [expr {min($rx, $sx)}] $r_y $tap_x $r_y
+    pp_mcon $tap_x $r_y
+    pp li [expr {$tap_x - 17}] $my1 [expr {$mx2 + 16}] $my2
+
+    # Carry the inverter gate poly up into MOP
+    set gate_x [expr {($mx1 + $mx2) / 2}]
+    pp poly [expr {$gate_x - 15}] $my2 [expr {$gate_x + 15}] [lindex [dev_diff $MOP] 1]
+
+    # Inverter drains
+    lassign [contact_end $MON 1 top] ix iy
+    lassign [contact_end $MOP 1 bottom] jx jy
+    pp_m1 $ix $iy $jx $jy
+
+    # Port bars on metal3, each net taken up at its own point
+    set bars [dict create]
+    set index 0
+    foreach net $bar_names {
+        set x [expr {$bars_x + $index * $bar_pitch}]
+        pp m3 [expr {$x - $bar_half}] $bottom [expr {$x + $bar_half}] $top
+        dict set bars $net [list [expr {$x + $pair_dx}] [expr {$bottom + $pair_dy}] [expr {$top + $pair_dy}]]
+        dict set bar_x $net $x
+        incr index
+    }
+    set vbp_pad [lindex [dev_pads $MRP top] end]
+    set vbc_pad [lindex [dev_pads $MPC top] end]
+    lassign [pad_strap $MPS top [lindex [dev_pads $MPS top] 0 0] [lindex $vbp_pad 2]] py1 py2
+    pad_strap $MRP top [lindex [dev_pads $MPS top] 0 0] [lindex $vbp_pad 2]
+    set vbp_at [list [expr {[lindex $vbp_pad 2] - 60}] [expr {($py1 + $py2) / 2}]]
+    set vbc_x [expr {[dev_x $MPC 3] + 80}]
+    lassign [pad_strap $MPC top [lindex [dev_pads $MPC top] 0 0] [expr {$vbc_x + 17}]] cy1 cy2
+    set vbc_at [list $vbc_x [expr {($cy1 + $cy2) / 2}]]
+    foreach {net at contact} [list vbp $vbp_at 1 vbc $vbc_at 1 \
+        VSS [list [dict get $bar_x VSS] $vss_y] 0 VDD [list [dict get $bar_x VDD] $vdd_y] 0 \
+        iface_vcn [list [expr {($vcn_x1 + $vcn_x2) / 2}] $vcn_y] 0 \
+        iface_out [list $ix [expr {($iy + $jy) / 2}]] 0] {
+        lassign $at x y
+        if {$contact} {pp_mcon $x $y}
+        pp_stack $x $y m2
+        set bx [dict get $bar_x $net]
+        pp m2 [expr {min($x, $bx) - 32}] [expr {$y - 32}] [expr {max($x, $bx) + 32}] [expr {$y + 32}]
+        pp_via2 $bx $y
+    }
+
+    # Label the ports
+    foreach net $bar_names {
+        lassign [dict get $bars $net] x lo hi
+        box values [expr {$x - $bar_half}]i ${lo}i [expr {$x + $bar_half}]i ${hi}i
+        label $net c m3
+    }
+    foreach {net x y} [list in $in_x $in_y out $out_x $bus_y] {
+        pp m3 [expr {$x - 33}] [expr {$y - 75}] [expr {$x + 33}] [expr {$y + 75}]
+        box values [expr {$x + $pair_dx - 33}]i [expr {$y + $pair_dy - 33}]i \
+            [expr {$x + $pair_dx + 33}]i [expr {$y + $pair_dy + 33}]i
+        label $net c m3
+    }
+    save
+    set pins [dict create in_x [expr {$in_x + $pair_dx}] in_y [expr {$in_y + $pair_dy}] \
+        out_x [expr {$out_x + $pair_dx}] out_y [expr {$bus_y + $pair_dy}]]
+    puts "ring3: pair pins in [to_microns [dict get $pins in_x]] [to_microns [dict get $pins in_y]],\
+        out [to_microns [dict get $pins out_x]] [to_microns [dict get $pins out_y]] um"
+    return [dict create name $name width [expr {$right - $left}] height [expr {$top - $bottom}] \
+        bars $bars pins $pins ports $ports]
+}
