@@ -3,9 +3,12 @@ Design review table
 
 This table carries each finding of the architecture's design review into the project, with the case that
 fails, how serious it is, what the design does about it, and the test, run or pending row that covers it.
-Rows C1 to C3 are the cases of the second review of the plan. Figures name the run that made them;
-"the sign-off run" is ``signoff run signoff/ring3_sky130.toml`` on the extracted netlist of the committed
-sizing and layout script, run on 2026-12-25 after the interface input MRN went to three fingers.
+Rows C1 to C3 are the cases of the second review of the plan, and rows I1 to I7 those of its review
+of the interface change. Figures name the run that made them. "The sign-off run" is ``signoff run
+signoff/ring3_sky130.toml`` on the extracted netlist of the committed sizing and layout script, run on
+2026-12-25 after the pair cell was redrawn and the bias moved beside the pairs. "The earlier sign-off
+run" is the same command on the first layout, run on 2026-12-25 after the interface input MRN went to
+three fingers.
 
 .. list-table::
    :header-rows: 1
@@ -59,25 +62,28 @@ sizing and layout script, run on 2026-12-25 after the interface input MRN went t
      - k is 6 with a 0.84/0.15 µm clamp, and the interface input MRN is three fingers of 1.68/0.15 µm
        so that its trip point sits far enough below the clamp level (section Interface trip margin).
        All 40 samples at tt meet the start-up row. At ss, -40 °C, 1.62 V one sample of 40 still misses:
-       the ring runs, but OUT1 stays low (the sign-off run).
+       the ring runs, but OUT3 rises to 1.04 V only (sample 4, the sign-off run).
      - ``startup_mc`` and ``startup_mc_cold`` rows, listed as unmet in ``signoff/pending``
    * - R6
      - At a 0.7 V clamp level a 200 MHz stage needs about 23 µA, which breaks the current budget.
      - serious
      - The clamp level is taken as simulated (0.79 V at tt, 0.83 V at ss, -40 °C). The stage runs at
-       6.9 µA at tt, and the supply current is judged at 1.98 V at every corner: at most 112.4 µA, at
+       6.9 µA at tt, and the supply current is judged at 1.98 V at every corner: at most 112.6 µA, at
        ff, 125 °C (the sign-off run). The stage current is also why the frequency misses (R7).
      - ``supply_current`` row
    * - R7
      - Loop-wire capacitance that the sizing never sees pulls the extracted frequency 15 to 35 % low.
      - serious
-     - The case holds, and worse than the review says: 205.0 MHz at tt on the schematic and 121.0 MHz
-       on the extracted netlist (the sign-off run), 41 % low. Each loop node carries 12.9 to 13.3 fF of
-       wiring after the pair cell was rewired (caps bench; spread 2.4 %, so the cap_balance row is
-       met). The row stays unmet; the analysis and the attempts are in the section below. The wire
-       model in the sizing comes with the tool.
-     - ``freq_typ`` row, listed as unmet in ``signoff/pending``; ``cap_balance`` row (caps bench);
-       ``rimos:tool:sizing``
+     - The case held, and worse than the review said: the first layout carried 12.9 to 13.3 fF of
+       wiring on each loop node and ran at 121.0 MHz at tt extracted against 205.0 MHz on the
+       schematic (the earlier sign-off run). The pair cell now has a fixed arrangement of its own, and
+       the bias sits below the pairs, so each loop node carries 5.5 to 5.6 fF (spread 0.8 %) and the
+       block runs at 164.5 MHz at tt extracted (the sign-off run). The sizing is still the one made
+       for the first layout, so the row stays unmet; the analysis and the attempts are in the section
+       below, and the split of the wiring in the loop-wiring document. The wire model in the sizing
+       comes with the tool.
+     - ``freq_typ`` row, listed as unmet in ``signoff/pending``; ``cap_balance`` row and the
+       project's ``loop_wiring`` row (caps bench); ``rimos:tool:sizing``
    * - R8
      - Sign-off of both kits, the faults and the study overrun the 60-minute CI limit.
      - moderate
@@ -127,6 +133,54 @@ sizing and layout script, run on 2026-12-25 after the interface input MRN went t
        1.98 V on the schematic and passes (``make own`` on 2026-12-25). Outside the range nothing is
        checked.
      - ``python3 -m rimos.tuning`` (``make own``)
+   * - I1
+     - A pfet gated by a loop node with its source on VDD draws a charge from the node that follows VDD
+       one for one, and a cascode does not remove it.
+     - serious
+     - The block as built has no such device. Only MD, MCL and MRN are gated by a loop node, and all
+       three are nfets with their sources on VSS. The interface's own pushing bench with an ideal
+       stage current is not built yet; until then the block's pushing row covers the sum (2.91 %/V at
+       most, the sign-off run).
+     - ``tests/test_interface_rules.py``; ``pushing`` row
+   * - I2
+     - At VCTRL = 0.85 V the converter carries 1.7 times its current at the nominal point, and ff,
+       -40 °C overtakes ff, 125 °C.
+     - moderate
+     - The supply-current row stays at the specification's nominal VCTRL. The tuning check does not
+       print the supply current at each VCTRL point yet, and the datasheet is not written yet.
+     - ``python3 -m rimos.tuning`` (``make own``); ``rimos:views:datasheet``
+   * - I3
+     - A ratioed interface loads the loop node with more gate than one discharge device.
+     - moderate
+     - MRN (three fingers of 1.68/0.15 µm) has 0.756 µm² of gate on the loop node, equal to MD (six
+       fingers of 0.84/0.15 µm).
+     - ``tests/test_interface_rules.py``
+   * - I4
+     - Moving the bias aside shortens only the loop wire; the pair cell's own wiring keeps each node
+       near 10 fF.
+     - serious
+     - The pair cell is redrawn as well. Each loop node carries 5.5 to 5.6 fF of wiring, loop wire
+       and pair cell together (the sign-off run). The sizing does not count it yet.
+     - caps bench; ``loop_wiring`` row (at most 8 fF); ``rimos:tool:sizing``
+   * - I5
+     - A budget that leaves out the wiring on r and counts the output loads at 200 MHz understates the
+       supply current of a block sized for 200 MHz.
+     - serious
+     - The block is not resized yet, so the case is not met or failed by it. Today's block draws
+       112.6 µA at ff, 125 °C, 1.98 V (the sign-off run).
+     - ``supply_current`` row; ``rimos:tool:sizing``
+   * - I6
+     - With input and output pins apart, a triangle of fixed proportions gives unequal loop wires.
+     - minor
+     - The pairs are placed from the pin offsets and short wires are padded. The layout script prints
+       the three lengths (7.090, 7.090 and 6.745 µm), and a test holds them within 0.5 µm.
+     - ``tests/test_layout.py``; ``cap_balance`` row
+   * - I7
+     - The plan's current split gave the output inverters more crowbar current than their total.
+     - minor
+     - The plan's table is corrected. The project has no bench of its own that splits the supply
+       current by branch yet.
+     - ``supply_current`` row
 
 Interface trip margin
 ---------------------
@@ -200,9 +254,11 @@ The counts are the failing samples of 40 at tt and at ss, -40 °C, 1.62 V.
      - 205.0 MHz at tt; adopted
 
 On the extracted netlist with the rewired pair cell, MRN at three fingers passes all 40 samples at tt
-and fails one of 40 at ss, -40 °C, 1.62 V (the sign-off run). In that sample the loop node n1 peaks at
-0.80 V and r only falls to 0.95 V, so OUT1 stays low. ``startup_mc_cold`` stays open in
-``signoff/pending`` with that figure.
+and fails one of 40 at ss, -40 °C, 1.62 V (the earlier sign-off run). In that sample the loop node n1
+peaks at 0.80 V and r only falls to 0.95 V, so OUT1 stays low. With the redrawn pair cell and
+floorplan the counts are the same, 0 and 1 of 40, but the failing sample is another one: in sample 4
+OUT3 rises to 1.04 V only (the sign-off run). ``startup_mc_cold`` stays open in ``signoff/pending``
+with that figure.
 
 A lower load current would lower the trip point further, but the hot corners then fail. With MRN at
 three fingers and the rewired pair, on the extracted netlist (``signoff sim signoff/ring3_sky130.toml
@@ -215,7 +271,8 @@ Frequency after extraction
 --------------------------
 
 The ``freq_typ`` row asks for 180 to 220 MHz at tt. The committed design gives 205.0 MHz on the
-schematic and 121.0 MHz on the extracted netlist (the sign-off run). The loss was located on the earlier
+schematic and 164.5 MHz on the extracted netlist (the sign-off run); the first layout gave 121.0 MHz
+(the earlier sign-off run). The loss was located on the earlier
 design, with MRN at two fingers and the pair cell before its rewiring, whose sign-off run gave 225.5 MHz
 on the schematic and 118.7 MHz extracted. Runs marked "edited" are ngspice runs of the tran bench at tt
 on a copy of that extracted netlist, with capacitors or devices removed or changed by a short script in
@@ -271,7 +328,13 @@ Attempts:
    straps. Loop nets on the tracks nearest their rows, a 0.56 µm track pitch and lower loop pins gave
    no gain.
 7. MRN at three fingers for the mismatch rows (adopted, section Interface trip margin): 121.0 MHz
-   extracted, 205.0 MHz on the schematic (the sign-off run).
+   extracted, 205.0 MHz on the schematic (the earlier sign-off run).
+8. The pair cell drawn in a fixed arrangement of its own and the bias moved below the pairs (adopted,
+   loop-wiring document): each loop node carries 5.5 to 5.6 fF of wiring instead of 12.9 to 13.3 fF,
+   the loop wires are 6.7 to 7.1 µm instead of 46.1 µm, and the area is 1622.1 µm² instead of
+   2358.9 µm². The block runs at
+   164.5 MHz at tt extracted, with every other binding row as before: pushing 2.91 %/V, supply
+   current 112.6 µA, start-up 81.9 ns, all 40 samples at tt (the sign-off run).
 
 Attempts 4 and 5 show that once the loop runs at 200 MHz the interface stage is the limit: its restoring
 node r is pulled up only by the load MRP at two thirds of the stage current, and pulled down through the
@@ -279,7 +342,8 @@ cascode MRC, whose drive follows vcn, so at the corners its edges no longer fit 
 rewired pair has less wiring on r, but each loop node still carries about 13 fF of wiring, which costs
 41 % of the schematic's frequency, and the current needed to charge it does not fit the 150 µA budget
 with this interface.
-Meeting the row needs a pair cell with far less wiring on the loop nodes, most of all a shorter loop
-wire, and an interface whose restoring node is not charged by a bias-limited current. The committed
-sizing is the one of the sign-off run, and ``freq_typ`` stays unmet in ``signoff/pending`` at
-121.0 MHz; the sizing issue rebuilds the block and takes this up.
+Attempt 8 gave the pair cell far less wiring and a short loop wire, which took the block from
+121.0 to 164.5 MHz at the same current. The remaining 9 % up to 180 MHz needs more stage current,
+and with it an interface whose restoring node is not charged by a bias-limited current, so that the
+150 µA budget holds. The committed sizing is still the one made for the first layout, and
+``freq_typ`` stays unmet in ``signoff/pending`` at 164.5 MHz until the block is resized.

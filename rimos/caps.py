@@ -112,6 +112,10 @@ def loop_caps(path, cell):
     return sums
 
 
+def largest_ff(sums):
+    return max(sums.values()) * 1e15
+
+
 def spread_pct(sums):
     values = list(sums.values())
     return (max(values) - min(values)) / min(values) * 100
@@ -133,6 +137,7 @@ def main(argv=None):
         return 1
     for number, node in enumerate(LOOP_NODES, start=1):
         print(f"loop_cap_ff_{number} = {sums[node] * 1e15:.6g}")
+    print(f"loop_cap_ff_max = {largest_ff(sums):.6g}")
     print(f"loop_cap_spread_pct = {spread_pct(sums):.6g}")
     return 0
 

@@ -1,15 +1,4 @@
-# Wiring capacitance of the three loop nodes, split by what it couples to
-#
-# Reads the extracted netlist of the block and splits, for each loop node, the
-# capacitors with one terminal on it by the net at the other end: VSS, VDD, the
-# other loop nodes, the bias nets (vbp, vbc, vcn and the bias cell's xbias_*)
-# and the rest (interface internals, stage internals, the outputs, VCTRL). A
-# capacitor between two loop nodes counts in full in both rows; one between two
-# pieces of the same node is not counted. Resistor pieces NET__k count as NET.
-# Prints the caps-bench figure (rimos.caps.loop_caps) beside each total and,
-# under the table, the largest partners within the rest. Exits 2 when the
-# netlist cannot be read as rimos.caps reads it, 1 when a split total and the
-# caps figure differ by more than 0.001 fF.
+# Wiring capacitance of the loop nodes by what it couples to
 import argparse
 import sys
 from collections import defaultdict

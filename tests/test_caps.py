@@ -33,6 +33,18 @@ def test_spread_takes_largest_and_smallest_in_any_order(order):
     assert caps.spread_pct(sums) == pytest.approx(25)
 
 
+@pytest.mark.parametrize("order", [(8.01, 7.9, 7.95), (7.9, 7.95, 8.01)])
+def test_largest_node_in_any_order(order):
+    sums = dict(zip(caps.LOOP_NODES, (value * 1e-15 for value in order)))
+    assert caps.largest_ff(sums) == pytest.approx(8.01)
+
+
+def test_largest_just_past_the_wiring_limit():
+    # 8 fF is the limit of loop_wiring; 8.005 fF must not round down to it
+    sums = {"n1": 7.5e-15, "n2": 8.005e-15, "n3": 7.9e-15}
+    assert caps.largest_ff(sums) > 8
+
+
 def test_spread_just_past_the_limit():
     # 5 % is the limit of cap_balance; 5.01 % must come out above it
     sums = {"n1": 100.0, "n2": 105.01, "n3": 102.0}
@@ -59,6 +71,7 @@ def test_command_line(capsys):
     assert caps.main(["--netlist", str(CASES / "hand.spice")]) == 0
     out = capsys.readouterr().out
     assert "loop_cap_ff_3 = 6\n" in out
+    assert "loop_cap_ff_max = 6\n" in out
     assert "loop_cap_spread_pct = 20\n" in out
     assert caps.main(["--netlist", str(CASES / "garbled.spice")]) == 1
     assert caps.main(["--netlist", ""]) == 2

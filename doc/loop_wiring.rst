@@ -1,0 +1,66 @@
+Loop-node wiring
+================
+
+Each loop node of ``ring3_sky130`` (n1, n2, n3) joins the drains of the stage's cascode MPC, its
+discharge device MD and its clamp MCL, the gates of MCL and of the interface input MRN, the metal4 loop
+wire, and the gate of the next stage's MD. Its wiring capacitance adds to the device capacitance that
+sets the stage delay, so the layout keeps it short. The specification's ``cap_balance`` row holds the
+three nodes within 5 % of one another, and the project's own ``loop_wiring`` row holds the largest at
+8 fF or less.
+
+How the layout keeps it small
+-----------------------------
+
+The pair cell (``designs/ring3_sky130/layout/pair.tcl``) draws the stage and interface devices with
+the kit's Magic device generators and places them in a fixed arrangement, computed from the generated
+geometry and the design rules:
+
+- MPC sits over MD, and the output bus runs on metal1 over MD's top gate pads, between the two. MD's
+  drains rise to it and MPC's drains drop onto it, each on a short metal1 stub.
+- MCL sits next to MD. Its gate and drain are joined on li, and the same li strap runs on to MRN's gate
+  pads round MRN's left side.
+- The VDD and VSS taps are strips along the top and bottom edges of the cell, so no loop-node metal
+  crosses a tap.
+- MD's gate pads are strapped on li along both sides of the device and joined round its left end,
+  where the input pin sits. The fingers of 0.15 µm length take their gate contacts alternately at the
+  top and the bottom, so both straps are needed.
+- The six port bars (VDD, VSS, vbp, vbc, vcn, the output) run on metal3 over the interface half only.
+
+The three pairs sit close together above the bias (``floorplan.tcl``), and each loop wire is 6.7 to
+7.1 µm of metal4 with two bends and a via3 at each end.
+
+Split by what each node couples to
+----------------------------------
+
+The table comes from ``python3 -m rimos.wiring build/signoff/ring3_sky130/netlists/ring3_sky130.spice
+--markdown`` on the extracted netlist of ``signoff run signoff/ring3_sky130.toml`` of 2026-12-25 (the
+sign-off run of the design review table). Bias nets are vbp, vbc, vcn and the bias cell's internal
+nets. A capacitor between two loop nodes counts in full in both rows. The totals equal the caps bench
+of the same run (``loop_cap_ff_1`` to ``loop_cap_ff_3``), because both read the same capacitors.
+
++------+--------+--------+--------+--------+--------+--------+--------+
+| node | VSS    | VDD    | loop   | bias   | rest   | total  | caps   |
++======+========+========+========+========+========+========+========+
+| n1   | 3.2931 | 0.5245 | 0.8472 | 0.3893 | 0.4518 | 5.5060 | 5.5060 |
++------+--------+--------+--------+--------+--------+--------+--------+
+| n2   | 3.4504 | 0.4764 | 0.8253 | 0.3441 | 0.4386 | 5.5348 | 5.5348 |
++------+--------+--------+--------+--------+--------+--------+--------+
+| n3   | 3.3346 | 0.4984 | 0.9102 | 0.3586 | 0.4507 | 5.5524 | 5.5524 |
++------+--------+--------+--------+--------+--------+--------+--------+
+
+All figures are in fF. The largest partners within the rest are the stage's own cascode node x
+(0.24 to 0.25 fF) and the interface's internal node m (0.14 to 0.15 fF).
+
+Most of the wiring goes to VSS: poly, li and metal1 over the substrate and beside the VSS rail and
+drops. The coupling to the other two loop nodes comes mostly from inside MD, where the li of each drain
+contact runs beside the poly fingers of the next node's gate.
+
+Against the first layout
+------------------------
+
+The first layout placed the pairs round the bias, with 46.1 µm loop wires on metal4 and a pair cell
+wired by a channel router. Its loop nodes carried 12.9 to 13.3 fF of wiring, of which about 4.3 fF was
+the loop wire, 5.6 fF the output net inside the pair and 2.5 fF MD's gate poly and straps (design
+review table, section Frequency after extraction). A flat Magic extraction of the new pair cell alone
+puts 3.1 fF on its output net and 1.8 fF on its input net (scratch run, not committed), so the loop
+wire and its vias now add about 0.6 fF to each node.

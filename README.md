@@ -44,7 +44,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/` and `faults/` |
-| `doc/` | design review table, saturation table |
+| `doc/` | design review table, saturation table, loop-node wiring |
 
 ## Make targets
 
