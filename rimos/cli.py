@@ -17,6 +17,29 @@ def cmd_schematic(args):
         print(f"rimos: wrote {path}")
 
 
+def cmd_reference(args):
+    from . import reference
+    from .poles import PoleError
+    from .startcheck import CheckError
+    values = {name: getattr(args, name) for name in ("gm", "go", "co", "stages") if getattr(args, name) is not None}
+    try:
+        rows = reference.compare(args.build or reference.BUILD, **values)
+    except (CheckError, PoleError) as error:
+        print(f"rimos reference: {error}", file=sys.stderr)
+        return 2
+    reference.print_table(rows, **values)
+
+    # Judge both simulations against the pole formula
+    missed = reference.failures(rows)
+    for row in missed:
+        print(f"reference: FAIL, {row.label} is {row.deviation * 100:+.2f}% off the pole formula, "
+              f"limit {reference.TOLERANCE * 100:g}%")
+    if missed:
+        return 1
+    print(f"reference: both simulated periods within {reference.TOLERANCE * 100:g}% of the pole formula")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rimos")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -31,13 +54,21 @@ def main(argv=None):
     schematic.add_argument("--out", help="output folder (default: xschem/ beside the sizing file)")
     schematic.set_defaults(run=cmd_schematic)
 
+    reference = commands.add_parser("reference", help="simulate the Ring Oscillator note's ring and compare periods")
+    reference.add_argument("--gm", type=float, help="stage transconductance, S (default: the note's 1)")
+    reference.add_argument("--go", type=float, help="stage output conductance, S (default: the note's 0.1)")
+    reference.add_argument("--co", type=float, help="node capacitance, F (default: the note's 1e-9)")
+    reference.add_argument("--stages", type=int, help="odd number of stages (default: the note's 3)")
+    reference.add_argument("--build", help="folder for the two runs (default: build/reference)")
+    reference.set_defaults(run=cmd_reference)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        code = args.run(args)
     except SizingError as error:
         print(f"rimos: {error}", file=sys.stderr)
         return 2
-    return 0
+    return code or 0
 
 
 if __name__ == "__main__":

@@ -43,8 +43,8 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `designs/ring3_sky130/` | sizing file, xschem schematics and symbols, Magic script |
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
-| `tests/` | pytest suites, with `cases/` and `faults/` |
-| `doc/` | design review table, saturation table, loop-node wiring |
+| `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | design review table, saturation table, loop-node wiring, reference ring |
 
 ## Make targets
 
