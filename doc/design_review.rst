@@ -48,8 +48,13 @@ three fingers.
      - In steady oscillation the loop gain is marginal, so a pole predictor cannot tell the settled
        frequency and cannot see a swapped start-up formula.
      - serious
-     - Not built yet: the pole and reference-ring modules come with the tool.
-     - ``rimos:tool:reference_ring``, ``rimos:fault:predictor_razavi``
+     - The pole module gives the closed-loop poles of an N-stage ring, and ``rimos reference``
+       reproduces the note's linear-transconductance ring: both simulated periods lie within 0.02 %
+       of the pole formula's 7.255 ns (reference document). The phase-only formula, planted as the
+       ``predictor_razavi`` fault, fails the pole and reference tests. The prediction of the settled
+       frequency comes with the sizing tool.
+     - ``tests/test_poles.py``, ``tests/test_reference.py``; ``predictor_razavi`` fault;
+       ``rimos:tool:sizing``
    * - R4
      - Drawn width ratios misstate the strength ratio of narrow nfets.
      - serious

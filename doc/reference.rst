@@ -28,7 +28,7 @@ period is more than 2 % off ``poles.startup_period``, and 2 when a run or its wa
 Results
 -------
 
-The table below was printed by ``rimos reference`` at the note's values.
+The table below was printed by ``rimos reference`` at the note's values on 2026-12-25.
 
 .. code-block:: text
 

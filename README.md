@@ -55,3 +55,12 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `make saturation` | the saturation table at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V |
 | `make own` | the own start-up and VCTRL tuning checks at every corner (slow) |
 | `make test` | pytest, then `signoff run signoff/ring3_sky130.toml` |
+
+## Tool commands
+
+| Command | Does |
+|---|---|
+| `rimos schematic SIZING` | writes the xschem schematics and symbols of a sizing file |
+| `rimos layout-params SIZING OUT` | writes the Tcl sizing file that the Magic script reads |
+| `rimos reference` | simulates the reference ring of the Ring Oscillator note and prints its period beside the pole formula's |
+| `python3 -m rimos.devices` | writes a device table (gm, gds, Cgg, Cdd over Vgs, Vds and length) from ngspice sweeps |
