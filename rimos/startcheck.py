@@ -272,6 +272,7 @@ class Run:
     output: str
     seconds: float = 0.0
     error: str = ""
+    timeout: float = RUN_TIMEOUT
 
     @property
     def table(self):
@@ -286,12 +287,12 @@ def simulate(run):
     start = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, capture_output=True,
-                                text=True, timeout=RUN_TIMEOUT)
+                                text=True, timeout=run.timeout)
     except FileNotFoundError:
         run.error = "ngspice not found"
         return run
     except subprocess.TimeoutExpired:
-        run.error = f"ngspice ran past {RUN_TIMEOUT} s"
+        run.error = f"ngspice ran past {run.timeout:g} s"
         return run
     finally:
         run.seconds = time.monotonic() - start
@@ -320,7 +321,7 @@ def run_all(runs, jobs=MAX_JOBS, action=simulate):
 
 
 # Reading
-def read_table(path, names):
+def read_table(path, names, ascending=True):
     # Read the wrdata columns
     path = Path(path)
     if not path.is_file():
@@ -342,7 +343,7 @@ def read_table(path, names):
     # Refuse values ngspice would not write
     if not np.all(np.isfinite(data)):
         raise CheckError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) < 0):
+    if ascending and np.any(np.diff(data[:, 0]) < 0):
         raise CheckError(f"{path}: first column runs backwards")
     table = {"scale": data[:, 0]}
     for name in names:

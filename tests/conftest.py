@@ -24,6 +24,7 @@ def listed_misses(path=PENDING):
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "slow: end-to-end run of an own check through ngspice")
+    config.addinivalue_line("markers", "ngspice: a few seconds of ngspice on one device")
 
 
 # Run every listed miss as a strict expected failure, so that it neither
