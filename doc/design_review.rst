@@ -60,7 +60,9 @@ three fingers.
      - serious
      - The discharge device MD is six fingers at the clamp's own width and length (0.84/0.15 µm). Every
        pfet mirror of the reference (MPS, MPN, MPM, MRP) uses the reference's 2 µm finger width.
-     - sizing file; the device-table test comes with the tool (``rimos:tool:sizing``)
+     - sizing file; device tables at the finger widths in use, each compared at one point with a
+       direct ngspice operating point (``tests/test_devices.py``); their use in the sizing comes with
+       the tool (``rimos:tool:sizing``)
    * - R5
      - A minimum clamp at k = 4 sticks in a mismatch sample at -40 °C.
      - serious
