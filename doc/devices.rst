@@ -1,10 +1,11 @@
 Device tables
 =============
 
-The sizing reads the small-signal values of one transistor finger from tables that ngspice writes once
-for each kit, device type and finger width. A table covers |Vgs| from 0.3 V to VDD and |Vds| from 0.1 V
-to VDD in 0.1 V steps, at each drawn length the block uses, for one corner and temperature (tt and 27 °C
-unless you ask for others). The tables are small CSV files committed in ``rimos/tables/``, so you can
+The device tables hold the small-signal values of one transistor finger, written once by ngspice for
+each kit, device type and finger width, for the sizing to read (the sizing itself is not built yet). A
+table covers the magnitude of Vgs from 0.3 V to VDD and of Vds from 0.1 V to VDD in 0.1 V steps, at
+each drawn length the block uses, for one corner and temperature (tt and 27 °C unless you ask for
+others). The tables are small CSV files committed in ``rimos/tables/``, so you can
 look values up without a simulator.
 
 Each table comes from a single ngspice run. The deck holds one finger for each length, all on the same
@@ -66,7 +67,8 @@ same finger:
      - ``cgg`` + ``cgsol`` + ``cgdol``
      - ``cdd`` + ``cgdol`` + ``cjd``
 
-The gap is large, most of all on ihp-sg13g2:
+The gap is large, most of all on ihp-sg13g2. The figures below were printed by ``python3 -m pytest -s
+tests/test_devices.py -k total_caps`` on 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +101,8 @@ Interpolating between lengths
 Linear interpolation is close within a cell of the bias grid but coarse between lengths. On the sky130A
 nfet of 0.84 um, a point between grid points at L 0.15 um (0.85 V, 0.95 V) is within 7 % on id and
 within 2.2 % on every other column. At L 0.5 um, between the 0.35 and 1.0 um columns, the same point is
-off by 75 % on gds, 23 % on id and 16 % on gm. Size with the lengths in the table, or write a table with
+off by 75 % on gds, 23 % on id and 16 % on gm (lookups against direct ngspice operating points in a
+scratch run on 2026-12-25, not committed). Size with the lengths in the table, or write a table with
 the length you need (``--lengths``).
 
 Writing and checking tables

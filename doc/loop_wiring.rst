@@ -20,7 +20,7 @@ geometry and the design rules:
 - MCL sits next to MD. Its gate and drain are joined on li, and the same li strap runs on to MRN's gate
   pads round MRN's left side.
 - The VDD and VSS taps are strips along the top and bottom edges of the cell, so no loop-node metal
-  crosses a tap.
+  of the cell crosses a tap. The metal4 loop wires of the top cell were not checked against the taps.
 - MD's gate pads are strapped on li along both sides of the device and joined round its left end,
   where the input pin sits. The fingers of 0.15 µm length take their gate contacts alternately at the
   top and the bottom, so both straps are needed.

@@ -27,8 +27,8 @@ set pair_options {
 }
 
 # Rule values (internal units)
-set pair_rule [dict create diff_space 54 li_space 34 li_half 17 well_ndiff 68 well_pdiff 36 \
-    poly_diff 15 poly_pad 10 tap_gap 60 bar_pitch 130 bar_half 34]
+set pair_rule [dict create diff_space 54 li_space 34 li_half 17 well_ndiff 68 poly_space 42 \
+    poly_pad 10 tap_gap 60 bar_pitch 130 bar_half 34]
 
 # Paint in pair coordinates
 proc pp {layer x1 y1 x2 y2} {
@@ -154,7 +154,6 @@ proc pair_build {name specs ports} {
     set pair_dy 0
 
     # Place the nfet row, diffusion tops on y = 0
-    set place [dict create]
     foreach device {MD MCL MRN MRC MON} {
         lassign [dict get $devs $device diffusion] dx1 dy1 dx2 dy2
         dict set devs $device y [expr {-$dy2}]
@@ -179,18 +178,20 @@ proc pair_build {name specs ports} {
     dict set devs MON x [expr {$vcn_x2 + $li_space + 16 - $ox1}]
 
     # Lower pfet level: MPC over MD, MOP over MON. The generator's n-well reaches 0.31 um
-    # below a pfet's diffusion, and MPC's gate end must clear MD's gate pads.
+    # below a pfet's diffusion, and MPC's gate end (0.13 um, plus the pads' wider poly
+    # enclosure) must clear MD's gate pads.
     set md_pad [lindex [dev_pads [dict get $devs MD] top] 0 3]
-    set lower [expr {max($well_ndiff + 64, $md_pad + $poly_pad + 42 + 32)}]
+    set lower [expr {max($well_ndiff + 64, $md_pad + $poly_pad + $poly_space + 32)}]
     foreach device {MPC MOP} {
         dict set devs $device y [expr {$lower - [lindex [dict get $devs $device diffusion] 1]}]
     }
     dict set devs MPC x [expr {[dev_x [dict get $devs MD] 1] - [dev_x [dict merge [dict get $devs MPC] {x 0}] 0]}]
     dict set devs MOP x [dict get $devs MON x]
 
-    # Upper pfet level: MPS over MPC, x contacts lined up, MRP to its right
+    # Upper pfet level: MPS over MPC, x contacts lined up, MRP to its right. MPS's gate end
+    # clears MPC's gate pads as above, with 0.02 um to spare.
     set pad_top [lindex [dev_pads [dict get $devs MPC] top] 0 3]
-    set upper [expr {$pad_top + $poly_pad + 42 + 36}]
+    set upper [expr {$pad_top + $poly_pad + $poly_space + 36}]
     foreach device {MPS MRP} {
         dict set devs $device y [expr {$upper - [lindex [dict get $devs $device diffusion] 1]}]
     }
