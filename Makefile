@@ -13,7 +13,7 @@ SCHEMATICS := $(DESIGN)/xschem/ring3_stage.sch $(DESIGN)/xschem/ring3_iface.sch 
 	$(DESIGN)/xschem/ring3_bias.sch $(DESIGN)/xschem/$(BLOCK).sch
 LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
-.PHONY: all views schematic netlist layout lef saturation summary own tables test pytest signoff clean
+.PHONY: all views schematic netlist layout lef saturation tripwindow summary own tables test pytest signoff clean
 
 all: views saturation summary
 
@@ -53,6 +53,10 @@ $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef $(BUILD)/layout.log &: $(BUILD)/sizi
 # Saturation table at the two headroom corners
 saturation: $(BUILD)/$(BLOCK).spice
 	$(PYTHON) -m rimos.saturation $(DESIGN)/sizing.json $(BUILD)/$(BLOCK).spice
+
+# Interface trip window at every corner and both supply limits
+tripwindow: $(BUILD)/$(BLOCK).spice
+	$(PYTHON) -m rimos.tripwindow $(DESIGN)/sizing.json $(BUILD)/$(BLOCK).spice
 
 # Figures of the schematic at the typical corner
 summary: $(BUILD)/$(BLOCK).spice
