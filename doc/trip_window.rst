@@ -1,0 +1,148 @@
+Interface trip window
+=====================
+
+Each loop node of ``ring3_sky130`` swings between a low level, set by the discharge device MD while the
+previous node is still rising, and the clamp level, where the clamp MCL takes the whole source current.
+The interface ``ring3_iface`` restores that swing to full logic levels. MRN, gated by the loop node,
+pulls node r down through the cascode MRC against the load MRP, and the inverter MON/MOP drives the
+output. The interface switches where the loop node crosses its trip point, so the trip point must sit
+inside the window with room on both sides.
+
+Both margins must be at least 80 mV at every corner and at both supply limits (RIMOS architecture,
+section Interface, which puts the 3-sigma offset of the trip point from the kit's matching coefficients
+at about 45 mV).
+
++---------------------+------------------------------------------------------------------------------+
+| Margin              | What goes wrong when it is too small                                         |
++=====================+==============================================================================+
+| clamp - trip        | The loop node's peak barely overdrives MRN, and r must cross the inverter's  |
+|                     | threshold while the node is high. When it does not, the output stops short   |
+|                     | of full swing while the ring keeps running. One mismatch sample at ss,       |
+|                     | -40 °C, 1.62 V already leaves OUT3 at 1.04 V (design review table, section   |
+|                     | Interface trip margin).                                                      |
++---------------------+------------------------------------------------------------------------------+
+| trip - low          | MRN never turns off between edges, so r cannot rise and the output stays     |
+|                     | high.                                                                        |
++---------------------+------------------------------------------------------------------------------+
+
+Running the table
+-----------------
+
+You run the table on the LVS netlist of the sizing file::
+
+   python3 -m rimos.tripwindow designs/ring3_sky130/sizing.json build/ring3_sky130/ring3_sky130.spice
+
+``make tripwindow`` runs the same command after rebuilding the netlist when the sizing has changed.
+``--wiring`` sets the capacitor on each loop node in fF. The corners come from the locked specification
+of ``ring3_sky130`` (tt at 27 °C, ss and ff at -40 and 125 °C), each at 0.9 and 1.1 times its nominal VDD,
+with VCTRL at the corner's 0.75 V. Three ngspice runs are made at every point, three at a time, each
+in its own temporary folder and on one thread.
+
++--------+---------------------------------------------+------------------------------------------------+
+| Run    | Circuit                                     | Result                                         |
++========+=============================================+================================================+
+| clamp  | bias cell and one stage with its input on   | clamp level, the stage output at the operating |
+|        | VSS                                         | point                                          |
++--------+---------------------------------------------+------------------------------------------------+
+| trip   | bias cell and one interface, its input      | trip point, the input level at which the       |
+|        | swept by ``.dc`` from 0 V to VDD in 1 mV    | interface output crosses VDD/2, interpolated   |
+|        | steps                                       | within its step                                |
++--------+---------------------------------------------+------------------------------------------------+
+| ring   | the top cell's instances copied from the    | low level, the least value of each loop node   |
+|        | netlist, VDD ramped from 0 V in 2 ns, 10 fF | over the whole periods after 150 ns, and the   |
+|        | on each output and 5.55 fF on each loop     | highest of the three                           |
+|        | node, 300 ns transient at 20 ps             |                                                |
++--------+---------------------------------------------+------------------------------------------------+
+
+The 5.55 fF is the largest loop-node wiring of the caps bench in the sign-off run of 2026-12-25 (n3,
+5.5524 fF in Loop-node wiring, section Split by what each node couples to). It is placed as one
+capacitor to VSS. The restoring node r gets no wiring capacitor, which does not matter for a DC trip
+point.
+
+The trip point is taken on the interface output ``out`` and not on r, because ``out`` is what the cell
+delivers and its crossing includes the inverter's own threshold. The input stage's gain is high
+enough that r falls by about 190 mV within the 1 mV step in which ``out`` switches, and the two
+crossings differ by less than 0.1 mV (scratch run of the trip deck at ss, -40 °C, 1.62 V with r written
+as well, not committed).
+
+Results and exit status
+-----------------------
+
+The tool prints one row per corner and supply, then the least of each margin with the point where it
+occurred.
+
++-----------------+-------------------------------------------------------------------------------+
+| Column          | Meaning                                                                       |
++=================+===============================================================================+
+| f MHz           | mean frequency of the three loop nodes in the ring run, for context only      |
++-----------------+-------------------------------------------------------------------------------+
+| clamp V         | clamp level                                                                   |
++-----------------+-------------------------------------------------------------------------------+
+| trip V          | trip point                                                                    |
++-----------------+-------------------------------------------------------------------------------+
+| low V, node     | highest of the three loop nodes' low levels, and the node that had it         |
++-----------------+-------------------------------------------------------------------------------+
+| clamp-trip mV   | clamp level minus trip point                                                  |
++-----------------+-------------------------------------------------------------------------------+
+| trip-low mV     | trip point minus low level                                                    |
++-----------------+-------------------------------------------------------------------------------+
+
++------+------------------------------------------------------------------------------------------+
+| Exit | When                                                                                     |
++======+==========================================================================================+
+| 0    | every margin is at least 80 mV                                                           |
++------+------------------------------------------------------------------------------------------+
+| 1    | a margin is under 80 mV                                                                  |
++------+------------------------------------------------------------------------------------------+
+| 2    | the table cannot be made: a missing netlist, sizing or limits file, ngspice missing or   |
+|      | failing, a value that cannot be read, or a ring that does not oscillate                  |
++------+------------------------------------------------------------------------------------------+
+
+A loop node counts as not oscillating when it swings less than 100 mV after 150 ns, has fewer than
+three whole periods there, or stops more than two periods before the end of the run. The tool also
+compares every port list, instance and device size (W, L and fingers) of the netlist with the sizing
+file and stops with exit 2 when they differ, because a stale netlist would give the old sizing's
+table. Run ``make netlist`` after every sizing change.
+
+Table of the committed sizing
+-----------------------------
+
+Printed on 2026-12-25 by ``taskset -c 4-6 python3 -m rimos.tripwindow designs/ring3_sky130/sizing.json
+build/ring3_sky130/ring3_sky130.spice``, on the netlist built from the sizing file of this commit
+(48 s on three cores):
+
+.. code-block:: text
+
+      corner  process  temp C  VDD V  f MHz  clamp V  trip V   low V  node  clamp-trip mV  trip-low mV  result
+          tt       tt      27   1.62  155.7   0.7857  0.6720  0.0217    n1          113.7        650.3  pass
+          tt       tt      27   1.98  156.9   0.7859  0.6715  0.0217    n3          114.4        649.8  pass
+     ss_cold       ss     -40   1.62   83.5   0.8276  0.7396  0.0183    n2           88.0        721.3  pass
+     ss_cold       ss     -40   1.98   84.3   0.8278  0.7395  0.0182    n2           88.3        721.3  pass
+      ss_hot       ss     125   1.62  163.9   0.7888  0.6335  0.0233    n1          155.2        610.3  pass
+      ss_hot       ss     125   1.98  165.2   0.7890  0.6335  0.0236    n2          155.6        609.8  pass
+     ff_cold       ff     -40   1.62  153.7   0.7705  0.6902  0.0269    n2           80.3        663.4  pass
+     ff_cold       ff     -40   1.98  155.0   0.7707  0.6896  0.0269    n3           81.2        662.7  pass
+      ff_hot       ff     125   1.62  241.8   0.7485  0.5914  0.0297    n2          157.1        561.7  pass
+      ff_hot       ff     125   1.98  243.8   0.7488  0.5907  0.0302    n3          158.1        560.5  pass
+
+   least clamp - trip: 80.3 mV at ff_cold 1.62 V
+   least trip - low: 560.5 mV at ff_hot 1.98 V
+   tripwindow: every margin at least 80 mV
+
+The upper margin is the one that binds. It is least at the cold corners, where the trip point sits
+about 100 mV higher than at 125 °C and the clamp level only about 40 mV higher, and it holds at ff,
+-40 °C, 1.62 V by 0.3 mV. The margins at tt and at ss and ff, -40 °C, 1.62 V agree with the DC
+margins of 113, 88 and 80 mV in the design review table (section Interface trip margin). Supply
+changes move every figure by less than 1 mV, and the clamp levels at ss, -40 °C, 1.62 V and ff,
+125 °C, 1.98 V match the loop node of the saturation table.
+
+The low level stays below 31 mV at every point, far under the trip point. The three loop nodes of this
+symmetric deck reach the same minimum within 1 µV (a separate run of the ring decks alone, same date),
+so the node column only shows which one happened to be highest.
+
+Note that the table is made on the schematic netlist with nominal devices. Mismatch, the extracted
+wiring and the interface's switching point in oscillation were not run. The design review table notes
+that the usable margin in oscillation is smaller than the DC one, and the 45 mV offset is only budgeted
+in the 80 mV limit.
+
+``tests/test_tripwindow.py`` runs the same command and fails when a margin is under 80 mV.
