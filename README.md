@@ -44,7 +44,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, saturation table, loop-node wiring, reference ring, device tables |
+| `doc/` | design review table, saturation table, loop-node wiring, reference ring, device tables, supply current split |
 
 ## Make targets
 
@@ -65,3 +65,4 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `rimos layout-params SIZING OUT` | writes the Tcl sizing file that the Magic script reads |
 | `rimos reference` | simulates the reference ring of the Ring Oscillator note and prints its period beside the pole formula's |
 | `python3 -m rimos.devices` | writes a device table (gm, gds, Cgg, Cdd over Vgs, Vds and length) from ngspice sweeps |
+| `python3 -m rimos.split` | splits the block's supply current by branch group on the extracted netlist (the `split` bench, `doc/current_split.rst`) |
