@@ -8,9 +8,9 @@ import tempfile
 from pathlib import Path
 
 from .design import ROOT, SizingError, load_sizing
+from .kits import KitError, kit
 
 MARGIN_V = 0.050
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 POINTS = {
     "ss_cold": ("ss", -40, 1.62),
     "ff_hot": ("ff", 125, 1.98),
@@ -68,7 +68,7 @@ def deck(sizing, netlist, process, temp, vdd, probes):
     # current and the loop node sits at the clamp level.
     lines = [
         "* rimos saturation point",
-        f".lib {MODELS} {process}",
+        f".lib {kit('sky130A').library_path()} {process}",
         f".include {netlist}",
         f".temp {temp}",
         f"Vdd VDD 0 {vdd}",
@@ -178,7 +178,7 @@ def main(argv=None):
     with tempfile.TemporaryDirectory(prefix="saturation-") as folder:
         try:
             failures = run(args.sizing, netlist, folder)
-        except (SizingError, SimulationError) as error:
+        except (SizingError, SimulationError, KitError) as error:
             print(f"rimos saturation: {error}", file=sys.stderr)
             return 2
     if failures:

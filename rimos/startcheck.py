@@ -13,8 +13,8 @@ import jinja2
 import numpy as np
 
 from .design import ROOT
+from .kits import KitError, kit
 
-MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
 LIMITS_FILE = ROOT / "signoff" / "ring3_sky130.limits.toml"
 BENCHES = ROOT / "benches" / "own"
 BUILD = ROOT / "build" / "own"
@@ -256,7 +256,11 @@ class Design:
 def render(template, **values):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(template).render(models=MODELS, **values)
+    try:
+        models = kit("sky130A").library_path()
+    except KitError as error:
+        raise CheckError(str(error)) from error
+    return environment.get_template(template).render(models=models, **values)
 
 
 def pwl(points):
@@ -674,7 +678,11 @@ def main(argv=None):
     cases = args.case or ["ramp", "step", "block"]
 
     # Run the block runs first, since they are the longest
-    runs = plan(design, points, cases, Path(args.build))
+    try:
+        runs = plan(design, points, cases, Path(args.build))
+    except CheckError as error:
+        print(f"startcheck: {error}", file=sys.stderr)
+        return 2
     order = sorted(runs.values(), key=lambda run: not run.name.startswith("block"))
     started = time.monotonic()
     run_all(order, args.jobs)

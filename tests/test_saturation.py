@@ -83,3 +83,13 @@ def test_block_is_in_saturation_at_both_corners():
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.count("saturation at") == 2
+
+
+def test_models_come_from_pdk_root(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"netlist not built: {NETLIST} (run make netlist)")
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path))
+    result = subprocess.run([sys.executable, "-m", "rimos.saturation", str(SIZING), str(NETLIST)],
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert result.returncode == 2
+    assert f"model library not found: {tmp_path}" in result.stderr

@@ -242,3 +242,12 @@ def test_end_to_end_at_tt(tmp_path, run_check):
     summary = re.search(r"startcheck: (\d+) passed, (\d+) failed", output)
     assert summary and int(summary[1]) + int(summary[2]) == 3
     assert code == (0 if summary[2] == "0" else 1)
+
+
+def test_models_come_from_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CheckError, match=f"model library not found: {tmp_path}"):
+        startcheck.render("bias_dc.sp.j2")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(CheckError, match="PDK_ROOT is not set"):
+        startcheck.render("bias_dc.sp.j2")
