@@ -128,72 +128,101 @@ The header must hold the models, ``.temp`` and the parameters vdd and vctrl, as 
 of a signoff run folder does. When ``SPICE_USERINIT_DIR`` is not set, the script writes signoff's
 start-up file into the folder, so that ngspice runs with ``ngbehavior=hsa`` as in sign-off.
 
-Figures of the committed design
--------------------------------
+Figures of the design
+---------------------
 
-The figures below were made on 2026-12-25 with the code of commit 79abeb8, on the layout in
-``build/ring3_sky130`` as it stood on that branch (not rebuilt for these runs; the sign-off run of the
-same day found its LEF equal to the committed one). All currents are in µA.
+The figures below were made on 2026-12-25 on the extracted netlist, before and after the interface
+change of the design review table (section Interface trip margin). The "before" columns were made with
+the code of commit 79abeb8 on the layout of the earlier sizing. The "after" columns were made on the
+layout built from the sizing file of this commit. All currents are in µA.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - Figure
-     - ff_hot, 1.98 V
-     - tt, 1.8 V
+     - ff_hot, 1.98 V, before
+     - ff_hot, 1.98 V, after
+     - tt, 1.8 V, before
+     - tt, 1.8 V, after
    * - Stage sources
      - ``stage_ua``
      - 34.591
+     - 34.592
      - 23.494
+     - 23.495
    * - Interface loads
      - ``iface_load_ua``
      - 23.360
+     - 11.846
      - 14.619
+     - 7.780
    * - Output inverters
      - ``out_inv_ua``
      - 37.405
+     - 26.473
      - 13.470
+     - 11.004
    * - of which load
      - ``out_load_ua``
      - 15.146
+     - 13.181
      - 8.884
+     - 7.626
    * - of which crowbar
      - ``out_crowbar_ua``
      - 15.236
+     - 7.889
      - 1.069
+     - 0.588
    * - of which own
      - ``out_own_ua``
      - 7.023
+     - 5.403
      - 3.518
+     - 2.791
    * - Bias
      - ``bias_ua``
      - 17.204
+     - 17.203
+     - 11.687
      - 11.687
    * - Wiring and well
      - ``other_ua``
      - 0.0003
+     - 0.0003
      - -0.00002
+     - 0.0002
    * - Block
      - ``total_ua``
      - 112.560
+     - 90.115
      - 63.270
+     - 53.966
    * - Supply source of the split run
      - ``idd_ua``
      - 112.560
+     - 90.115
      - 63.270
+     - 53.966
    * - tran bench
      - ``tran.idd_ua``
      - 112.561
+     - 90.120
      - 63.273
+     - 53.974
    * - Frequency of n1, split run (MHz)
      - ``freq_mhz``
      - 254.979
+     - 221.9
      - 164.513
+     - 141.21
    * - Frequency of n1, tran bench (MHz)
      - ``tran.freq_mhz``
      - 254.982
+     - 221.93
      - 164.520
+     - 141.25
 
 The columns were made by these commands, each from the project's root:
 
@@ -211,22 +240,29 @@ The columns were made by these commands, each from the project's root:
      - ``signoff sim signoff/ring3_sky130.toml tran --corner tt`` (the run at tt itself, not its vdd
        points)
 
-Both corners placed 80 meters on VDD (9 stage sources, 6 interface loads, 3 output inverters, 6 bias
-devices and 56 wiring and well terminals) and 3 on VSS. These counts equal the fingers of
-``designs/ring3_sky130/sizing.json``: MPS has 3 fingers in each of 3 stages, MRP 2 in each of 3
-interfaces, MOP 1 in each, and the bias block has MPD with 2 fingers and MPN, MPM, MPB and MSP with 1.
+Before the change both corners placed 80 meters on VDD (9 stage sources, 6 interface loads, 3 output
+inverters, 6 bias devices and 56 wiring and well terminals) and 3 on VSS. After it they placed 74 on VDD (9, 3,
+3, 6 and 53) and 3 on VSS, because MRP has one finger instead of two. These counts equal the fingers of the sizing
+file: MPS has 3 fingers in each of 3 stages, MRP 1 (before, 2) in each of 3 interfaces, MOP 1 in each,
+and the bias block has MPD with 2 fingers and MPN, MPM, MPB and MSP with 1.
 
-The split run's ``idd_ua`` differs from the tran bench's by 0.004 % at tt and 0.001 % at ff_hot.
+The split run's ``idd_ua`` differs from the tran bench's by at most 0.015 % (tt, after the change).
 Both runs take the same time points. The meters add 83 branches to the circuit's matrix, and the
 solution moves within ngspice's tolerances.
 
-At ff_hot and 1.98 V the output inverters draw the largest share, and their crowbar current equals
-their load current, where at tt it is an eighth of it. A scratch run shows why (the tran bench's
-``run.sp`` of the two runs above, with ``wrdata`` changed to write ``v(x1.xi1_r)``, not committed).
-At ff_hot and 1.98 V the interface node r, which drives MOP and MON, spends 60 % of each period
-between 10 % and 90 % of VDD (1.8 ns rise in a 3.9 ns period). It peaks at 1.81 V, 0.17 V below VDD,
-which leaves MOP 0.17 V of source-gate voltage while MON is on. At tt, r spends 47 % of the period
-there and peaks 0.02 V below VDD.
+Before the change, at ff_hot and 1.98 V, the output inverters drew the largest share, and their crowbar
+current equalled their load current, where at tt it was an eighth of it. A scratch run showed why (the
+tran bench's ``run.sp`` of the two runs above, with ``wrdata`` changed to write ``v(x1.xi1_r)``, not
+committed). At ff_hot and 1.98 V the interface node r, which drives MOP and MON, spent 60 % of each
+period between 10 % and 90 % of VDD (1.8 ns rise in a 3.9 ns period). It peaked at 1.81 V, 0.17 V
+below VDD, which left MOP 0.17 V of source-gate voltage while MON was on. At tt, r spent 47 % of the
+period there and peaked 0.02 V below VDD.
+
+The change halves the interface loads (one MRP finger, one third of the stage current) and cuts the
+crowbar current at ff_hot from 15.2 to 7.9 µA with a smaller r and a smaller output pfet (MOP at
+0.42/0.15 µm). The block draws 90.1 µA at ff_hot and 1.98 V instead of 112.6 µA. The stage sources
+and the bias are unchanged, and the frequency falls with the larger stage nfets (section Frequency after
+extraction of the design review table).
 
 Stage sources at the operating point
 ------------------------------------
@@ -261,16 +297,19 @@ split run, since each ``signoff sim`` empties the folder first.
      - 0.012 %
      - 0.018 %
 
+These are the figures before the change. After it, the same commands gave 34.588 µA against 34.592 µA
+at ff_hot and 23.490 against 23.495 µA at tt.
+
 The three stages give the same operating-point current to six digits. The two methods share the
 netlist copy and the grouping rules, so the comparison checks the averaging window and the claim that
 the stage current does not move with the loop node. It does not check the rules, which the finger
 counts above do.
 
-After the interface change
---------------------------
+Refilling the tables
+--------------------
 
-To refill the tables, build the views with ``make views``, run the four ``signoff sim`` commands and
+After a sizing change, build the views with ``make views``, run the four ``signoff sim`` commands and
 the two ``--op`` commands above, and replace the columns, the commit and the date. Read ``meters.txt``
-of each split run first. The new interface's devices on VDD must stand in ``iface_load`` or
-``out_inv``, and the counts must match the new sizing file. If a device matches no rule, the script
-stops with its name and nets, and a row is added to ``RULES``.
+of each split run first. Every device on VDD must stand in its group, and the counts must match the
+sizing file. If a device matches no rule, the script stops with its name and nets, and a row is added
+to ``RULES``.

@@ -6,9 +6,11 @@ fails, how serious it is, what the design does about it, and the test, run or pe
 Rows C1 to C3 are the cases of the second review of the plan, and rows I1 to I7 those of its review
 of the interface change. Figures name the run that made them. "The sign-off run" is ``signoff run
 signoff/ring3_sky130.toml`` on the extracted netlist of the committed sizing and layout script, run on
-2026-12-25 after the pair cell was redrawn and the bias moved beside the pairs. "The earlier sign-off
-run" is the same command on the first layout, run on 2026-12-25 after the interface input MRN went to
-three fingers.
+2026-12-25 after the stage nfets went to 0.2 µm and the interface was resized (section Interface trip
+margin). "The floorplan sign-off run" is the same command on the same day after the pair cell was
+redrawn and the bias moved beside the pairs, with the sizing before the interface change. "The earlier
+sign-off run" is the same command on the first layout, run on 2026-12-25 after the interface input MRN
+went to three fingers.
 
 .. list-table::
    :header-rows: 1
@@ -66,17 +68,20 @@ three fingers.
    * - R5
      - A minimum clamp at k = 4 sticks in a mismatch sample at -40 °C.
      - serious
-     - k is 6 with a 0.84/0.15 µm clamp, and the interface input MRN is three fingers of 1.68/0.15 µm
-       so that its trip point sits far enough below the clamp level (section Interface trip margin).
-       All 40 samples at tt meet the start-up row. At ss, -40 °C, 1.62 V one sample of 40 still misses:
-       the ring runs, but OUT3 rises to 1.04 V only (sample 4, the sign-off run).
-     - ``startup_mc`` and ``startup_mc_cold`` rows, listed as unmet in ``signoff/pending``
+     - k is 6. The clamp and the discharge fingers are 0.84/0.2 µm, because at 0.15 µm the clamp's
+       threshold mismatch (24 mV sigma from the kit's coefficients) moved a stage's clamp level far
+       enough to raise the next node's low level and to leave an output short of full swing (section
+       Interface trip margin). The interface input MRN is six fingers of the same 0.84/0.2 µm. All 40
+       samples meet the start-up row at tt (worst 51.1 ns) and at ss, -40 °C, 1.62 V (worst 79.5 ns),
+       the sign-off run.
+     - ``startup_mc`` and ``startup_mc_cold`` rows; trip-window table (``tests/test_tripwindow.py``)
    * - R6
      - At a 0.7 V clamp level a 200 MHz stage needs about 23 µA, which breaks the current budget.
      - serious
      - The clamp level is taken as simulated (0.79 V at tt, 0.83 V at ss, -40 °C). The stage runs at
-       6.9 µA at tt, and the supply current is judged at 1.98 V at every corner: at most 112.6 µA, at
-       ff, 125 °C (the sign-off run). The stage current is also why the frequency misses (R7).
+       7.8 µA at tt, and the supply current is judged at 1.98 V at every corner: at most 90.1 µA, at
+       ff, 125 °C (the sign-off run; 112.6 µA before the interface change). The stage current is also
+       why the frequency misses (R7).
      - ``supply_current`` row
    * - R7
      - Loop-wire capacitance that the sizing never sees pulls the extracted frequency 15 to 35 % low.
@@ -84,11 +89,12 @@ three fingers.
      - The case held, and worse than the review said: the first layout carried 12.9 to 13.3 fF of
        wiring on each loop node and ran at 121.0 MHz at tt extracted against 205.0 MHz on the
        schematic (the earlier sign-off run). The pair cell now has a fixed arrangement of its own, and
-       the bias sits below the pairs, so each loop node carries 5.5 to 5.6 fF (spread 0.8 %) and the
-       block runs at 164.5 MHz at tt extracted (the sign-off run). The sizing is still the one made
-       for the first layout, so the row stays unmet; the analysis and the attempts are in the section
-       below, and the split of the wiring in the loop-wiring document. The wire model in the sizing
-       comes with the tool.
+       the bias sits below the pairs, so each loop node carried 5.5 to 5.6 fF (spread 0.8 %) and the
+       block ran at 164.5 MHz at tt extracted (the floorplan sign-off run). With the stage nfets at
+       0.2 µm and six MRN fingers each loop node carries 6.2 fF (spread 0.9 %), and the block runs at
+       141.2 MHz (the sign-off run). The stage current is still the one set for the first layout, so
+       the row stays unmet; the analysis and the attempts are in the section below, and the split of
+       the wiring in the loop-wiring document. The wire model in the sizing comes with the tool.
      - ``freq_typ`` row, listed as unmet in ``signoff/pending``; ``cap_balance`` row and the
        project's ``loop_wiring`` row (caps bench); ``rimos:tool:sizing``
    * - R8
@@ -159,35 +165,41 @@ three fingers.
    * - I3
      - A ratioed interface loads the loop node with more gate than one discharge device.
      - moderate
-     - MRN (three fingers of 1.68/0.15 µm) has 0.756 µm² of gate on the loop node, equal to MD (six
-       fingers of 0.84/0.15 µm).
+     - MRN (six fingers of 0.84/0.2 µm) has 1.008 µm² of gate on the loop node, equal to MD (six
+       fingers of 0.84/0.2 µm).
      - ``tests/test_interface_rules.py``
    * - I4
      - Moving the bias aside shortens only the loop wire; the pair cell's own wiring keeps each node
        near 10 fF.
      - serious
-     - The pair cell is redrawn as well. Each loop node carries 5.5 to 5.6 fF of wiring, loop wire
-       and pair cell together (the sign-off run). The sizing does not count it yet.
+     - The pair cell is redrawn as well. Each loop node carries 6.2 fF of wiring, loop wire and pair
+       cell together (the sign-off run; 5.5 to 5.6 fF before MRN went to six fingers). The sizing does
+       not count it yet.
      - caps bench; ``loop_wiring`` row (at most 8 fF); ``rimos:tool:sizing``
    * - I5
      - A budget that leaves out the wiring on r and counts the output loads at 200 MHz understates the
        supply current of a block sized for 200 MHz.
      - serious
-     - The block is not resized yet, so the case is not met or failed by it. Today's block draws
-       112.6 µA at ff, 125 °C, 1.98 V (the sign-off run).
+     - The block is not resized for 200 MHz yet, so the case is not met or failed by it. Today's block
+       draws 90.1 µA at ff, 125 °C, 1.98 V (the sign-off run), 112.6 µA before the interface change.
+       The current split puts 11.8 µA of it in the interface loads and 7.9 µA in the output inverters'
+       crowbar current (supply current split document).
      - ``supply_current`` row; ``rimos:tool:sizing``
    * - I6
      - With input and output pins apart, a triangle of fixed proportions gives unequal loop wires.
      - minor
      - The pairs are placed from the pin offsets and short wires are padded. The layout script prints
-       the three lengths (7.090, 7.090 and 6.745 µm), and a test holds them within 0.5 µm.
+       the three lengths (5.875 µm each in the sign-off run's layout), and a test holds them within
+       0.5 µm.
      - ``tests/test_layout.py``; ``cap_balance`` row
    * - I7
      - The plan's current split gave the output inverters more crowbar current than their total.
      - minor
-     - The plan's table is corrected. The project has no bench of its own that splits the supply
-       current by branch yet.
-     - ``supply_current`` row
+     - The plan's table is corrected. The ``split`` bench splits the supply current by branch group on
+       the extracted netlist. Its groups add up to the tran bench's supply current within 0.015 %, and
+       its stage group agrees with three times one stage's operating-point current within 0.02 %
+       (supply current split document).
+     - ``supply_current`` row; ``split`` bench (``tests/test_split.py``)
 
 Interface trip margin
 ---------------------
@@ -264,8 +276,7 @@ On the extracted netlist with the rewired pair cell, MRN at three fingers passes
 and fails one of 40 at ss, -40 °C, 1.62 V (the earlier sign-off run). In that sample the loop node n1
 peaks at 0.80 V and r only falls to 0.95 V, so OUT1 stays low. With the redrawn pair cell and
 floorplan the counts are the same, 0 and 1 of 40, but the failing sample is another one: in sample 4
-OUT3 rises to 1.04 V only (the sign-off run). ``startup_mc_cold`` stays open in ``signoff/pending``
-with that figure.
+OUT3 rises to 1.04 V only (the floorplan sign-off run).
 
 A lower load current would lower the trip point further, but the hot corners then fail. With MRN at
 three fingers and the rewired pair, on the extracted netlist (``signoff sim signoff/ring3_sky130.toml
@@ -274,12 +285,161 @@ and one at ss, -40 °C, 1.62 V, but the start-up row fails at ff and ss, 125 °C
 2/1.5 µm fails 36 and 7 samples, and the start-up row fails at both hot corners at both supply limits
 and at tt, 1.98 V. The hot-corner failures were not probed further.
 
+Cause of the raised low level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sample 4 of the floorplan sign-off run was run again with every loop node and every node r written out
+(its ``run.sp`` from the sign-off run folder, same seed, scratch copy). The ring runs at full speed, but
+n3 settles at 0.770 V while n1 and n2 reach 0.847 and 0.821 V. Node r3 then only falls to 0.52 V, which
+leaves OUT3 at 1.04 V. n1, whose discharge device MD is gated by n3, only falls to 0.31 V, against
+0.02 V on the other two nodes. So the low level rises on the node after the one whose clamp level is
+low, and both the upper and the lower margin of the trip window are lost in the same sample.
+
+The clamp level is the clamp's gate-source voltage at the stage current, and a minimum-length clamp
+has a large threshold mismatch. The kit scales its nfet coefficient (3.356 mV·µm) by width and length
+factors that grow at short length, which gives the following sigma of the threshold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finger, µm
+     - clamp, one finger, mV
+     - MD, six fingers, mV
+     - clamp against MD, mV
+   * - 0.84/0.15
+     - 24.3
+     - 9.9
+     - 26.3
+   * - 0.84/0.2
+     - 18.0
+     - 7.3
+     - 19.4
+   * - 0.84/0.25
+     - 14.5
+     - 5.9
+     - 15.7
+   * - 0.84/0.3
+     - 12.4
+     - 5.0
+     - 13.4
+
+A 2.5-sigma clamp at 0.84/0.15 µm moves its node's clamp level by about 60 mV, which is what sample 4
+shows on n3. That is most of the DC margin between the clamp level and the trip point, and the next
+stage's discharge device, gated by that node, loses most of its ratio k at a corner where it runs near
+weak inversion. The cause is the clamp's length, not the interface, which is why every interface of
+the plan's candidate table showed the same raised low level. The fix is to lengthen the clamp and,
+with it, the discharge device (same finger, six fingers) and the interface input MRN.
+
+Runs on the schematic with a lumped 5.5 fF on each loop node and 3 fF on r (a scratch harness that
+writes each finger as its own instance, so that each has its own mismatch draw, 40 seeds at ss, -40 °C,
+1.62 V with the sign-off header of that corner, 2026-12-25, not committed) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage nfets, interface as before
+     - failing samples
+     - highest low level, V
+     - tt frequency, MHz
+   * - 0.84/0.15 µm (the floorplan design)
+     - 2
+     - 0.383
+     - 156.9
+   * - 0.84/0.2 µm
+     - 0
+     - 0.064
+     - 143.9
+   * - 0.84/0.25 µm
+     - 0
+     - 0.022
+     - 133.2
+   * - 0.84/0.3 µm
+     - 0
+     - 0.019
+     - 128.5
+
+0.2 µm is the shortest length that holds the low level, and it costs the least frequency, so it is
+adopted. The frequency loss comes from MD's larger gate on the previous node.
+
+Interface change
+~~~~~~~~~~~~~~~~
+
+The interface was changed within the rules of the plan (RIMOS architecture, section Interface), with
+the stage nfets at 0.84/0.2 µm. The same scratch harness measured the interface loads, the output
+pfets and the crowbar current (the mean of the smaller of the two inverter currents) with 0 V sources
+in each interface. Figures are for the three interfaces together, in µA, at ff, 125 °C, 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interface
+     - loads
+     - crowbar
+     - block
+     - result
+   * - as before (MRN three fingers of 1.68/0.15 µm, MRC two, MRP two, MOP 1/0.15 µm)
+     - 23.6
+     - 22.1
+     - 113.3
+     - DC margin 87 mV at ss, -40 °C, 1.62 V
+   * - MRP and MRC at one finger, 1.5 fF of wiring on r
+     - 11.9
+     - 18.5
+     - 91.6
+     - output swing 60 and 65 % of VDD at ff and ss, 125 °C, 1.98 V
+   * - the same with MRN at six fingers of 0.84/0.2 µm
+     - 11.9
+     - 21.2
+     - 99.4
+     - full swing, crowbar barely lower
+   * - the same with MOP at 0.42/0.15 µm
+     - 11.8
+     - 8.1
+     - 86.1
+     - adopted; DC margin 115 mV at ss, -40 °C, 1.62 V
+   * - the same with MON at 0.42/0.25 µm
+     - 11.8
+     - 7.6
+     - 85.8
+     - no gain
+   * - the same with MRP at 2/1.5 µm
+     - 7.1
+     - 2.5
+     - 62.8
+     - outputs stop at ff and ss, 125 °C, 1.98 V
+
+The DC margins in the last column come from the harness's own DC sweep of one interface with the
+bias, the same method as the trip-window table. The adopted interface keeps the devices of the first
+one:
+
+- MRN is six fingers of 0.84/0.2 µm, drawn like the clamp and MD, so its threshold follows the
+  clamp's over the corners and its gate area on the loop node equals MD's (rule I3).
+- MRC is one finger of 0.84/0.15 µm and holds MRN's drain while r swings.
+- MRP is one finger of 2/1 µm, a third of the stage current instead of two thirds.
+- MOP is 0.42/0.15 µm. A weaker pull-up puts the inverter's threshold lower on r's slow rising edge,
+  so the pull-up turns off sooner after the pull-down turns on.
+
+r keeps its slow rising edge (a bias-limited load charging r), so the crowbar current is cut but not
+removed, and the output duty cycle is 60 to 74 % at the five corners (stretch row, the sign-off run). A pull-up that is strong only
+while the loop node is low would need a signal from another phase and more wiring on r. It was not
+tried.
+
+Results on the extracted netlist (the sign-off run): every sample of 40 meets the start-up row at tt
+and at ss, -40 °C, 1.62 V, so ``startup_mc_cold`` is met and its row is gone from ``signoff/pending``.
+Pushing is 2.30 %/V at most (2.91 before), the supply current 90.1 µA (112.6 before), start-up 75.1 ns
+at most, the loop-node spread 0.90 %, the area 1702.1 µm² (1622.1 before), and each loop node carries
+6.2 fF of wiring (5.55 before). The trip-window table on the schematic gives 115.4 mV at least between
+the clamp level and the trip point (80.3 mV before) and 518 mV at least above the low level (trip
+window document). The current split is in the supply current split document, and the interface's own
+pushing in the interface pushing document.
+
 Frequency after extraction
 --------------------------
 
-The ``freq_typ`` row asks for 180 to 220 MHz at tt. The committed design gives 205.0 MHz on the
-schematic and 164.5 MHz on the extracted netlist (the sign-off run); the first layout gave 121.0 MHz
-(the earlier sign-off run). The loss was located on the earlier
+The ``freq_typ`` row asks for 180 to 220 MHz at tt. The committed design gives 141.2 MHz on the
+extracted netlist (the sign-off run); before the interface change it gave 205.0 MHz on the schematic and
+164.5 MHz extracted (the floorplan sign-off run), and the first layout gave 121.0 MHz (the earlier
+sign-off run). The loss was located on the earlier
 design, with MRN at two fingers and the pair cell before its rewiring, whose sign-off run gave 225.5 MHz
 on the schematic and 118.7 MHz extracted. Runs marked "edited" are ngspice runs of the tran bench at tt
 on a copy of that extracted netlist, with capacitors or devices removed or changed by a short script in
@@ -341,7 +501,10 @@ Attempts:
    the loop wires are 6.7 to 7.1 µm instead of 46.1 µm, and the area is 1622.1 µm² instead of
    2358.9 µm². The block runs at
    164.5 MHz at tt extracted, with every other binding row as before: pushing 2.91 %/V, supply
-   current 112.6 µA, start-up 81.9 ns, all 40 samples at tt (the sign-off run).
+   current 112.6 µA, start-up 81.9 ns, all 40 samples at tt (the floorplan sign-off run).
+9. The stage nfets at 0.84/0.2 µm and the interface resized for the mismatch rows (adopted, section
+   Interface trip margin): 141.2 MHz at tt extracted, 90.1 µA at ff, 125 °C, 1.98 V (the sign-off run).
+   The longer discharge device loads the previous node with twice the gate area of before.
 
 Attempts 4 and 5 show that once the loop runs at 200 MHz the interface stage is the limit: its restoring
 node r is pulled up only by the load MRP at two thirds of the stage current, and pulled down through the
@@ -350,7 +513,8 @@ rewired pair has less wiring on r, but each loop node still carries about 13 fF 
 41 % of the schematic's frequency, and the current needed to charge it does not fit the 150 µA budget
 with this interface.
 Attempt 8 gave the pair cell far less wiring and a short loop wire, which took the block from
-121.0 to 164.5 MHz at the same current. The remaining 9 % up to 180 MHz needs more stage current,
-and with it an interface whose restoring node is not charged by a bias-limited current, so that the
-150 µA budget holds. The committed sizing is still the one made for the first layout, and
-``freq_typ`` stays unmet in ``signoff/pending`` at 164.5 MHz until the block is resized.
+121.0 to 164.5 MHz at the same current. Attempt 9 gave back 14 % of it for the mismatch rows and took
+22 µA out of the supply current at ff, 125 °C, 1.98 V. The remaining 27 % up to 180 MHz needs more stage
+current, which the current saved by the interface change can pay for. The stage current is still the
+one set for the first layout, and ``freq_typ`` stays unmet in ``signoff/pending`` at 141.2 MHz until
+the block is resized.

@@ -17,9 +17,9 @@ at about 45 mV).
 +=====================+==============================================================================+
 | clamp - trip        | The loop node's peak barely overdrives MRN, and r must cross the inverter's  |
 |                     | threshold while the node is high. When it does not, the output stops short   |
-|                     | of full swing while the ring keeps running. One mismatch sample at ss,       |
-|                     | -40 °C, 1.62 V already leaves OUT3 at 1.04 V (design review table, section   |
-|                     | Interface trip margin).                                                      |
+|                     | of full swing while the ring keeps running. Before the interface change, one |
+|                     | mismatch sample at ss, -40 °C, 1.62 V left OUT3 at 1.04 V (design review     |
+|                     | table, section Interface trip margin).                                       |
 +---------------------+------------------------------------------------------------------------------+
 | trip - low          | MRN never turns off between edges, so r cannot rise and the output stays     |
 |                     | high.                                                                        |
@@ -50,12 +50,12 @@ in its own temporary folder and on one thread.
 +--------+---------------------------------------------+------------------------------------------------+
 | ring   | the top cell's instances copied from the    | low level, the least value of each loop node   |
 |        | netlist, VDD ramped from 0 V in 2 ns, 10 fF | over the whole periods after 150 ns, and the   |
-|        | on each output and 5.55 fF on each loop     | highest of the three                           |
+|        | on each output and 6.22 fF on each loop     | highest of the three                           |
 |        | node, 300 ns transient at 20 ps             |                                                |
 +--------+---------------------------------------------+------------------------------------------------+
 
-The 5.55 fF is the largest loop-node wiring of the caps bench in the sign-off run of 2026-12-25 (n3,
-5.5524 fF in Loop-node wiring, section Split by what each node couples to). It is placed as one
+The 6.22 fF is the largest loop-node wiring of the caps bench in the sign-off run of 2026-12-25 after
+the interface change (n1, 6.2238 fF). It is placed as one
 capacitor to VSS. The restoring node r gets no wiring capacitor, which does not matter for a DC trip
 point.
 
@@ -107,36 +107,38 @@ table. Run ``make netlist`` after every sizing change.
 Table of the committed sizing
 -----------------------------
 
-Printed on 2026-12-25 by ``taskset -c 4-6 python3 -m rimos.tripwindow designs/ring3_sky130/sizing.json
-build/ring3_sky130/ring3_sky130.spice``, on the netlist built from the sizing file of this commit
-(48 s on three cores):
+Printed on 2026-12-25 by ``taskset -c 4-7 python3 -m rimos.tripwindow designs/ring3_sky130/sizing.json
+build/ring3_sky130/ring3_sky130.spice``, on the netlist built from the sizing file of this commit, after
+the stage nfets went to 0.2 µm and the interface was resized (50 s on four cores):
 
 .. code-block:: text
 
       corner  process  temp C  VDD V  f MHz  clamp V  trip V   low V  node  clamp-trip mV  trip-low mV  result
-          tt       tt      27   1.62  155.7   0.7857  0.6720  0.0217    n1          113.7        650.3  pass
-          tt       tt      27   1.98  156.9   0.7859  0.6715  0.0217    n3          114.4        649.8  pass
-     ss_cold       ss     -40   1.62   83.5   0.8276  0.7396  0.0183    n2           88.0        721.3  pass
-     ss_cold       ss     -40   1.98   84.3   0.8278  0.7395  0.0182    n2           88.3        721.3  pass
-      ss_hot       ss     125   1.62  163.9   0.7888  0.6335  0.0233    n1          155.2        610.3  pass
-      ss_hot       ss     125   1.98  165.2   0.7890  0.6335  0.0236    n2          155.6        609.8  pass
-     ff_cold       ff     -40   1.62  153.7   0.7705  0.6902  0.0269    n2           80.3        663.4  pass
-     ff_cold       ff     -40   1.98  155.0   0.7707  0.6896  0.0269    n3           81.2        662.7  pass
-      ff_hot       ff     125   1.62  241.8   0.7485  0.5914  0.0297    n2          157.1        561.7  pass
-      ff_hot       ff     125   1.98  243.8   0.7488  0.5907  0.0302    n3          158.1        560.5  pass
+          tt       tt      27   1.62  134.0   0.7911  0.6385  0.0170    n2          152.6        621.5  pass
+          tt       tt      27   1.98  135.0   0.7914  0.6385  0.0170    n2          152.9        621.5  pass
+     ss_cold       ss     -40   1.62   72.7   0.8269  0.7115  0.0131    n3          115.4        698.4  pass
+     ss_cold       ss     -40   1.98   73.3   0.8272  0.7115  0.0131    n3          115.7        698.4  pass
+      ss_hot       ss     125   1.62  143.4   0.7882  0.5955  0.0215    n2          192.6        574.1  pass
+      ss_hot       ss     125   1.98  144.5   0.7885  0.5956  0.0215    n1          192.9        574.1  pass
+     ff_cold       ff     -40   1.62  126.9   0.7918  0.6715  0.0149    n2          120.3        656.6  pass
+     ff_cold       ff     -40   1.98  127.9   0.7920  0.6715  0.0149    n3          120.5        656.6  pass
+      ff_hot       ff     125   1.62  211.3   0.7390  0.5414  0.0231    n1          197.6        518.4  pass
+      ff_hot       ff     125   1.98  213.1   0.7394  0.5414  0.0231    n1          198.0        518.2  pass
 
-   least clamp - trip: 80.3 mV at ff_cold 1.62 V
-   least trip - low: 560.5 mV at ff_hot 1.98 V
+   least clamp - trip: 115.4 mV at ss_cold 1.62 V
+   least trip - low: 518.2 mV at ff_hot 1.98 V
    tripwindow: every margin at least 80 mV
 
-The upper margin is the one that binds. It is least at the cold corners, where the trip point sits
-about 100 mV higher than at 125 °C and the clamp level only about 40 mV higher, and it holds at ff,
--40 °C, 1.62 V by 0.3 mV. The margins at tt and at ss and ff, -40 °C, 1.62 V agree with the DC
-margins of 113, 88 and 80 mV in the design review table (section Interface trip margin). Supply
-changes move every figure by less than 1 mV, and the clamp levels at ss, -40 °C, 1.62 V and ff,
-125 °C, 1.98 V match the loop node of the saturation table.
+The upper margin is the one that binds. It is least at ss, -40 °C, where the trip point sits about
+170 mV higher than at ff, 125 °C and the clamp level only about 90 mV higher. MRN is now drawn like the
+clamp and the discharge device (0.84/0.2 µm fingers), so its threshold follows the clamp's over the
+corners, and the load MRP carries one third of the stage current instead of two thirds. Before the
+change the least margin was 80.3 mV at ff, -40 °C, 1.62 V, with MRN at three fingers of 1.68/0.15 µm
+(the same command on the earlier sizing, same date). Supply changes move every figure by less than
+1 mV, and the clamp levels at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V match the loop node of the
+saturation table.
 
-The low level stays below 31 mV at every point, far under the trip point. The three loop nodes of this
+The low level stays below 24 mV at every point, far under the trip point. The three loop nodes of this
 symmetric deck reach the same minimum within 1 µV (a separate run of the ring decks alone, same date),
 so the node column only shows which one happened to be highest.
 

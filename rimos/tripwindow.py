@@ -28,9 +28,9 @@ MIN_SWING = 0.1
 # Benches
 SWEEP_STEP = 0.001
 OUTPUT_LOAD = 10e-15
-# Largest loop-node wiring of the caps bench in the sign-off run of 2026-12-25
-# (n3, 5.5524 fF), placed on every loop node as one capacitor to VSS.
-LOOP_WIRING = 5.55e-15
+# Largest loop-node wiring of the caps bench in the sign-off run of 2026-12-25 after the
+# interface change (n1, 6.2238 fF), placed on every loop node as one capacitor to VSS.
+LOOP_WIRING = 6.22e-15
 RAMP = 2e-9
 TRAN_STEP = 20e-12
 TRAN_STOP = 300e-9

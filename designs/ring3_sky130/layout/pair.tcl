@@ -128,6 +128,19 @@ proc dev_pads {dev side} {
     return [lsort -integer -index 0 $pads]
 }
 
+# Contact indices of a device's outer and inner columns
+proc even_contacts {dev} {
+    set indices {}
+    for {set index 0} {$index < [llength [dict get $dev contacts]]} {incr index 2} {lappend indices $index}
+    return $indices
+}
+
+proc odd_contacts {dev} {
+    set indices {}
+    for {set index 1} {$index < [llength [dict get $dev contacts]]} {incr index 2} {lappend indices $index}
+    return $indices
+}
+
 # Mcon on the top or bottom end of a contact column, as the generator sets it
 proc contact_end {dev index side} {
     lassign [dev_contact $dev $index] x1 y1 x2 y2
@@ -188,8 +201,9 @@ proc pair_build {name specs ports} {
     dict set devs MPC x [expr {[dev_x [dict get $devs MD] 1] - [dev_x [dict merge [dict get $devs MPC] {x 0}] 0]}]
     dict set devs MOP x [dict get $devs MON x]
 
-    # Upper pfet level: MPS over MPC, x contacts lined up, MRP to its right. MPS's gate end
-    # clears MPC's gate pads as above, with 0.02 um to spare.
+    # Upper pfet level: MPS over MPC, x contacts lined up, MRP to its right with its drain
+    # no further left than MRC's, so that r clears MRN's drain bus. MPS's gate end clears
+    # MPC's gate pads as above, with 0.02 um to spare.
     set pad_top [lindex [dev_pads [dict get $devs MPC] top] 0 3]
     set upper [expr {$pad_top + $poly_pad + $poly_space + 36}]
     foreach device {MPS MRP} {
@@ -198,8 +212,10 @@ proc pair_build {name specs ports} {
     dict set devs MPS x [expr {[dev_x [dict get $devs MPC] 3] - [dev_x [dict merge [dict get $devs MPS] {x 0}] 2]}]
     lassign [dict get $devs MRP diffusion] px1
     set mrp_x [expr {[lindex [dev_diff [dict get $devs MPS]] 2] + $diff_space - $px1}]
-    set clear_x [expr {[dev_x [dict get $devs MRN] 3] + 60 - [dev_x [dict merge [dict get $devs MRP] {x 0}] 1]}]
-    dict set devs MRP x [expr {max($mrp_x, $clear_x)}]
+    set mrn_last [expr {[llength [dict get $devs MRN contacts]] - 1}]
+    set clear_x [expr {[dev_x [dict get $devs MRN] $mrn_last] + 60 - [dev_x [dict merge [dict get $devs MRP] {x 0}] 1]}]
+    set align_x [expr {[dev_x [dict get $devs MRC] 1] - [dev_x [dict merge [dict get $devs MRP] {x 0}] 1]}]
+    dict set devs MRP x [expr {max($mrp_x, $clear_x, $align_x)}]
 
     # Find the extents
     set mps_pad [lindex [dev_pads [dict get $devs MPS] top] 0 3]
@@ -247,9 +263,9 @@ proc pair_build {name specs ports} {
     pp nwell $well_x1 $well_ndiff $well_x2 [expr {$vdd_y + 17 + 36}]
 
     # Source drops to the rails
-    foreach {device contacts side rail} [list MD {0 2 4 6} bottom $vss_y MCL {1} bottom $vss_y \
-        MRN {0 2} bottom $vss_y MON {0} bottom $vss_y MPS {1 3} top $vdd_y MRP {0 2} top $vdd_y \
-        MOP {0} top $vdd_y] {
+    foreach {device contacts side rail} [list MD [even_contacts $MD] bottom $vss_y MCL {1} bottom $vss_y \
+        MRN [even_contacts $MRN] bottom $vss_y MON {0} bottom $vss_y MPS {1 3} top $vdd_y \
+        MRP [even_contacts $MRP] top $vdd_y MOP {0} top $vdd_y] {
         foreach index $contacts {
             lassign [contact_end [set $device] $index $side] x y
             pp_m1 $x $y $x $rail
@@ -259,7 +275,7 @@ proc pair_build {name specs ports} {
     # Output bus over MD's top gate pads. The drain and source mcons of a short contact
     # are too close for a bus at mcon height.
     set drains {}
-    foreach index {1 3 5} {lappend drains [contact_end $MD $index top]}
+    foreach index [odd_contacts $MD] {lappend drains [contact_end $MD $index top]}
     lappend drains [contact_end $MCL 0 top]
     lassign [lindex [dev_pads $MD top] 0] px1 py1 px2 py2
     set bus_y [expr {($py1 + $py2) / 2}]
@@ -308,14 +324,17 @@ proc pair_build {name specs ports} {
     }
     pp_m1 [lindex [contact_end $MPS 0 bottom] 0] $x_mid [lindex [contact_end $MPC 3 top] 0] $x_mid
 
-    # Join MRN's drains to MRC's sources down the shared side
-    lassign [contact_end $MRN 1 top] ax ay
-    lassign [contact_end $MRN 3 top] bx by
-    pp_m1 $ax $ay $bx $by
+    # Join MRN's drains over its top gate pads, as for the output bus, and drop onto
+    # MRC's source past MRN's last source column
+    lassign [lindex [dev_pads $MRN top] 0] px1 py1 px2 py2
+    set m_y [expr {($py1 + $py2) / 2}]
     lassign [contact_end $MRC 0 bottom] cx cy
-    lassign [contact_end $MRC 2 bottom] dx dy
-    pp_m1 $bx $by $bx $cy
-    pp_m1 $bx $cy $dx $dy
+    pp_m1 [dev_x $MRN 1] $m_y $cx $m_y
+    foreach index [odd_contacts $MRN] {
+        lassign [contact_end $MRN $index top] x y
+        pp_m1 $x $y $x $m_y
+    }
+    pp_m1 $cx $m_y $cx $cy
 
     # Strap MRC's gate round its right side
     lassign [pad_strap $MRC top $vcn_x1 $vcn_x2] ty1 ty2
