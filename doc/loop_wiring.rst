@@ -22,34 +22,39 @@ geometry and the design rules:
 - The VDD and VSS taps are strips along the top and bottom edges of the cell, so no loop-node metal
   of the cell crosses a tap. The metal4 loop wires of the top cell were not checked against the taps.
 - MD's gate pads are strapped on li along both sides of the device and joined round its left end,
-  where the input pin sits. The fingers of 0.15 µm length take their gate contacts alternately at the
-  top and the bottom, so both straps are needed.
+  where the input pin sits. The short fingers (0.84 µm wide) take their gate contacts alternately at
+  the top and the bottom, so both straps are needed.
+- MRN's drains rise to a metal1 bus over its top gate pads, as MD's do, which drops onto MRC's source
+  past MRN's last source column.
 - The six port bars (VDD, VSS, vbp, vbc, vcn, the output) run on metal3 over the interface half only.
 
-The three pairs sit close together above the bias (``floorplan.tcl``), and each loop wire is 6.7 to
-7.1 µm of metal4 with two bends and a via3 at each end.
+The three pairs sit close together above the bias (``floorplan.tcl``), and each loop wire is 5.875 µm
+of metal4 with two bends and a via3 at each end.
 
 Split by what each node couples to
 ----------------------------------
 
 The table comes from ``python3 -m rimos.wiring build/signoff/ring3_sky130/netlists/ring3_sky130.spice
 --markdown`` on the extracted netlist of ``signoff run signoff/ring3_sky130.toml`` of 2026-12-25 (the
-sign-off run of the design review table). Bias nets are vbp, vbc, vcn and the bias cell's internal
+sign-off run of the design review table, after the stage nfets went to 0.2 µm and MRN to six fingers). Bias nets are vbp, vbc, vcn and the bias cell's internal
 nets. A capacitor between two loop nodes counts in full in both rows. The totals equal the caps bench
 of the same run (``loop_cap_ff_1`` to ``loop_cap_ff_3``), because both read the same capacitors.
 
 +------+--------+--------+--------+--------+--------+--------+--------+
 | node | VSS    | VDD    | loop   | bias   | rest   | total  | caps   |
 +======+========+========+========+========+========+========+========+
-| n1   | 3.2931 | 0.5245 | 0.8472 | 0.3893 | 0.4518 | 5.5060 | 5.5060 |
+| n1   | 3.6466 | 0.6810 | 0.8755 | 0.3967 | 0.6239 | 6.2238 | 6.2238 |
 +------+--------+--------+--------+--------+--------+--------+--------+
-| n2   | 3.4504 | 0.4764 | 0.8253 | 0.3441 | 0.4386 | 5.5348 | 5.5348 |
+| n2   | 3.7326 | 0.6272 | 0.8792 | 0.3587 | 0.6065 | 6.2042 | 6.2042 |
 +------+--------+--------+--------+--------+--------+--------+--------+
-| n3   | 3.3346 | 0.4984 | 0.9102 | 0.3586 | 0.4507 | 5.5524 | 5.5524 |
+| n3   | 3.6076 | 0.6918 | 0.8804 | 0.3781 | 0.6104 | 6.1683 | 6.1683 |
 +------+--------+--------+--------+--------+--------+--------+--------+
 
-All figures are in fF. The largest partners within the rest are the stage's own cascode node x
-(0.24 to 0.25 fF) and the interface's internal node m (0.14 to 0.15 fF).
+All figures are in fF. The largest partners within the rest are the interface's internal node m
+(0.32 to 0.33 fF), whose bus now runs over MRN's gate pads, and the stage's own cascode node x (0.24 to
+0.25 fF). Before the interface change the nodes carried 5.51 to 5.55 fF, with 0.14 to 0.15 fF to m.
+MRN at six fingers of 0.84/0.2 µm is about twice as wide as three fingers of 1.68/0.15 µm, so its gate
+straps are longer. The 0.7 fF increase was not split by layer.
 
 Most of the wiring goes to VSS: poly, li and metal1 over the substrate and beside the VSS rail and
 drops. The coupling to the other two loop nodes comes mostly from inside MD, where the li of each drain
