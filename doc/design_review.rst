@@ -125,7 +125,8 @@ went to three fingers.
        on MSK, which pulls vbp down and starts the reference, and MSC, which pulls vbc down. Once vcn
        is up, MSN pulls su low and both switches turn off. The own check passes all 36 cases (1 ms VDD
        ramp, VCTRL stepped from 0 V to 0.75 V with VDD on, at every corner and both supply limits;
-       ``make own`` on 2026-12-25). It also showed that with VCTRL held at 0 V the bias has no stable
+       ``make own`` on 2026-12-25, run again after the interface change with the same result). It
+       also showed that with VCTRL held at 0 V the bias has no stable
        zero-current state any more: the start-up branch and the bias take turns, and the ring runs in
        bursts. A user who parks VCTRL at 0 V to stop the clock gets bursts, not silence; this is
        written here and is not a row of the specification.
@@ -143,8 +144,9 @@ went to three fingers.
      - VCTRL's range is 0.70 to 0.85 V. Over it, each 50 mV step must raise the frequency by at least
        3 %, f(0.85 V) / f(0.70 V) must be at least 2.0, and the converter MNV and the stage source MPS
        must stay 50 mV above Vds,sat. The own tuning check sweeps VCTRL at every corner at 1.62 and
-       1.98 V on the schematic and passes (``make own`` on 2026-12-25). Outside the range nothing is
-       checked.
+       1.98 V on the schematic and passes all 10 points (``make own`` on 2026-12-25, run again after the
+       interface change). The least margin is MPS's 54 mV at ss, -40 °C, 1.62 V and VCTRL 0.70 V.
+       Outside the range nothing is checked.
      - ``python3 -m rimos.tuning`` (``make own``)
    * - I1
      - A pfet gated by a loop node with its source on VDD draws a charge from the node that follows VDD
