@@ -145,7 +145,8 @@ went to three fingers.
        3 %, f(0.85 V) / f(0.70 V) must be at least 2.0, and the converter MNV and the stage source MPS
        must stay 50 mV above Vds,sat. The own tuning check sweeps VCTRL at every corner at 1.62 and
        1.98 V on the schematic and passes all 10 points (``make own`` on 2026-12-25, run again after the
-       interface change). The least margin is MPS's 54 mV at ss, -40 °C, 1.62 V and VCTRL 0.70 V.
+       interface change). The least margins are MNV's 51 mV at ff, -40 °C, 1.62 V and VCTRL 0.85 V and MPS's
+       54 mV at ss, -40 °C, 1.62 V and VCTRL 0.70 V.
        Outside the range nothing is checked.
      - ``python3 -m rimos.tuning`` (``make own``)
    * - I1
