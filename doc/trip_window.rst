@@ -142,6 +142,15 @@ The low level stays below 24 mV at every point, far under the trip point. The th
 symmetric deck reach the same minimum within 1 µV (a separate run of the ring decks alone, same date),
 so the node column only shows which one happened to be highest.
 
+Two figures were compared with a second simulation on 2026-12-25 (scratch decks, not committed). The
+low level was checked with an operating point of the bias and two stages in a row, the first with its
+input on VSS and the second driven by the first, so that the second stage's MD is held at the clamp
+level as it is while its node is low in oscillation. At 1.98 V this gives 16.4 mV at tt and 20.6 mV at
+ff, 125 °C, against 17.0 and 23.1 mV in the table. The clamp level and the trip point were checked with
+a separately written deck of the same circuit (each finger its own instance, the bias written out
+again): 0.790 and 0.638 V at tt, 0.826 and 0.712 V at ss, -40 °C, both at 1.62 V, within 1 mV of the
+table.
+
 Note that the table is made on the schematic netlist with nominal devices. Mismatch, the extracted
 wiring and the interface's switching point in oscillation were not run. The design review table notes
 that the usable margin in oscillation is smaller than the DC one, and the 45 mV offset is only budgeted
