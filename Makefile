@@ -13,7 +13,7 @@ SCHEMATICS := $(DESIGN)/xschem/ring3_stage.sch $(DESIGN)/xschem/ring3_iface.sch 
 	$(DESIGN)/xschem/ring3_bias.sch $(DESIGN)/xschem/$(BLOCK).sch
 LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
-.PHONY: all views schematic netlist layout lef saturation summary own tables test pytest signoff clean
+.PHONY: all views schematic netlist layout lef saturation summary own ifpush tables test pytest signoff clean
 
 all: views saturation summary
 
@@ -64,6 +64,10 @@ summary: $(BUILD)/$(BLOCK).spice
 own: $(BUILD)/$(BLOCK).spice
 	$(PYTHON) -m rimos.startcheck $(BUILD)/$(BLOCK).spice
 	$(PYTHON) -m rimos.tuning $(BUILD)/$(BLOCK).spice
+
+# Interface pushing with an ideal stage current at every corner (slow; not part of CI)
+ifpush: $(BUILD)/$(BLOCK).spice
+	$(PYTHON) -m rimos.ifpush $(DESIGN)/sizing.json $(BUILD)/$(BLOCK).spice
 
 # Device tables of both kits, rewritten from ngspice sweeps
 tables:

@@ -44,7 +44,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, saturation table, loop-node wiring, reference ring, device tables |
+| `doc/` | design review table, saturation table, loop-node wiring, reference ring, device tables, interface pushing |
 
 ## Make targets
 
@@ -54,6 +54,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `make views` | schematic, netlist, layout, LEF |
 | `make saturation` | the saturation table at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V |
 | `make own` | the own start-up and VCTRL tuning checks at every corner (slow) |
+| `make ifpush` | the interface's own pushing with an ideal stage current at every corner (slow) |
 | `make tables` | the device tables in `rimos/tables/`, swept again in ngspice |
 | `make test` | pytest, then `signoff run signoff/ring3_sky130.toml` |
 
