@@ -42,6 +42,9 @@ TYPICAL = "tt"
 LOOP_CAP_FF = 5.5
 OUTPUT_LOAD_FF = 10
 STEP = 4e-12
+
+# ngspice's default reltol of 1e-3 shifts the slopes by up to 0.015 %/V, and a
+# smaller step does not show it, so every run tightens it.
 RELTOL = 1e-4
 START = 100e-9
 STOP = 400e-9
@@ -53,18 +56,18 @@ RUN_TIMEOUT = 1800
 # stage current below this is taken as a dead bias.
 MIN_CURRENT = 0.1e-6
 
-# Second method: charge kicks on n1 and the interfaces driven by the ring's waveforms
+# Second method, charge kicks on n1 and interfaces driven by the ring's waveforms
 KICK_CHARGE = 0.1e-15
 KICK_WIDTH = 5e-12
 KICK_PHASES = 24
 KICK_AFTER = 150e-9
 KICK_SETTLE = 8
 KICK_MEASURE = 8
-
-# A kick's delay must be settled to this fraction of the largest delay over the timed crossings
-KICK_SPREAD = 1e-3
 DRIVE_PERIODS = 8
 DRIVE_SKIP = 1
+
+# A kick's delay must hold within this fraction of the largest delay over the timed crossings
+KICK_SPREAD = 1e-3
 
 
 class PushError(RuntimeError):
@@ -275,6 +278,7 @@ def current_deck(design, corner):
 def kick_lines(design, kick):
     if kick is None:
         return []
+    # Draw the charge from n1 as a short current pulse
     start, charge = kick
     level = charge / KICK_WIDTH
     edges = [(0, 0), (start, 0), (start + 1e-12, level), (start + KICK_WIDTH, level), (start + KICK_WIDTH + 1e-12, 0)]
