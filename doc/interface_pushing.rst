@@ -26,10 +26,10 @@ can follow VDD:
    * - interface and bias
      - ``ring3_iface`` and ``ring3_bias`` from the netlist, joined as in the top cell
    * - loads
-     - 10 fF on each output, and 5.5 fF on each loop node for its wiring
+     - 10 fF on each output, and 6.22 fF on each loop node for its wiring
 
-The 5.5 fF is the largest loop-node wiring of the caps bench in the sign-off run of 2026-12-25
-(5.55 fF, Loop-node wiring, section Split by what each node couples to). You can change it with
+The 6.22 fF is the largest loop-node wiring of the caps bench in the sign-off run of 2026-12-25 after
+the interface change (n1, 6.2238 fF, Loop-node wiring, section Split by what each node couples to). You can change it with
 ``--loop-cap``. Sizes and port lists are read from the sizing file and the netlist. Every device of the
 three cells and every instance of the top cell must agree between the two, so a netlist that was not
 rebuilt after a sizing change stops the run with a request to run ``make netlist``.
@@ -46,12 +46,12 @@ Running it
 
 You run the bench on the sizing file and the netlist built from it::
 
-   taskset -c 1-3 python3 -m rimos.ifpush designs/ring3_sky130/sizing.json build/ring3_sky130/ring3_sky130.spice --keep build/ifpush
+   taskset -c 0-5 python3 -m rimos.ifpush designs/ring3_sky130/sizing.json build/ring3_sky130/ring3_sky130.spice --jobs 6 --keep build/ifpush
 
 ``make ifpush`` runs the same without ``--keep``, and the run folders then go to a temporary folder.
-The tool makes 54 ngspice runs, three at a time on one thread each, and prints the stage currents, the
-table, the checks below and the largest slope. On three cores it takes about 5 minutes, and the kept
-folders take about 200 MB.
+The tool makes 54 ngspice runs, three at a time on one thread each unless ``--jobs`` says otherwise,
+and prints the stage currents, the table, the checks below and the largest slope. On three cores it
+takes about 5 minutes and on six about 3, and the kept folders take about 200 MB.
 
 .. list-table::
    :header-rows: 1
@@ -90,40 +90,45 @@ folders take about 200 MB.
 Results
 -------
 
-The table below was printed on 2026-12-25 by the command above, on the committed sizing and its
-xschem netlist. The run took 311 s on three cores and exited 0.
+The table below was printed on 2026-12-25 by the command above, on the committed sizing (after the
+interface change of the design review table) and its xschem netlist. The run took 170 s on six cores
+and exited 0.
 
 .. code-block:: text
 
-   interface pushing with an ideal stage current, 5.5 fF of wiring on each loop node
+   interface pushing with an ideal stage current, 6.22 fF of wiring on each loop node
      corner      I uA    f 1.62 MHz    f 1.80 MHz    f 1.98 MHz  low %/V high %/V
-     tt         7.821      166.8435      166.8868      166.9305   0.1443   0.1454
-     ss_cold    4.440       89.6844       89.6947       89.7021   0.0637   0.0462
-     ss_hot     8.566      176.0479      176.1055      176.1572   0.1820   0.1631
-     ff_cold    7.245      164.4735      164.5203      164.5714   0.1580   0.1727
-     ff_hot    11.506      258.8227      258.9599      259.0774   0.2945   0.2521
+     tt         7.821      142.1812      142.2201      142.2553   0.1522   0.1376
+     ss_cold    4.440       77.3975       77.4115       77.4234   0.1003   0.0856
+     ss_hot     8.566      152.4185      152.4739      152.5231   0.2018   0.1790
+     ff_cold    7.245      134.3735      134.4004      134.4238   0.1114   0.0968
+     ff_hot    11.506      223.7456      223.8580      223.9590   0.2790   0.2506
 
-   ring without interfaces at tt: 0.0000 and -0.0000 %/V
-   tt at half the step and a tenth of reltol: 0.1443 and 0.1454 %/V, 0.0000 %/V from the table
+   ring without interfaces at tt: 0.0000 and 0.0000 %/V
+   tt at half the step and a tenth of reltol: 0.1532 and 0.1372 %/V, 0.0010 %/V from the table
 
-   largest: 0.2945 %/V at ff_hot, 1.62 to 1.80 V (limit 0.5 %/V)
+   largest: 0.2790 %/V at ff_hot, 1.62 to 1.80 V (limit 0.5 %/V)
 
-Every slope is positive, so the frequency rises with VDD, and the largest is 0.29 %/V at ff, 125 °C,
+Every slope is positive, so the frequency rises with VDD, and the largest is 0.28 %/V at ff, 125 °C,
 within the 0.5 %/V line. The ring without interfaces does not move at all, which shows that the ideal
-stage and the wiring capacitors follow nothing.
+stage and the wiring capacitors follow nothing. Before the interface change, with MRN at three fingers
+of 1.68/0.15 µm, the stage nfets at 0.15 µm and 5.5 fF on each loop node, the same command gave
+0.0462 to 0.2945 %/V, the largest also at ff, 125 °C, 1.62 to 1.80 V.
 
 Resolution
 ----------
 
 A slope of 0.005 %/V over 0.18 V is a frequency change of 9 ppm, so each frequency must hold to a few
-ppm. The window holds 26 periods at ss_cold and 77 at ff_hot, and the periods of a settled run repeat
+ppm. The figures of this section come from the earlier sizing. The window held 26 periods at ss_cold
+and 77 at ff_hot, and the periods of a settled run repeat
 to better than 0.1 ppm, so counting is not the limit. The solver tolerance is. At ngspice's default
 ``reltol`` of 1e-3 the tt slopes came out at 0.1595 and 0.1559 %/V with a 4 ps step and at 0.1587
 and 0.1561 %/V with 2 ps. That is 0.010 to 0.015 %/V away from the converged values, while halving
 the step alone moves them by less than 0.001 %/V. At ``reltol`` of 1e-4, 1e-5 and 1e-6, and at steps of 2, 4
 and 8 ps, the slopes agreed within 0.0001 %/V at 0.1443 and 0.1454 %/V. These were scratch runs of
-2026-12-25 with the tool's tt decks and 200 to 1000 ns windows. The tool therefore repeats tt at half
-the step and a tenth of ``reltol`` on every run, and it printed the same two slopes in the run above.
+2026-12-25 with the tool's tt decks on the earlier sizing and 200 to 1000 ns windows. The tool therefore repeats tt at half
+the step and a tenth of ``reltol`` on every run. In the run above the slopes moved by 0.0010 %/V at
+most.
 
 Second method
 -------------
@@ -148,46 +153,46 @@ tool prints this sum with every run. From the run above:
 
    second method at tt: delay per charge drawn from n1 (0.1 fC kicks) against the interface's charge in each phase step
      phase   n1 V    ps/fC  dQ low aC dQ high aC
-     0.000  0.405   129.65     -0.305     -0.309
-     0.042  0.505   129.47     -0.210     -0.278
-     0.083  0.599   128.49      0.058     -0.072
-     0.125  0.676   100.00     -2.732     -3.090
-     0.167  0.730    16.95     -2.554     -1.758
-     0.208  0.760    -1.02     -1.664     -1.166
-     0.250  0.771    -1.47    -36.861    -11.470
-     0.292  0.772    -2.17     35.971      1.927
-     0.333  0.778    -4.59     10.102     16.854
-     0.375  0.786   -12.09      0.664      0.606
-     0.417  0.784   -33.17      0.330      0.450
-     0.458  0.756   -62.70      0.336      0.316
-     0.500  0.669   -20.14     -0.059      0.089
-     0.542  0.493    -0.23      0.065      0.625
-     0.583  0.281     0.18     -0.192      0.377
-     0.625  0.115     0.22     -0.453      0.565
-     0.667  0.038     0.32     -1.261     -1.475
-     0.708  0.024     0.75     -0.486     -1.206
-     0.750  0.022     3.70     -0.236     -0.696
-     0.792  0.027    41.56     -0.015     -0.356
-     0.833  0.056   123.06     -0.114     -0.089
-     0.875  0.131   129.62     -0.030      0.044
-     0.917  0.217   129.73     -0.254     -0.003
-     0.958  0.308   129.74      0.100      0.241
-     3 x sum of delay x charge over 5.9921 ns: 0.1455 and 0.1459 %/V, simulated 0.1443 and 0.1454 %/V
+     0.000  0.406   129.08     -0.139     -0.153
+     0.042  0.511   129.14     -0.023     -0.033
+     0.083  0.606   129.84      0.288      0.202
+     0.125  0.679   110.62     -4.513     -4.546
+     0.167  0.731    24.33     -5.581     -4.470
+     0.208  0.759    -0.32      4.256     -2.403
+     0.250  0.770    -0.76      8.946     13.930
+     0.292  0.778    -1.51      0.007     -0.294
+     0.333  0.788    -3.61      0.036      0.193
+     0.375  0.793    -9.50      0.051      0.128
+     0.417  0.790   -25.29      0.022      0.058
+     0.458  0.758   -55.49      0.064      0.055
+     0.500  0.670   -28.44     -0.410      0.043
+     0.542  0.484    -0.30      0.001      0.175
+     0.583  0.239     0.07     -1.889     -0.620
+     0.625  0.043     0.05     -1.527     -2.008
+     0.667  0.020     0.18      0.390     -0.329
+     0.708  0.018     0.42      0.383      0.061
+     0.750  0.017     1.28      0.217      0.064
+     0.792  0.020    17.54      0.257      0.164
+     0.833  0.041   114.30      0.028      0.111
+     0.875  0.111   129.13     -0.025      0.168
+     0.917  0.202   129.23     -0.368     -0.127
+     0.958  0.299   129.19     -0.282     -0.281
+     3 x sum of delay x charge over 7.0314 ns: 0.1657 and 0.1522 %/V, simulated 0.1522 and 0.1376 %/V
 
-The two methods agree within 1 %. While n1 ramps, the delay per charge is 129.7 ps/fC, close to
-1/I = 127.9 ps/fC at 7.821 µA, as expected for a node charged by an ideal current. Above about 0.7 V
-the next stage has taken over and the delay falls to zero, and a kick during the fall advances the
-ring. The low slope adds up as -0.52 ps a node and period, of which -0.27 ps comes from the step at
-phase 0.125 alone. There n1 passes 0.68 V, MRN turns on and pulls its drain m down (seen on m in a
-scratch rerun of the tt deck), and the interface draws 2.7 to 3.1 aC less at the higher supply while
-the ring still waits on n1.
+The sum gives 0.1657 and 0.1522 %/V against 0.1522 and 0.1376 %/V simulated, 9 and 11 % high, inside
+the check's quarter. On the earlier sizing the two agreed within 1 % (0.1455 and 0.1459 %/V against
+0.1443 and 0.1454 %/V). While n1 ramps, the delay per charge is 129.1 ps/fC, close to 1/I = 127.9 ps/fC
+at 7.821 µA, as expected for a node charged by an ideal current. Above about 0.75 V the next stage has
+taken over and the delay falls to zero, and a kick during the fall advances the ring. The largest
+single term is the step at phase 0.125, where n1 passes 0.68 V and MRN turns on and pulls its drain m
+down: there the interface draws 4.5 aC less at the higher supply while the ring still waits on n1.
 
 A plain charge count cannot give this result, because the charge that the interface draws over a
 rise hardly changes with VDD. What changes is when it is drawn. Over the whole rise, from the low level
-to the top, n1's interface draws 4.22593, 4.22757 and 4.22802 fC at the three supplies, and 3 · dQ / I
-gives -0.058 and -0.016 %/V, the wrong sign. From the low level to the mid-level it gives 0.021 and
+to the top, n1's interface drew 4.22593, 4.22757 and 4.22802 fC at the three supplies on the earlier
+sizing, and 3 · dQ / I gives -0.058 and -0.016 %/V, the wrong sign. From the low level to the mid-level it gives 0.021 and
 0.024 %/V, six to seven times too small. Both figures come from a scratch script on the kept charge runs of the
-run above. Driving n1's interface alone, with a bias cell of its own, gave about 0.29 and 0.24 %/V
+run on the earlier sizing. Driving n1's interface alone, with a bias cell of its own, gave about 0.29 and 0.24 %/V
 by the same sum (scratch runs of 2026-12-25 with 96 kick phases), 1.6 to 2 times the ring's slopes.
 That is why the charge runs drive all three loop nodes and share one bias, as in the block.
 

@@ -38,8 +38,9 @@ LOOP_PROBE = "v(x1.n1)"
 SUPPLY_SCALES = (0.9, 1.0, 1.1)
 TYPICAL = "tt"
 
-# Ring transient
-LOOP_CAP_FF = 5.5
+# Ring transient. The loop-node wiring is the largest of the caps bench in the sign-off
+# run of 2026-12-25 after the interface change (n1, 6.2238 fF).
+LOOP_CAP_FF = 6.22
 OUTPUT_LOAD_FF = 10
 STEP = 4e-12
 

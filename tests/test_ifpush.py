@@ -122,12 +122,12 @@ def test_garbled_or_missing_waveform_fails(tmp_path):
 
 # Stage current
 def test_stage_current_is_read_as_a_magnitude():
-    assert ifpush.read_current(CASES / "current_ok.log", PROBE) == pytest.approx(7.820945e-6)
+    assert ifpush.read_current(CASES / "current_ok.out", PROBE) == pytest.approx(7.820945e-6)
 
 
 @pytest.mark.parametrize("name, error", [
-    ("current_dead.log", ifpush.PushError), ("current_garbled.log", SimulationError),
-    ("current_missing.log", SimulationError), ("absent.log", ifpush.PushError)])
+    ("current_dead.out", ifpush.PushError), ("current_garbled.out", SimulationError),
+    ("current_missing.out", SimulationError), ("absent.log", ifpush.PushError)])
 def test_dead_garbled_or_missing_current_fails(name, error):
     with pytest.raises(error):
         ifpush.read_current(CASES / name, PROBE)
