@@ -154,10 +154,13 @@ went to three fingers.
        one for one, and a cascode does not remove it.
      - serious
      - The block as built has no such device. Only MD, MCL and MRN are gated by a loop node, and all
-       three are nfets with their sources on VSS. The interface's own pushing bench with an ideal
-       stage current is not built yet; until then the block's pushing row covers the sum (2.91 %/V at
-       most, the sign-off run).
-     - ``tests/test_interface_rules.py``; ``pushing`` row
+       three are nfets with their sources on VSS. The interface's own pushing, measured on a ring with
+       an ideal stage current at every corner, is 0.28 %/V at most (ff, 125 °C, 1.62 to 1.80 V),
+       within its 0.5 %/V line; a second method from charge kicks and driven interfaces gives the tt
+       slopes within 11 % (interface pushing document). The block's pushing row reads 2.30 %/V at
+       most (the sign-off run).
+     - ``tests/test_interface_rules.py``; ``python3 -m rimos.ifpush`` (``make ifpush``,
+       ``tests/test_ifpush.py``); ``pushing`` row
    * - I2
      - At VCTRL = 0.85 V the converter carries 1.7 times its current at the nominal point, and ff,
        -40 °C overtakes ff, 125 °C.
