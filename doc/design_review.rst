@@ -295,7 +295,7 @@ Cause of the raised low level
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Sample 4 of the floorplan sign-off run was run again with every loop node and every node r written out
-(its ``run.sp`` from the sign-off run folder, same seed, scratch copy). The ring runs at full speed, but
+(its ``run.sp`` from the sign-off run folder, same seed, scratch copy). The ring runs, but
 n3 settles at 0.770 V while n1 and n2 reach 0.847 and 0.821 V. Node r3 then only falls to 0.52 V, which
 leaves OUT3 at 1.04 V. n1, whose discharge device MD is gated by n3, only falls to 0.31 V, against
 0.02 V on the other two nodes. So the low level rises on the node after the one whose clamp level is
@@ -329,10 +329,9 @@ factors that grow at short length, which gives the following sigma of the thresh
      - 5.0
      - 13.4
 
-A 2.5-sigma clamp at 0.84/0.15 µm moves its node's clamp level by about 60 mV, which is what sample 4
-shows on n3. That is most of the DC margin between the clamp level and the trip point, and the next
-stage's discharge device, gated by that node, loses most of its ratio k at a corner where it runs near
-weak inversion. The cause is the clamp's length, not the interface, which is why every interface of
+A 2.5-sigma clamp at 0.84/0.15 µm moves its node's clamp level by about 60 mV, which is about what
+sample 4 shows on n3. That is most of the DC margin between the clamp level and the trip point, and the next
+stage's discharge device, gated by that node, loses most of its ratio k at the slow cold corner. The cause is the clamp's length, not the interface, which is why every interface of
 the plan's candidate table showed the same raised low level. The fix is to lengthen the clamp and,
 with it, the discharge device (same finger, six fingers) and the interface input MRN.
 

@@ -134,7 +134,7 @@ Second method
 -------------
 
 The second method splits the tt result into a property of the ring and a property of the interface,
-each from its own simulation, and adds them up by hand:
+each from its own simulation, and the tool adds them up:
 
 - The ring's delay per charge. Each of 24 runs of the tt ring at 1.8 V draws 0.1 fC from n1 in 5 ps,
   at one of 24 equal steps of a period after a rising mid-level crossing of n1 near 150 ns. Eight

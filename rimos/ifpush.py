@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .caps import CapsError, logical_lines
 from .design import ROOT, SizingError, load_sizing
 from .kits import KitError, kit as find_kit
 from .measure import MeasureError, crossings, loop_frequency, mean_between, pushing, supply_level, window
@@ -113,13 +114,10 @@ def read_cells(path):
         raise PushError(f"netlist not found: {path}")
 
     # Join continuation lines
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        text = raw.strip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:].strip()
-        elif text and not text.startswith("*"):
-            lines.append(text)
+    try:
+        lines = logical_lines(path.read_text(errors="replace"))
+    except CapsError as error:
+        raise PushError(f"{path}: {error}") from None
 
     # Collect subcircuits and their X elements
     cells, current = {}, None

@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from .caps import CapsError, logical_lines
 from .design import ROOT
 from .kits import KitError, kit
 
@@ -145,13 +146,10 @@ def read_netlist(path):
         raise CheckError(f"{path}: no such netlist")
 
     # Join continuation lines
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        text = raw.strip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text and not text.startswith("*"):
-            lines.append(text)
+    try:
+        lines = logical_lines(path.read_text(errors="replace"))
+    except CapsError as error:
+        raise CheckError(f"{path}: {error}") from None
 
     # Collect subcircuits and their X elements
     cells, current = {}, None

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .caps import CapsError, logical_lines
 from .design import ROOT, SizingError, load_sizing
 from .kits import KitError, kit
 
@@ -116,13 +117,10 @@ def read_netlist(path):
         raise TripError(f"netlist not found: {path}")
 
     # Join continuation lines
-    lines = []
-    for raw in path.read_text(errors="replace").splitlines():
-        text = raw.strip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text and not text.startswith("*"):
-            lines.append(text)
+    try:
+        lines = logical_lines(path.read_text(errors="replace"))
+    except CapsError as error:
+        raise TripError(f"{path}: {error}") from None
 
     # Collect every subcircuit's ports and X elements with their parameters
     cells, current = {}, None

@@ -133,7 +133,7 @@ def test_operating_point_figures_by_stage():
         split.op_figures(log.splitlines()[0], tiny_meters(), "x1")
 
 
-# Waveforms, with the means worked out by hand from the four samples of a period
+# Waveforms, with the expected means written out from the four samples of a period
 def test_group_means_over_whole_periods():
     figures = figures_of("waves.txt")
     assert figures["freq_mhz"] == pytest.approx(100)

@@ -180,3 +180,10 @@ def test_trip_window_holds_at_every_corner_and_supply():
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.count(" pass") == 10
+
+
+def test_continuation_before_any_line_fails(tmp_path):
+    netlist = tmp_path / "lead.spice"
+    netlist.write_text("+ W=1 L=0.15\n.subckt ring3_stage VDD VSS vbp vbc in out\n.ends\n")
+    with pytest.raises(tripwindow.TripError, match="continuation line before any other line"):
+        tripwindow.read_netlist(netlist)

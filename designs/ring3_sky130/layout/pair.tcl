@@ -128,7 +128,7 @@ proc dev_pads {dev side} {
     return [lsort -integer -index 0 $pads]
 }
 
-# Contact indices of a device's outer and inner columns
+# Even and odd contact columns of a device, counted from the left
 proc even_contacts {dev} {
     set indices {}
     for {set index 0} {$index < [llength [dict get $dev contacts]]} {incr index 2} {lappend indices $index}
@@ -325,7 +325,11 @@ proc pair_build {name specs ports} {
     pp_m1 [lindex [contact_end $MPS 0 bottom] 0] $x_mid [lindex [contact_end $MPC 3 top] 0] $x_mid
 
     # Join MRN's drains over its top gate pads, as for the output bus, and drop onto
-    # MRC's source past MRN's last source column
+    # MRC's source past MRN's last source column. The bus shares its height with r, so
+    # MRC must be one finger.
+    if {[llength [dict get $MRC contacts]] != 2} {
+        error "pair cell: MRC has [expr {[llength [dict get $MRC contacts]] - 1}] fingers, the pair needs one"
+    }
     lassign [lindex [dev_pads $MRN top] 0] px1 py1 px2 py2
     set m_y [expr {($py1 + $py2) / 2}]
     lassign [contact_end $MRC 0 bottom] cx cy

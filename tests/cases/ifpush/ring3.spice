@@ -1,4 +1,4 @@
-* ring3_sky130 netlist of sizing.json beside it
+* ring3_sky130 netlist of sizing.json beside it, written by make netlist
 .subckt ring3_sky130 VDD VSS VCTRL OUT1 OUT2 OUT3
 *.PININFO VDD:B VSS:B VCTRL:I OUT1:O OUT2:O OUT3:O
 xbias VDD VSS VCTRL vbp vbc vcn ring3_bias

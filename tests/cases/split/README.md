@@ -1,0 +1,7 @@
+# Split cases
+
+The waveform files `waves*.txt` are written by `write_waves.py` in this folder:
+
+    python3 tests/cases/split/write_waves.py
+
+The netlists `tiny.spice`, `nomatch.spice` and `garbled.spice` are typed out for the tests.
