@@ -107,49 +107,52 @@ table. Run ``make netlist`` after every sizing change.
 Table of the committed sizing
 -----------------------------
 
-Printed on 2026-12-25 by ``taskset -c 4-7 python3 -m rimos.tripwindow designs/ring3_sky130/sizing.json
-build/ring3_sky130/ring3_sky130.spice``, on the netlist built from the sizing file of this commit, after
-the stage nfets went to 0.2 µm and the interface was resized (50 s on four cores):
+Printed on 2026-12-25 by ``taskset -c 6,7 make tripwindow``, on the netlist built from the sizing file
+of this commit, after the bias, stage cascode and interface were resized for the frequency row (76 s on
+two cores):
 
 .. code-block:: text
 
       corner  process  temp C  VDD V  f MHz  clamp V  trip V   low V  node  clamp-trip mV  trip-low mV  result
-          tt       tt      27   1.62  134.0   0.7911  0.6385  0.0170    n2          152.6        621.5  pass
-          tt       tt      27   1.98  135.0   0.7914  0.6385  0.0170    n2          152.9        621.5  pass
-     ss_cold       ss     -40   1.62   72.7   0.8269  0.7115  0.0131    n3          115.4        698.4  pass
-     ss_cold       ss     -40   1.98   73.3   0.8272  0.7115  0.0131    n3          115.7        698.4  pass
-      ss_hot       ss     125   1.62  143.4   0.7882  0.5955  0.0215    n2          192.6        574.1  pass
-      ss_hot       ss     125   1.98  144.5   0.7885  0.5956  0.0215    n1          192.9        574.1  pass
-     ff_cold       ff     -40   1.62  126.9   0.7918  0.6715  0.0149    n2          120.3        656.6  pass
-     ff_cold       ff     -40   1.98  127.9   0.7920  0.6715  0.0149    n3          120.5        656.6  pass
-      ff_hot       ff     125   1.62  211.3   0.7390  0.5414  0.0231    n1          197.6        518.4  pass
-      ff_hot       ff     125   1.98  213.1   0.7394  0.5414  0.0231    n1          198.0        518.2  pass
+          tt       tt      27   1.62  185.7   0.8248  0.6585  0.0192    n2          166.3        639.3  pass
+          tt       tt      27   1.98  187.7   0.8251  0.6585  0.0192    n1          166.6        639.3  pass
+     ss_cold       ss     -40   1.62  101.6   0.8517  0.7295  0.0144    n1          122.2        715.1  pass
+     ss_cold       ss     -40   1.98  102.8   0.8521  0.7295  0.0144    n3          122.6        715.1  pass
+      ss_hot       ss     125   1.62  197.1   0.8297  0.6195  0.0247    n1          210.2        594.8  pass
+      ss_hot       ss     125   1.98  199.1   0.8301  0.6198  0.0249    n1          210.3        594.9  pass
+     ff_cold       ff     -40   1.62  177.5   0.8188  0.6895  0.0164    n1          129.3        673.1  pass
+     ff_cold       ff     -40   1.98  179.4   0.8191  0.6895  0.0163    n3          129.7        673.2  pass
+      ff_hot       ff     125   1.62  289.7   0.7829  0.5655  0.0266    n3          217.4        538.9  pass
+      ff_hot       ff     125   1.98  292.9   0.7834  0.5654  0.0269    n2          218.0        538.6  pass
 
-   least clamp - trip: 115.4 mV at ss_cold 1.62 V
-   least trip - low: 518.2 mV at ff_hot 1.98 V
+   least clamp - trip: 122.2 mV at ss_cold 1.62 V
+   least trip - low: 538.6 mV at ff_hot 1.98 V
    tripwindow: every margin at least 80 mV
 
 The upper margin is the one that binds. It is least at ss, -40 °C, where the trip point sits about
-170 mV higher than at ff, 125 °C and the clamp level only about 90 mV higher. MRN is now drawn like the
+165 mV higher than at ff, 125 °C and the clamp level only about 70 mV higher. MRN is now drawn like the
 clamp and the discharge device (0.84/0.2 µm fingers), so its threshold follows the clamp's over the
 corners, and the load MRP carries one third of the stage current instead of two thirds. Before the
-change the least margin was 80.3 mV at ff, -40 °C, 1.62 V, with MRN at three fingers of 1.68/0.15 µm
-(the same command on the earlier sizing, same date). Supply changes move every figure by less than
+interface change the least margin was 80.3 mV at ff, -40 °C, 1.62 V, with MRN at three fingers of
+1.68/0.15 µm, and before the resizing for the frequency row it was 115.4 mV at ss, -40 °C, 1.62 V (the
+same command on those sizings, same date). The larger stage and load currents raise both the clamp level
+and the trip point, and the least margin moved by 7 mV. Supply changes move every figure by less than
 1 mV, and the clamp levels at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V match the loop node of the
 saturation table.
 
-The low level stays below 24 mV at every point, far under the trip point. The three loop nodes of this
+The low level stays below 27 mV at every point, far under the trip point. The three loop nodes of this
 symmetric deck reach the same minimum within 1 µV (a separate run of the ring decks alone, same date),
 so the node column only shows which one happened to be highest.
 
-Two figures were compared with a second simulation on 2026-12-25 (scratch decks, not committed). The
-low level was checked with an operating point of the bias and two stages in a row, the first with its
-input on VSS and the second driven by the first, so that the second stage's MD is held at the clamp
-level as it is while its node is low in oscillation. At 1.98 V this gives 16.4 mV at tt and 20.6 mV at
-ff, 125 °C, against 17.0 and 23.1 mV in the table. The clamp level and the trip point were checked with
-a separately written deck of the same circuit (each finger its own instance, the bias written out
-again): 0.790 and 0.638 V at tt, 0.826 and 0.712 V at ss, -40 °C, both at 1.62 V, within 1 mV of the
-table.
+Two figures were compared with a second simulation on 2026-12-25, on the sizing before the resizing
+for the frequency row (scratch decks, not committed). The low level was checked with an operating point
+of the bias and two stages in a row, the first with its input on VSS and the second driven by the
+first, so that the second stage's MD is held at the clamp level as it is while its node is low in
+oscillation. At 1.98 V this gave 16.4 mV at tt and 20.6 mV at ff, 125 °C, against 17.0 and 23.1 mV in
+that sizing's table. The clamp level and the trip point were checked with a separately written deck of
+the same circuit (each finger its own instance, the bias written out again): 0.790 and 0.638 V at tt,
+0.826 and 0.712 V at ss, -40 °C, both at 1.62 V, within 1 mV of that sizing's table. These comparisons
+were not run again on the committed sizing.
 
 Note that the table is made on the schematic netlist with nominal devices. Mismatch, the extracted
 wiring and the interface's switching point in oscillation were not run. The design review table notes
