@@ -264,6 +264,67 @@ crowbar current at ff_hot from 15.2 to 7.9 µA with a smaller r and a smaller ou
 and the bias are unchanged, and the frequency falls with the larger stage nfets (section Frequency after
 extraction of the design review table).
 
+After the resizing for the frequency row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block was then resized for 200 MHz at tt on the extracted netlist (design review table, section
+Frequency after extraction). The converter MNV went from two to three fingers, so the reference, the
+stage sources, the interface loads and every bias branch carry 1.5 times their current. The same split
+commands, run on 2026-12-25 on the layout built from the sizing file of this commit, gave the table
+below in µA. The tran bench figures are those of the whole sign-off run of the same layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Figure
+     - ff_hot, 1.98 V
+     - tt, 1.8 V
+   * - Stage sources
+     - ``stage_ua``
+     - 51.433
+     - 34.905
+   * - Interface loads
+     - ``iface_load_ua``
+     - 17.758
+     - 11.924
+   * - Output inverters
+     - ``out_inv_ua``
+     - 27.339
+     - 14.862
+   * - of which load
+     - ``out_load_ua``
+     - 18.253
+     - 10.656
+   * - of which crowbar
+     - ``out_crowbar_ua``
+     - 1.874
+     - 0.361
+   * - of which own
+     - ``out_own_ua``
+     - 7.212
+     - 3.844
+   * - Bias
+     - ``bias_ua``
+     - 26.947
+     - 18.346
+   * - Block
+     - ``total_ua``
+     - 123.48
+     - 80.037
+   * - tran bench
+     - ``tran.idd_ua``
+     - 123.48
+     - 80.039
+   * - Frequency of n1, split run (MHz)
+     - ``freq_mhz``
+     - 307.28
+     - 197.33
+
+The crowbar current at ff_hot and 1.98 V is 1.9 µA against 7.9 µA before, with the output pfet MOP now
+at 0.42/0.35 µm and the interface cascode MRC at 1.2/0.15 µm. The load term grew with the frequency.
+The bias takes 22 % of the block's current at ff_hot.
+
 Stage sources at the operating point
 ------------------------------------
 
