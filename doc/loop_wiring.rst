@@ -28,31 +28,35 @@ geometry and the design rules:
   past MRN's last source column.
 - The six port bars (VDD, VSS, vbp, vbc, vcn, the output) run on metal3 over the interface half only.
 
-The three pairs sit close together above the bias (``floorplan.tcl``), and each loop wire is 5.875 µm
-of metal4 with two bends and a via3 at each end.
+The three pairs sit close together above the bias (``floorplan.tcl``), and each loop wire is 5.80 to
+5.94 µm of metal4 with two bends and a via3 at each end (the layout script's log of this commit).
 
 Split by what each node couples to
 ----------------------------------
 
-The table comes from ``python3 -m rimos.wiring build/signoff/ring3_sky130/netlists/ring3_sky130.spice
---markdown`` on the extracted netlist of ``signoff run signoff/ring3_sky130.toml`` of 2026-12-25 (the
-sign-off run of the design review table, after the stage nfets went to 0.2 µm and MRN to six fingers). Bias nets are vbp, vbc, vcn and the bias cell's internal
-nets. A capacitor between two loop nodes counts in full in both rows. The totals equal the caps bench
-of the same run (``loop_cap_ff_1`` to ``loop_cap_ff_3``), because both read the same capacitors.
+The table comes from ``python3 -m rimos.wiring build/signoff/ring3_sky130.sim.caps/netlists/ring3_sky130.spice
+--markdown`` on the extracted netlist of ``signoff sim signoff/ring3_sky130.toml caps``, run on
+2026-12-25 on the layout of this commit, after the bias, stage cascode and interface were resized for
+the frequency row. Bias nets are vbp, vbc, vcn and the bias cell's internal nets. A capacitor between
+two loop nodes counts in full in both rows. The totals equal the caps bench of the same run
+(``loop_cap_ff_1`` to ``loop_cap_ff_3``), because both read the same capacitors. The whole sign-off run of
+the same layout gave the same caps figures (6.1737 fF on the largest node, 0.28 % spread).
 
 +------+--------+--------+--------+--------+--------+--------+--------+
 | node | VSS    | VDD    | loop   | bias   | rest   | total  | caps   |
 +======+========+========+========+========+========+========+========+
-| n1   | 3.6466 | 0.6810 | 0.8755 | 0.3967 | 0.6239 | 6.2238 | 6.2238 |
+| n1   | 3.5057 | 0.7032 | 0.9010 | 0.3834 | 0.6803 | 6.1737 | 6.1737 |
 +------+--------+--------+--------+--------+--------+--------+--------+
-| n2   | 3.7326 | 0.6272 | 0.8792 | 0.3587 | 0.6065 | 6.2042 | 6.2042 |
+| n2   | 3.5946 | 0.6512 | 0.8926 | 0.3552 | 0.6671 | 6.1606 | 6.1606 |
 +------+--------+--------+--------+--------+--------+--------+--------+
-| n3   | 3.6076 | 0.6918 | 0.8804 | 0.3781 | 0.6104 | 6.1683 | 6.1683 |
+| n3   | 3.5114 | 0.6858 | 0.9286 | 0.3598 | 0.6710 | 6.1565 | 6.1565 |
 +------+--------+--------+--------+--------+--------+--------+--------+
 
 All figures are in fF. The largest partners within the rest are the interface's internal node m
-(0.32 to 0.33 fF), whose bus now runs over MRN's gate pads, and the stage's own cascode node x (0.24 to
-0.25 fF). Before the interface change the nodes carried 5.51 to 5.55 fF, with 0.14 to 0.15 fF to m.
+(0.33 fF), whose bus now runs over MRN's gate pads, and the stage's own cascode node x (0.30 to
+0.31 fF, 0.24 to 0.25 fF before the stage cascode MPC went from 1.0 to 1.5 µm fingers). Before the
+resizing the nodes carried 6.17 to 6.22 fF, and before the interface change 5.51 to 5.55 fF, with
+0.14 to 0.15 fF to m.
 MRN at six fingers of 0.84/0.2 µm is about twice as wide as three fingers of 1.68/0.15 µm, so its gate
 straps are longer. The 0.7 fF increase was not split by layer.
 
