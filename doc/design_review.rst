@@ -10,7 +10,8 @@ signoff/ring3_sky130.toml`` on the extracted netlist of the committed sizing and
 margin). "The floorplan sign-off run" is the same command on the same day after the pair cell was
 redrawn and the bias moved beside the pairs, with the sizing before the interface change. "The earlier
 sign-off run" is the same command on the first layout, run on 2026-12-25 after the interface input MRN
-went to three fingers.
+went to three fingers. "The resized sign-off run" is the same command on 2026-12-25 after the bias,
+stage cascode and interface were resized for the frequency row (section Frequency after extraction).
 
 .. list-table::
    :header-rows: 1
@@ -33,16 +34,17 @@ went to three fingers.
        reference current by the whole pushing budget.
      - serious
      - The converter MNV is held by the nfet cascode MNC, whose gate vcn comes from the long-channel
-       diode MNN fed by a mirror of vbp. VCTRL stays at 0.75 V. MNV keeps 107 mV of saturation margin
-       at ss, -40 °C, 1.62 V, and the reference current moves by 0.33 %/V or less at both headroom
-       corners.
+       diode MNN fed by a mirror of vbp. VCTRL stays at 0.75 V. MNV keeps 90 mV of saturation margin
+       at ss, -40 °C, 1.62 V, and the reference current moves by 0.84 %/V or less at both headroom
+       corners (saturation table of the resized sizing).
      - saturation table (half-range slopes of the reference); pushing row in sign-off
    * - R2
      - The vbc branch has no headroom for a sink gated by VCTRL, so the stage source leaves saturation
        at 1.62 V.
      - serious
      - The vbc sink MNK is mirrored from the low-density diode MNS (8/2 µm). The stage source MPS keeps
-       89 mV of margin and MNK 174 mV at ss, -40 °C, 1.62 V. A start-up switch MSC also pulls vbc down
+       56 mV of margin and MNK 160 mV at ss, -40 °C, 1.62 V, with the vbc diode MPB at 0.84/4.5 µm and
+       the stage cascode MPC at 1.5/0.35 µm fingers. A start-up switch MSC also pulls vbc down
        while the bias is off, because the vbc node otherwise follows VDD up during the ramp and its
        small sink takes over 200 ns to pull it back.
      - saturation table; startup row at every corner
@@ -72,16 +74,16 @@ went to three fingers.
        threshold mismatch (24 mV sigma from the kit's coefficients) moved a stage's clamp level far
        enough to raise the next node's low level and to leave an output short of full swing (section
        Interface trip margin). The interface input MRN is six fingers of the same 0.84/0.2 µm. All 40
-       samples meet the start-up row at tt (worst 51.1 ns) and at ss, -40 °C, 1.62 V (worst 79.5 ns),
-       the sign-off run.
+       samples meet the start-up row at tt (worst 37.7 ns) and at ss, -40 °C, 1.62 V (worst 57.5 ns),
+       the resized sign-off run.
      - ``startup_mc`` and ``startup_mc_cold`` rows; trip-window table (``tests/test_tripwindow.py``)
    * - R6
      - At a 0.7 V clamp level a 200 MHz stage needs about 23 µA, which breaks the current budget.
      - serious
-     - The clamp level is taken as simulated (0.79 V at tt, 0.83 V at ss, -40 °C). The stage runs at
-       7.8 µA at tt, and the supply current is judged at 1.98 V at every corner: at most 90.1 µA, at
-       ff, 125 °C (the sign-off run; 112.6 µA before the interface change). The stage current is also
-       why the frequency misses (R7).
+     - The clamp level is taken as simulated (0.82 V at tt, 0.85 V at ss, -40 °C, trip-window table).
+       The stage runs at 11.6 µA at tt, and the supply current is judged at 1.98 V at every corner: at
+       most 123.5 µA, at ff, 125 °C (the resized sign-off run; 90.1 µA before the resizing and
+       112.6 µA before the interface change).
      - ``supply_current`` row
    * - R7
      - Loop-wire capacitance that the sizing never sees pulls the extracted frequency 15 to 35 % low.
@@ -91,12 +93,13 @@ went to three fingers.
        schematic (the earlier sign-off run). The pair cell now has a fixed arrangement of its own, and
        the bias sits below the pairs, so each loop node carried 5.5 to 5.6 fF (spread 0.8 %) and the
        block ran at 164.5 MHz at tt extracted (the floorplan sign-off run). With the stage nfets at
-       0.2 µm and six MRN fingers each loop node carries 6.2 fF (spread 0.9 %), and the block runs at
-       141.2 MHz (the sign-off run). The stage current is still the one set for the first layout, so
-       the row stays unmet; the analysis and the attempts are in the section below, and the split of
+       0.2 µm and six MRN fingers each loop node carried 6.2 fF (spread 0.9 %), and the block ran at
+       141.2 MHz (the sign-off run). Resized for the frequency row, with 1.5 times the stage current,
+       each loop node carries 6.16 to 6.17 fF (spread 0.28 %) and the block runs at 197.3 MHz (the
+       resized sign-off run). The analysis and the attempts are in the section below, and the split of
        the wiring in the loop-wiring document. The wire model in the sizing comes with the tool.
-     - ``freq_typ`` row, listed as unmet in ``signoff/pending``; ``cap_balance`` row and the
-       project's ``loop_wiring`` row (caps bench); ``rimos:tool:sizing``
+     - ``freq_typ`` row; ``cap_balance`` row and the project's ``loop_wiring`` row (caps bench);
+       ``rimos:tool:sizing``
    * - R8
      - Sign-off of both kits, the faults and the study overrun the 60-minute CI limit.
      - moderate
@@ -157,8 +160,8 @@ went to three fingers.
        three are nfets with their sources on VSS. The interface's own pushing, measured on a ring with
        an ideal stage current at every corner, is 0.28 %/V at most (ff, 125 °C, 1.62 to 1.80 V),
        within its 0.5 %/V line; a second method from charge kicks and driven interfaces gives the tt
-       slopes within 11 % (interface pushing document). The block's pushing row reads 2.30 %/V at
-       most (the sign-off run).
+       slopes within 11 % (interface pushing document). The block's pushing row reads 3.25 %/V at
+       most (the resized sign-off run; 2.30 %/V before the resizing).
      - ``tests/test_interface_rules.py``; ``python3 -m rimos.ifpush`` (``make ifpush``,
        ``tests/test_ifpush.py``); ``pushing`` row
    * - I2
@@ -178,24 +181,27 @@ went to three fingers.
      - Moving the bias aside shortens only the loop wire; the pair cell's own wiring keeps each node
        near 10 fF.
      - serious
-     - The pair cell is redrawn as well. Each loop node carries 6.2 fF of wiring, loop wire and pair
-       cell together (the sign-off run; 5.5 to 5.6 fF before MRN went to six fingers). The sizing does
+     - The pair cell is redrawn as well. Each loop node carries 6.17 fF of wiring at most, loop wire and
+       pair cell together (the resized sign-off run; 6.2 fF before the resizing and 5.5 to 5.6 fF before
+       MRN went to six fingers). The sizing does
        not count it yet.
      - caps bench; ``loop_wiring`` row (at most 8 fF); ``rimos:tool:sizing``
    * - I5
      - A budget that leaves out the wiring on r and counts the output loads at 200 MHz understates the
        supply current of a block sized for 200 MHz.
      - serious
-     - The block is not resized for 200 MHz yet, so the case is not met or failed by it. Today's block
-       draws 90.1 µA at ff, 125 °C, 1.98 V (the sign-off run), 112.6 µA before the interface change.
-       The current split puts 11.8 µA of it in the interface loads and 7.9 µA in the output inverters'
-       crowbar current (supply current split document).
+     - The block resized for 200 MHz at tt (197.3 MHz) runs at 307 MHz at ff, 125 °C, 1.98 V and draws
+       123.5 µA there (the resized sign-off run), against 90.1 µA before the resizing and 112.6 µA
+       before the interface change. The current split puts 17.8 µA of it in the interface loads,
+       18.3 µA in the C·VDD·f of the output loads and 1.9 µA in the output inverters' crowbar current
+       (supply current split document). The resizing was done on the extracted netlist, so the
+       wiring on r is counted as drawn.
      - ``supply_current`` row; ``rimos:tool:sizing``
    * - I6
      - With input and output pins apart, a triangle of fixed proportions gives unequal loop wires.
      - minor
      - The pairs are placed from the pin offsets and short wires are padded. The layout script prints
-       the three lengths (5.875 µm each in the sign-off run's layout), and a test holds them within
+       the three lengths (5.80 to 5.94 µm in the resized layout), and a test holds them within
        0.5 µm.
      - ``tests/test_layout.py``; ``cap_balance`` row
    * - I7
@@ -441,8 +447,10 @@ pushing in the interface pushing document.
 Frequency after extraction
 --------------------------
 
-The ``freq_typ`` row asks for 180 to 220 MHz at tt. The committed design gives 141.2 MHz on the
-extracted netlist (the sign-off run); before the interface change it gave 205.0 MHz on the schematic and
+The ``freq_typ`` row asks for 180 to 220 MHz at tt. The committed design gives 197.3 MHz on the
+extracted netlist (the resized sign-off run, section Resizing for the frequency row below). Before the
+resizing it gave 141.2 MHz (the sign-off run); before the interface change it gave 205.0 MHz on the
+schematic and
 164.5 MHz extracted (the floorplan sign-off run), and the first layout gave 121.0 MHz (the earlier
 sign-off run). The loss was located on the earlier
 design, with MRN at two fingers and the pair cell before its rewiring, whose sign-off run gave 225.5 MHz
@@ -520,6 +528,104 @@ with this interface.
 Attempt 8 gave the pair cell far less wiring and a short loop wire, which took the block from
 121.0 to 164.5 MHz at the same current. Attempt 9 gave back 14 % of it for the mismatch rows and took
 22 µA out of the supply current at ff, 125 °C, 1.98 V. The remaining 27 % up to 180 MHz needs more stage
-current, which the current saved by the interface change can pay for. The stage current is still the
-one set for the first layout, and ``freq_typ`` stays unmet in ``signoff/pending`` at 141.2 MHz until
-the block is resized.
+current, which the current saved by the interface change can pay for.
+
+Resizing for the frequency row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts below start from the sizing of the sign-off run (141.2 MHz, 90.1 µA). Each was a sizing
+file changed in a scratch worktree, built with ``make views`` and run with ``signoff sim
+signoff/ring3_sky130.toml BENCH --corner C`` for the tran, push and startup benches on its extracted
+netlist, with ``--samples 40``
+for the mismatch counts at ss, -40 °C; "whole run" means ``signoff run`` on that sizing. All ran on
+2026-12-25. Frequencies are at tt, 1.8 V, supply currents at ff, 125 °C, 1.98 V, and the failure counts
+are of 40 samples at ss, -40 °C, 1.62 V.
+
+10. The converter MNV at three fingers, so that the reference and every mirror of it carry 1.5 times
+    their current: 204.0 MHz, 128.0 µA, 40 of 40 samples pass. The whole run fails the pushing row with
+    7.19 %/V at ff, 125 °C (4.49 %/V at tt), and the saturation table fails with MNC 40 mV above
+    Vds,sat at ss, -40 °C, 1.62 V. The vcn diode MNN kept its size, so vcn rose with the current and
+    left MNC too little voltage at the low supply. At ff, 125 °C the table's lower half-range slopes
+    were 2.61 %/V for the reference and 6.85 %/V for the stage current.
+11. MNV at two fingers of 2/2.5 µm: 181.8 MHz, 117.8 µA, too close to the 180 MHz limit. Not pursued.
+12. The stage source MPS and cascode MPC at four or five fingers: the frequency does not move, and LVS
+    fails (23 pfets in the layout against 17 in the schematic). The pair cell draws the extra fingers but
+    does not wire them. Not fixed here.
+13. MPS, MPC and the interface load MRP wider, at the same finger count (widths in µm, MPS/MPC/MRP):
+    3/1.5/3 gives 177.8 MHz and 110.2 µA, 3.5/1.75/3.5 gives 196.2 MHz and 121.2 µA, 4/2/4 gives
+    213.2 MHz and 131.9 µA, with pushing of 3.2 %/V or less. With 3.7/1.85/3.7 µm and MOP at
+    0.42/0.5 µm the whole run gives 203.2 MHz and 119.2 µA, but start-up at ss, -40 °C, 1.62 V takes
+    96.8 ns and 7 of 40 samples fail. The bias start-up branch needs about 40 ns to pull the larger vbp
+    gate down, because MSP (0.42/8 µm) charges node su slowly; MSP at 0.42/4 µm brings start-up back
+    to 76 ns. The mismatch failures remain: 2 of 40 with MOP at 0.42/0.15 µm. In a failing sample,
+    node r of one interface falls from 1.62 to 0.58 V in 3 ns while its loop node sits at 0.86 V,
+    so its output stays low. The wider MRP puts more drain on r. A longer load (MRP at 3.7/1.25 µm)
+    gives 3 failures, 3.7/1.5 µm stops every output, and a higher clamp level (MCL at 0.6/0.2 µm)
+    gives 2 failures. MRP at a width other than MPS's gave a broken layout in three tries (LVS and DRC
+    fail in the one checked), so a narrower load with the wider source was not tried extracted. Not
+    adopted.
+14. Back to MNV at three fingers, with MNN at 0.63/3 µm so that vcn keeps its old current density, and
+    MSP at 0.42/4 µm: the saturation table passes, 202.2 MHz, 128.8 µA, 40 of 40 pass (worst 56.1 ns),
+    but pushing is 5.42 %/V at ff, 125 °C. The stage current's lower half-range slope there is
+    5.05 %/V against the reference's 0.84 %/V. The vbc diode MPB (0.42/4.5 µm) carries 1.5 times its
+    current and needs 1.73 V at ff, 125 °C (attempt 10's table), which leaves the vbc sink MNK 0.25 V at 1.98 V and nothing
+    at 1.62 V. MNN at 0.84/3 µm lowers vcn further, and 13 of 40 samples then fail, because vcn also
+    drives the interface cascode MRC.
+15. The vbc branch of attempt 14 changed. MPM at 2/3 µm (vbc branch current back to its old value) fails
+    the saturation table (MPS 38 mV at ss, -40 °C, 1.62 V), gives 6.76 %/V at ss, -40 °C and
+    117 ns start-up there. MPB at 0.84/4.5 µm fails the table (MPS 46 mV). MPB at 0.63/4.5 µm passes it
+    (MPS 69 mV), gives 201.1 MHz, 128.3 µA, pushing 4.06 %/V at most, and 40 of 40 samples (worst
+    66.1 ns), and its whole run meets every binding row.
+16. The stage cascode MPC at 1.5/0.35 µm fingers, which needs less gate voltage, with MPB at
+    0.84/4.5 µm: the table passes with MPS at 56 mV, and the stage current's lower half-range slope at
+    ff, 125 °C falls from 3.29 to 1.95 %/V. One sample of 40 fails (2 with MPB at 0.63 µm). MPC at
+    2/0.35 µm passes 40 of 40 but runs at 192.3 MHz with 3.17 %/V at tt. MPC at 0.25 µm length breaks
+    the pair cell (LVS and DRC fail).
+17. The interface cascode MRC at 1.2/0.15 µm on attempt 15: 40 of 40 pass with the worst at 56.5 ns
+    instead of 66.1 ns, 129.2 µA. With the output pfet MOP at 0.42/0.35 µm as well: 124.2 µA, 40 of 40
+    (worst 58.3 ns). MOP at 0.42/0.25 µm gives 124.9 µA.
+18. Adopted: attempt 16 (MPC at 1.5/0.35 µm, MPB at 0.84/4.5 µm) with attempt 17's MRC and MOP, on
+    MNV at three fingers, MNN at 0.63/3 µm and MSP at 0.42/4 µm. The whole run (the resized sign-off
+    run) gives 197.3 MHz at tt, pushing 3.25 %/V at most (ff, 125 °C), 123.5 µA at ff, 125 °C, 1.98 V,
+    start-up 54.4 ns at most, 40 of 40 samples at tt (worst 37.7 ns) and at ss, -40 °C, 1.62 V (worst
+    57.5 ns), loop-node spread 0.28 %, 6.17 fF of wiring on the largest loop node, and 1656.7 µm².
+    The saturation table passes, with MPS 56 mV above Vds,sat at ss, -40 °C, 1.62 V as the least
+    margin.
+
+Three things bound the resizing. The reference branch has about 0.36 V for MNV and MNC under the pfet
+diode at ss, -40 °C, 1.62 V, so any change in vcn moves margin from one to the other. The vbc branch has
+to give MPS its Vds,sat plus 50 mV at ss, -40 °C while MNK stays saturated at ff, 125 °C, and MPC's
+gate-source voltage, raised by its body effect, sits between the two; a wider MPC is what made room.
+The interface pulls r down through MRC, whose drive follows vcn, and pulls it up through MRP at a third
+of the stage current, so its edges have to fit the shorter period at ss, -40 °C with mismatch. The
+attempts that widened the stage and load pfets failed there in 2 to 11 samples of 40. Those that raised
+the reference current passed 40 of 40, except where vcn was lowered (attempt 14) and attempt 16 before
+MRC was widened.
+
+Output duty cycle
+~~~~~~~~~~~~~~~~~
+
+The ``duty_cycle`` stretch row asks for 45 to 55 % at 1.8 V at every corner. The resized block gives
+60.5 to 72.7 % (the resized sign-off run), and the row stands in ``signoff/pending`` as
+``rimos:stretch:duty_cycle``. The output is high while r is low. r falls fast when the loop node
+passes the trip point, but it rises only on the load current, so the output inverter switches late in
+r's rise. In the tran bench's run at tt (sizing of attempt 13 at 3.5 µm with MOP at 0.42/0.5 µm, its
+``run.sp`` with ``wrdata`` changed to write r, not committed), r took 1.5 ns to rise from 0.1 V to 0.9 V, 30 % of the period.
+
+Attempts on the output inverter alone, on the extracted netlist, duty cycles at 1.8 V:
+
+- MOP at 0.42/0.3 and 0.42/0.5 µm (attempt 10's bias): 66.8 and 64.6 % at tt, 72.8 and 69.1 % at ff,
+  125 °C, against 68.9 and 76.2 % with 0.42/0.15 µm. MON at 0.84/0.15 µm: 68.2 % at tt.
+- MOP at 0.42/0.8 µm (attempt 13 at 3.5 µm): 53.6 to 60.9 % over the five corners, but the output
+  swing at 1.62 V falls to 1.38 to 1.41 V at four corners, under the startup row's 90 % of VDD.
+- MOP at 0.42/1.0 µm with MON at 0.84/0.15 µm (same base): 46.5 to 52.1 % at all five corners, inside
+  the row, but the swing is 1.49 to 1.83 V at 1.8 V and 1.06 to 1.35 V at 1.62 V. MOP at 0.42/1.2 µm
+  swings less still, and at 0.42/1.6 µm the outputs stop.
+- MOP at 0.42/0.6 µm with MON at 0.84/0.15 µm: 55.5 to 63.6 %, swing 1.555 V at ff, 125 °C, 1.62 V.
+- MOP at 0.42/0.25 and 0.42/0.35 µm on the adopted bias: 67.1 and 66.3 % at tt. The adopted sizing
+  keeps 0.42/0.35 µm for its lower crowbar current.
+
+A weak pull-up delays the output's rising edge and so shortens its high time, but it cannot charge the
+10 fF load to full swing within r's low time. The row needs a faster rise of r, that is more load
+current or less capacitance on r, which is a change of the interface and not of the output inverter.
+It was not attempted here.
