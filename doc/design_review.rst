@@ -124,10 +124,9 @@ stage cascode and interface were resized for the frequency row (section Frequenc
        gate vcn has no current to lift it, so the bias can stay off. A 1 ms ramp can end in the same
        state, while the 20 ns ramp of the startup row hides it.
      - serious
-     - Start-up branch: MSP (a 0.42/4 µm pfet, always on; 0.42/8 µm before the resizing, section
-       Frequency after extraction) pulls node su high while vcn is low; su turns on MSK, which pulls
-       vbp down and starts the reference, and MSC, which pulls vbc down. Once vcn is up, MSN pulls su
-       low and both switches turn off. The own check passes all 36 cases (1 ms VDD ramp, VCTRL
+     - Start-up branch: MSP (a 0.42/8 µm pfet, always on) pulls node su high while vcn is low; su
+       turns on MSK, which pulls vbp down and starts the reference, and MSC, which pulls vbc down. Once
+       vcn is up, MSN pulls su low and both switches turn off. The own check passes all 36 cases (1 ms VDD ramp, VCTRL
        stepped from 0 V to 0.75 V with VDD on, at every corner and both supply limits; ``make own`` on
        2026-12-25, run again after the interface change and after the resizing for the frequency row
        with the same result). Its first run also showed that with VCTRL held at 0 V the bias has no
