@@ -144,9 +144,10 @@ went to three fingers.
      - VCTRL's range is 0.70 to 0.85 V. Over it, each 50 mV step must raise the frequency by at least
        3 %, f(0.85 V) / f(0.70 V) must be at least 2.0, and the converter MNV and the stage source MPS
        must stay 50 mV above Vds,sat. The own tuning check sweeps VCTRL at every corner at 1.62 and
-       1.98 V on the schematic and passes all 10 points (``make own`` on 2026-12-25, run again after the
-       interface change). The least margins are MNV's 51 mV at ff, -40 °C, 1.62 V and VCTRL 0.85 V and MPS's
-       54 mV at ss, -40 °C, 1.62 V and VCTRL 0.70 V.
+       1.98 V on the schematic. On the committed sizing it passes 4 of the 10 cases (VCTRL tuning
+       check, section Results on the committed sizing, run on 2026-12-25). At 1.62 V MNV or MPS comes
+       within 50 mV of Vds,sat at VCTRL 0.85 V at every corner, down to -5 mV for MNV at ff, -40 °C,
+       and at ss, -40 °C, 1.98 V the ring has no settled frequency at VCTRL 0.70 V.
        Outside the range nothing is checked.
      - ``python3 -m rimos.tuning`` (``make own``)
    * - I1
@@ -165,8 +166,10 @@ went to three fingers.
      - At VCTRL = 0.85 V the converter carries 1.7 times its current at the nominal point, and ff,
        -40 °C overtakes ff, 125 °C.
      - moderate
-     - The supply-current row stays at the specification's nominal VCTRL. The tuning check does not
-       print the supply current at each VCTRL point yet, and the datasheet is not written yet.
+     - The supply-current row stays at the specification's nominal VCTRL. The tuning check reports the
+       mean supply current at every VCTRL point without a limit. On the schematic it reaches 207.9 µA
+       at ff, 125 °C, 1.98 V and VCTRL 0.85 V, and 122.0 µA at most at 0.75 V (VCTRL tuning check,
+       section Results on the committed sizing). The datasheet is not written yet.
      - ``python3 -m rimos.tuning`` (``make own``); ``rimos:views:datasheet``
    * - I3
      - A ratioed interface loads the loop node with more gate than one discharge device.

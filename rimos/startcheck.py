@@ -116,8 +116,9 @@ def check_parser(prog, build):
     parser.add_argument("netlist")
     parser.add_argument("--corner", action="append", help="corner name from the limits file (repeatable)")
     parser.add_argument("--vdd", action="append", type=float, help="supply in V (repeatable)")
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
-    parser.add_argument("--build", default=str(build))
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS,
+                        help=f"ngspice runs at a time, at most {MAX_JOBS} (default {MAX_JOBS})")
+    parser.add_argument("--build", default=str(build), help=f"run folder (default {build})")
     return parser
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import mean_between
 from .startcheck import (BUILD, CheckError, Design, block_tran, check_parser, device_probe, harness_dc,
                          load_corners, pick_corners, pick_supplies, read_table, read_trace, rising_crossings,
                          run_all, simulate)
@@ -27,13 +28,17 @@ PERIOD_DRIFT = 0.01
 PERIOD_SPREAD = 0.05
 RUN_LENGTHS = (400e-9, 800e-9, 1.6e-6, 3.2e-6)
 
+# Waveform columns
+LOOP_PROBE = "v(x1.n1)"
+SUPPLY_PROBE = "i(vsupply)"
+
 
 class ShortRun(CheckError):
     pass
 
 
 # Frequency
-def loop_frequency(time, wave):
+def settled_crossings(time, wave):
     # Count periods in the second half of the run
     keep = time >= time[-1] / 2
     time, wave = time[keep], wave[keep]
@@ -61,12 +66,30 @@ def loop_frequency(time, wave):
     spread = (periods.max() - periods.min()) / periods.mean()
     if spread > PERIOD_SPREAD:
         raise ShortRun(f"periods scatter over {spread * 100:.0f}% of their mean")
+    return crossings
+
+
+def loop_frequency(time, wave):
+    crossings = settled_crossings(time, wave)
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
-def frequency_from(path):
-    trace = read_trace(path, {"n1": "v(x1.n1)"})
-    return loop_frequency(trace["time"], trace["n1"])
+# Supply current
+def supply_current(time, current, crossings):
+    # Average over whole periods of n1 and count the current that Vsupply sources as positive, as idd_ua does
+    if len(crossings) < 2:
+        raise CheckError("no whole period of n1 to average the supply current over")
+    value = -mean_between(time, current, crossings[0], crossings[-1])
+    if not np.isfinite(value):
+        raise CheckError("supply current is not finite")
+    return float(value)
+
+
+def point_figures(path):
+    trace = read_trace(path, {"n1": LOOP_PROBE, "supply": SUPPLY_PROBE})
+    crossings = settled_crossings(trace["time"], trace["n1"])
+    frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    return frequency, supply_current(trace["time"], trace["supply"], crossings)
 
 
 # Saturation
@@ -109,6 +132,7 @@ class Point:
     seconds: float = 0.0
     error: str = ""
     frequency: float = None
+    current: float = None
     length: float = None
     tries: list = field(default_factory=list)
 
@@ -117,7 +141,7 @@ def measure(point):
     # Lengthen the run until the ring has settled
     for length in RUN_LENGTHS:
         run = block_tran(point.design, point.corner, point.vdd, point.folder, [(0, point.vctrl_mv / 1000)],
-                         length, ["v(x1.n1)"], kind=f"f{point.vctrl_mv:04d}")
+                         length, [LOOP_PROBE, SUPPLY_PROBE], kind=f"f{point.vctrl_mv:04d}")
         simulate(run)
         point.seconds += run.seconds
         point.length = length
@@ -125,7 +149,7 @@ def measure(point):
             point.error = run.error
             return point
         try:
-            point.frequency = frequency_from(run.table)
+            point.frequency, point.current = point_figures(run.table)
             return point
         except ShortRun as error:
             point.tries.append(f"{length * 1e9:.0f} ns: {error}")
@@ -186,11 +210,35 @@ def judge_sweep(corner, vdd, frequencies, margins, low=LOW, high=HIGH):
     return Verdict(corner, vdd, values, misses)
 
 
+# Supply current summary
+def summarize_current(currents, low=LOW, high=HIGH):
+    read = {mv: value for mv, value in currents.items() if value is not None and np.isfinite(value)}
+    unread = sorted(set(currents) - set(read))
+    ends = (millivolts(low), millivolts(high))
+    values = {"low": read.get(ends[0]), "high": read.get(ends[1]), "largest": None, "largest_at": None}
+    notes = []
+    absent = [mv for mv in ends if mv not in currents]
+    if absent:
+        notes.append("no point at VCTRL " + ", ".join(f"{mv / 1000:.2f}" for mv in absent) + " V")
+    if unread:
+        notes.append("no current at VCTRL " + ", ".join(f"{mv / 1000:.2f}" for mv in unread) + " V")
+
+    # Name the largest only when every point was read, lowest VCTRL on a tie
+    if read and not unread:
+        at = max(sorted(read), key=read.get)
+        values["largest"], values["largest_at"] = read[at], at
+    return values, notes
+
+
 # Tables
+def microamps(value, width):
+    return f"{'-':>{width}s}" if value is None else f"{value * 1e6:{width}.1f}"
+
+
 def print_points(points, margins, folder):
     print("\nsweep points (margins above Vds,sat, loop node held at the clamp level)")
-    print(f"  {'corner':8s} {'VDD V':>5s} {'VCTRL V':>7s} {'f MHz':>8s} {'rise %':>7s} {'MNV mV':>7s} "
-          f"{'MPS mV':>7s} {'run ns':>6s} {'time s':>6s}  note")
+    print(f"  {'corner':8s} {'VDD V':>5s} {'VCTRL V':>7s} {'f MHz':>8s} {'rise %':>7s} {'IDD uA':>7s} "
+          f"{'MNV mV':>7s} {'MPS mV':>7s} {'run ns':>6s} {'time s':>6s}  note")
     rows = []
     previous = {}
     for point in sorted(points, key=lambda p: (p.corner.name, p.vdd, p.vctrl_mv)):
@@ -205,17 +253,28 @@ def print_points(points, margins, folder):
         conv_text = "-" if conv is None else f"{conv * 1000:7.0f}"
         source_text = "-" if source is None else f"{source * 1000:7.0f}"
         print(f"  {point.corner.name:8s} {point.vdd:5.2f} {point.vctrl_mv / 1000:7.2f} {frequency:>8s} "
-              f"{rise_text:>7s} {conv_text:>7s} {source_text:>7s} {point.length * 1e9:6.0f} {point.seconds:6.1f}  "
-              f"{point.error}")
+              f"{rise_text:>7s} {microamps(point.current, 7)} {conv_text:>7s} {source_text:>7s} "
+              f"{point.length * 1e9:6.0f} {point.seconds:6.1f}  {point.error}")
         rows.append([point.corner.name, point.vdd, point.vctrl_mv / 1000,
                      "" if point.frequency is None else point.frequency / 1e6,
+                     "" if point.current is None else point.current * 1e6,
                      "" if conv is None else conv * 1000, "" if source is None else source * 1000, point.error])
 
     # Keep the points for later reading
     with open(folder / "points.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "vdd", "vctrl", "freq_mhz", "converter_mv", "source_mv", "error"])
+        writer.writerow(["corner", "vdd", "vctrl", "freq_mhz", "idd_ua", "converter_mv", "source_mv", "error"])
         writer.writerows(rows)
+
+
+def print_currents(summaries):
+    print("\nsupply current in uA, mean of Vsupply over whole periods of n1 (reported, no limit)")
+    print(f"  {'corner':8s} {'VDD V':>5s} {f'{LOW:.2f} V':>9s} {f'{HIGH:.2f} V':>9s} {'largest':>8s} "
+          f"{'at VCTRL V':>10s}  note")
+    for (corner, vdd), (values, notes) in summaries.items():
+        where = "-" if values["largest_at"] is None else f"{values['largest_at'] / 1000:.2f}"
+        print(f"  {corner:8s} {vdd:5.2f} {microamps(values['low'], 9)} {microamps(values['high'], 9)} "
+              f"{microamps(values['largest'], 8)} {where:>10s}  {'; '.join(notes)}")
 
 
 def print_verdicts(verdicts):
@@ -296,8 +355,15 @@ def main(argv=None):
                        if point.corner is corner and point.vdd == vdd and not point.error}
         verdicts.append(judge_sweep(corner.name, vdd, frequencies, margins[corner.name, vdd]))
 
+    # Sum up the supply current of every corner and supply
+    summaries = {}
+    for corner, vdd in cases:
+        currents = {point.vctrl_mv: point.current for point in points if point.corner is corner and point.vdd == vdd}
+        summaries[corner.name, vdd] = summarize_current(currents)
+
     build.mkdir(parents=True, exist_ok=True)
     print_points(points, margins, build)
+    print_currents(summaries)
     print_verdicts(verdicts)
     failed = sum(not verdict.passed for verdict in verdicts)
     print(f"\ntuning: {len(verdicts) - failed} passed, {failed} failed")

@@ -115,7 +115,79 @@ def test_ring_that_stops_fails():
                                          ("n1_short.txt", tuning.ShortRun)])
 def test_bad_loop_output_fails(name, error):
     with pytest.raises(error):
-        tuning.frequency_from(CASES / name)
+        tuning.point_figures(CASES / name)
+
+
+# Supply current
+def test_supply_current_of_a_written_waveform():
+    time, loop, current = np.loadtxt(CASES / "supply_good.txt", skiprows=1, unpack=True)
+
+    # Work out the mean between the first and last rising mid-level crossing of the second half
+    rising = time[1:][(loop[:-1] < 0.4) & (loop[1:] >= 0.4) & (time[1:] >= time[-1] / 2)]
+    inside = current[(time >= rising[0]) & (time <= rising[-1])]
+    expected = -(inside[1:-1].sum() + (inside[0] + inside[-1]) / 2) / (inside.size - 1)
+    print(f"crossings {rising[0] * 1e9:.0f} to {rising[-1] * 1e9:.0f} ns, expected {expected * 1e6:.4f} uA")
+
+    frequency, measured = tuning.point_figures(CASES / "supply_good.txt")
+    assert frequency == pytest.approx(250e6, rel=1e-9)
+    assert measured == pytest.approx(expected, rel=1e-9)
+    assert 60e-6 < measured < 80e-6
+
+
+@pytest.mark.parametrize("name, message", [("supply_missing.txt", "no column i\\(vsupply\\)"),
+                                           ("supply_nan.txt", "non-finite")])
+def test_unreadable_supply_current_fails(name, message):
+    with pytest.raises(CheckError, match=message):
+        tuning.point_figures(CASES / name)
+
+
+@pytest.mark.parametrize("crossings, current", [([60e-9], 80e-6), ([], 80e-6), ([53e-9, 97e-9], np.nan)])
+def test_supply_current_without_whole_periods_or_value_fails(crossings, current):
+    time = np.arange(101) * 1e-9
+    with pytest.raises(CheckError):
+        tuning.supply_current(time, np.full(time.size, -current), np.array(crossings))
+
+
+def test_point_without_current_fails_and_prints_no_zero(tmp_path, monkeypatch, capsys):
+    corner = startcheck.Corner("tt", "tt", 27.0, 1.8, 0.75)
+    monkeypatch.setattr(tuning, "block_tran", lambda *args, **kwargs: startcheck.Run(
+        "f0750_tt_1.62", CASES, "", "supply_missing.txt"))
+    monkeypatch.setattr(tuning, "simulate", lambda run: run)
+    point = tuning.measure(tuning.Point(corner, 1.62, 750, tmp_path, None))
+    print(point.error)
+    assert point.current is None and "i(vsupply)" in point.error
+
+    # Check the table and the csv for a blank current
+    tuning.print_points([point], {}, tmp_path)
+    row = [line for line in capsys.readouterr().out.splitlines() if line.strip().startswith("tt")][0]
+    assert row.split()[5] == "-"
+    with open(tmp_path / "points.csv") as handle:
+        assert next(csv.DictReader(handle))["idd_ua"] == ""
+
+
+def test_largest_current_is_found_in_either_order():
+    rising = {700: 80e-6, 750: 90e-6, 800: 100e-6, 850: 110e-6}
+    falling = {700: 110e-6, 750: 100e-6, 800: 90e-6, 850: 80e-6}
+    first, _ = tuning.summarize_current(falling)
+    last, _ = tuning.summarize_current(rising)
+    print(first, last)
+    assert (first["largest"], first["largest_at"]) == (pytest.approx(110e-6), 700)
+    assert (last["largest"], last["largest_at"]) == (pytest.approx(110e-6), 850)
+    assert (last["low"], last["high"]) == (pytest.approx(80e-6), pytest.approx(110e-6))
+
+
+@pytest.mark.parametrize("value", [None, np.nan])
+def test_unread_current_leaves_no_largest(value):
+    values, notes = tuning.summarize_current({700: 80e-6, 750: value, 800: 100e-6, 850: 110e-6})
+    print(values, notes)
+    assert values["largest"] is None and values["largest_at"] is None
+    assert notes == ["no current at VCTRL 0.75 V"]
+
+
+def test_span_without_an_end_point_is_noted():
+    values, notes = tuning.summarize_current({750: 90e-6, 800: 100e-6, 850: 110e-6})
+    assert values["low"] is None
+    assert notes == ["no point at VCTRL 0.70 V"]
 
 
 # Saturation
@@ -151,7 +223,8 @@ def test_end_to_end_at_tt_low_supply(tmp_path, run_check):
     with open(tmp_path / "points.csv") as handle:
         points = list(csv.DictReader(handle))
     assert len(points) == 4
-    assert all(point["freq_mhz"] and not point["error"] for point in points)
+    assert all(point["freq_mhz"] and point["idd_ua"] and not point["error"] for point in points)
+    assert all(float(point["idd_ua"]) > 0 for point in points)
     assert "void" not in output
     summary = re.search(r"tuning: (\d+) passed, (\d+) failed", output)
     assert summary and int(summary[1]) + int(summary[2]) == 1

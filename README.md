@@ -44,7 +44,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, saturation table, trip window, interface pushing, supply current split, loop-node wiring, reference ring, device tables |
+| `doc/` | design review table, saturation table, trip window, interface pushing, supply current split, loop-node wiring, VCTRL tuning check, reference ring, device tables |
 
 ## Make targets
 

@@ -9,7 +9,7 @@ You run both checks on the block's netlist:
     python3 -m rimos.startcheck build/ring3_sky130/ring3_sky130.spice
     python3 -m rimos.tuning build/ring3_sky130/ring3_sky130.spice
 
-`make own` does the same. The corners come from `signoff/ring3_sky130.limits.toml`. Each run gets its own folder under `build/own/`, and two ngspice processes run at a time, each on one thread. Each check prints every run with its time, then a result table, and exits non-zero on any miss or on any run that fails or leaves no readable output. `--corner` and `--vdd` restrict a check to some points. `--span LOW HIGH` makes `rimos.tuning` simulate a wider VCTRL span, while its verdict stays on the limits below. On 2 workers `rimos.startcheck` takes about 5 minutes and `rimos.tuning` about 5 minutes.
+`make own` does the same. The corners come from `signoff/ring3_sky130.limits.toml`. Each run gets its own folder under `build/own/`, and two ngspice processes run at a time, each on one thread. Each check prints every run with its time, then a result table, and exits non-zero on any miss or on any run that fails or leaves no readable output. `--corner` and `--vdd` restrict a check to some points. `--span LOW HIGH` makes `rimos.tuning` simulate a wider VCTRL span, while its verdict stays on the limits below. `rimos.tuning` also prints the mean VDD current of every point and, for each corner and supply, the current at 0.70 and 0.85 V and the largest over the sweep. The current has no limit, and a point whose current can't be read fails. On 2 workers `rimos.startcheck` takes about 5 minutes and `rimos.tuning` about 5 minutes.
 
 ## Benches
 
@@ -17,7 +17,7 @@ You run both checks on the block's netlist:
 |---|---|---|
 | `bias_tran.sp.j2` | the top cell with every stage input tied to VSS and the bias fed through a 0 V source (`Vbias`) | 20 ns and 1 ms VDD ramps, VCTRL step |
 | `bias_dc.sp.j2` | the same circuit | VDD swept up from 0 V, VCTRL swept for the saturation margins |
-| `block_tran.sp.j2` | ring3_sky130 with 10 fF on each output | VCTRL step, frequency at each VCTRL point |
+| `block_tran.sp.j2` | ring3_sky130 with 10 fF on each output | VCTRL step, frequency and supply current at each VCTRL point |
 
 The bias benches copy the instances of ring3_sky130 from the netlist, so vbp, vbc and vcn carry exactly the gates that the block hangs on them. With every stage input at VSS each loop node rests at its clamp level, the highest level it reaches while the ring runs, which is the worst point for the stage source pair. This lets a 1 ms ramp run in about 5 s, where the whole ring would take several hours.
 
