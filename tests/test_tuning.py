@@ -229,3 +229,12 @@ def test_end_to_end_at_tt_low_supply(tmp_path, run_check):
     summary = re.search(r"tuning: (\d+) passed, (\d+) failed", output)
     assert summary and int(summary[1]) + int(summary[2]) == 1
     assert code == (0 if summary[2] == "0" else 1)
+
+
+# Design at the corner with the least margin
+@pytest.mark.slow
+def test_design_keeps_margins_over_vctrl_at_ff_cold_low_supply(tmp_path, run_check):
+    code, output = run_check(tuning.main, [str(NETLIST), "--corner", "ff_cold", "--vdd", "1.62", "--build",
+                                           str(tmp_path)], "tuning at ff_cold, 1.62 V", "sweep points")
+    assert "MISS" not in output
+    assert code == 0
