@@ -74,7 +74,7 @@ stage cascode and interface were resized for the frequency row (section Frequenc
        threshold mismatch (24 mV sigma from the kit's coefficients) moved a stage's clamp level far
        enough to raise the next node's low level and to leave an output short of full swing (section
        Interface trip margin). The interface input MRN is six fingers of the same 0.84/0.2 µm. All 40
-       samples meet the start-up row at tt (worst 37.7 ns) and at ss, -40 °C, 1.62 V (worst 57.5 ns),
+       samples meet the start-up row at tt (worst 48.5 ns) and at ss, -40 °C, 1.62 V (worst 75.3 ns),
        the resized sign-off run.
      - ``startup_mc`` and ``startup_mc_cold`` rows; trip-window table (``tests/test_tripwindow.py``)
    * - R6
@@ -82,7 +82,7 @@ stage cascode and interface were resized for the frequency row (section Frequenc
      - serious
      - The clamp level is taken as simulated (0.82 V at tt, 0.85 V at ss, -40 °C, trip-window table).
        The stage runs at 11.6 µA at tt, and the supply current is judged at 1.98 V at every corner: at
-       most 123.5 µA, at ff, 125 °C (the resized sign-off run; 90.1 µA before the resizing and
+       most 121.3 µA, at ff, 125 °C (the resized sign-off run; 90.1 µA before the resizing and
        112.6 µA before the interface change).
      - ``supply_current`` row
    * - R7
@@ -161,7 +161,7 @@ stage cascode and interface were resized for the frequency row (section Frequenc
        three are nfets with their sources on VSS. The interface's own pushing, measured on a ring with
        an ideal stage current at every corner, is 0.28 %/V at most (ff, 125 °C, 1.62 to 1.80 V),
        within its 0.5 %/V line; a second method from charge kicks and driven interfaces gives the tt
-       slopes within 11 % (interface pushing document). The block's pushing row reads 3.25 %/V at
+       slopes within 11 % (interface pushing document). The block's pushing row reads 3.28 %/V at
        most (the resized sign-off run; 2.30 %/V before the resizing).
      - ``tests/test_interface_rules.py``; ``python3 -m rimos.ifpush`` (``make ifpush``,
        ``tests/test_ifpush.py``); ``pushing`` row
@@ -194,7 +194,7 @@ stage cascode and interface were resized for the frequency row (section Frequenc
        supply current of a block sized for 200 MHz.
      - serious
      - The block resized for 200 MHz at tt (197.3 MHz) runs at 307 MHz at ff, 125 °C, 1.98 V and draws
-       123.5 µA there (the resized sign-off run), against 90.1 µA before the resizing and 112.6 µA
+       121.3 µA there (the resized sign-off run), against 90.1 µA before the resizing and 112.6 µA
        before the interface change. The current split puts 17.8 µA of it in the interface loads,
        18.3 µA in the C·VDD·f of the output loads and 1.9 µA in the output inverters' crowbar current
        (supply current split document). The resizing was done on the extracted netlist, so the
@@ -587,13 +587,31 @@ are of 40 samples at ss, -40 °C, 1.62 V.
 17. The interface cascode MRC at 1.2/0.15 µm on attempt 15: 40 of 40 pass with the worst at 56.5 ns
     instead of 66.1 ns, 129.2 µA. With the output pfet MOP at 0.42/0.35 µm as well: 124.2 µA, 40 of 40
     (worst 58.3 ns). MOP at 0.42/0.25 µm gives 124.9 µA.
-18. Adopted: attempt 16 (MPC at 1.5/0.35 µm, MPB at 0.84/4.5 µm) with attempt 17's MRC and MOP, on
-    MNV at three fingers, MNN at 0.63/3 µm and MSP at 0.42/4 µm. The whole run (the resized sign-off
-    run) gives 197.3 MHz at tt, pushing 3.25 %/V at most (ff, 125 °C), 123.5 µA at ff, 125 °C, 1.98 V,
-    start-up 54.4 ns at most, 40 of 40 samples at tt (worst 37.7 ns) and at ss, -40 °C, 1.62 V (worst
-    57.5 ns), loop-node spread 0.28 %, 6.17 fF of wiring on the largest loop node, and 1656.7 µm².
-    The saturation table passes, with MPS 56 mV above Vds,sat at ss, -40 °C, 1.62 V as the least
-    margin.
+18. Attempt 16 (MPC at 1.5/0.35 µm, MPB at 0.84/4.5 µm) with attempt 17's MRC and MOP, on MNV at
+    three fingers, MNN at 0.63/3 µm and MSP at 0.42/4 µm. The whole run gives 197.3 MHz at tt, pushing
+    3.25 %/V at most, 123.5 µA, start-up 54.4 ns at most, and 40 of 40 samples at tt (worst 37.7 ns)
+    and at ss, -40 °C, 1.62 V (worst 57.5 ns). The VCTRL tuning check then found no settled frequency
+    at ss, -40 °C, 1.98 V and VCTRL 0.70 V, where the periods scatter over 24 % of their mean. MSP at
+    0.42/8 µm removes this (the same check at tt, ss, -40 °C and ff, -40 °C). Node su was not probed,
+    so how the stronger pull-up disturbs the ring there is not shown. Not adopted.
+19. Adopted: attempt 18 with MSP back at 0.42/8 µm. The resized sign-off run gives 197.3 MHz at tt,
+    pushing 3.28 %/V at most (ff, 125 °C), 121.3 µA at ff, 125 °C, 1.98 V, start-up 73.3 ns at most
+    (ss, -40 °C, 1.62 V), 40 of 40 samples at tt (worst 48.5 ns) and at ss, -40 °C, 1.62 V (worst
+    75.3 ns), loop-node spread 0.28 %, 6.17 fF of wiring on the largest loop node, and 1760.0 µm², the
+    bias cell being taller with the longer MSP. The saturation table passes, with MPS 56 mV above
+    Vds,sat at ss, -40 °C, 1.62 V as the least margin, and the own start-up check passes 36 of 36.
+
+The VCTRL tuning check (row C3) misses on the adopted sizing. At 1.62 V and VCTRL 0.85 V, MNV or MPS
+comes within 50 mV of Vds,sat at every corner, down to -5 mV for MNV and 1 mV for MPS at ff, -40 °C
+(VCTRL tuning check document). The converter carries about 1.7 times its nominal current at 0.85 V,
+and with 1.5 times the nominal current of the earlier sizing the reference and source pair no longer
+fit 1.62 V there. Two attempts on the tuning check alone, at tt, ss, -40 °C and ff, -40 °C: MNC at six
+fingers gives -1 mV for MNV and 0 mV for MPS at ff, -40 °C, 1.62 V; MPD at three fingers with MNV at
+four, which gives the stage 1.33 times the earlier current at a lower density in MPD, gives 10 and
+21 mV. More stage current at the same density needs more source fingers, which the pair cell does not
+draw (attempt 12). The design test
+``test_design_keeps_margins_over_vctrl_at_ff_cold_low_supply`` stands in ``signoff/pending`` as a
+listed miss with these figures.
 
 Three things bound the resizing. The reference branch has about 0.36 V for MNV and MNC under the pfet
 diode at ss, -40 °C, 1.62 V, so any change in vcn moves margin from one to the other. The vbc branch has

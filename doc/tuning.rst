@@ -59,9 +59,10 @@ read fails with the reason in its note. This happens when the ``i(vsupply)`` col
 value is not a number, or there are fewer than two crossings to average between. Its current is
 printed as ``-``, and the summary then gives no largest current for that corner and supply.
 
-At tt, 1.62 V and VCTRL 0.75 V, the tran bench deck filled in with those values and measured with
-``python3 -m rimos.measure tran`` gave 240.74 MHz and 75.92 µA on 2026-12-25. The tuning point of the
-run below gives 240.74 MHz and 75.9 µA. No other point was compared.
+At tt, 1.62 V and VCTRL 0.75 V, the sign-off tran bench on the schematic
+(``signoff sim signoff/ring3_sky130.toml tran --schematic --corner tt``, its 1.62 V run) gave
+240.74 MHz and 74.99 µA on 2026-12-25. The tuning point of the run below gives 240.74 MHz and
+75.0 µA. No other point was compared.
 
 Limits
 ------
@@ -172,24 +173,24 @@ Results on the committed sizing
 The tables below are from
 ``taskset -c 0-2 python3 -m rimos.tuning build/ring3_sky130/ring3_sky130.spice --jobs 3`` on
 2026-12-25, on the schematic netlist that ``make netlist`` built from the committed sizing file. The
-50 ngspice runs took 213 s, and the whole command 3 min 33 s of wall time. Because ``--jobs`` is held
-at 2, two runs went at a time. These are schematic figures without the wiring capacitance of the
-extracted netlist that sign-off uses.
+50 ngspice runs took 180 s of wall time. Because ``--jobs`` is held at 2, two runs went at a time.
+These are schematic figures without the wiring capacitance of the extracted netlist that sign-off
+uses.
 
 Supply current::
 
    supply current in uA, mean of Vsupply over whole periods of n1 (reported, no limit)
      corner   VDD V    0.70 V    0.85 V  largest at VCTRL V  note
-     tt        1.62      44.8     152.8    152.8       0.85
-     tt        1.98      49.9     173.5    173.5       0.85
-     ss_cold   1.62      19.8     118.7    118.7       0.85
-     ss_cold   1.98         -     134.9        -          -  no current at VCTRL 0.70 V
-     ss_hot    1.62      54.8     147.4    147.4       0.85
-     ss_hot    1.98      59.6     162.1    162.1       0.85
-     ff_cold   1.62      36.9     160.4    160.4       0.85
-     ff_cold   1.98      42.2     188.7    188.7       0.85
-     ff_hot    1.62      79.0     185.5    185.5       0.85
-     ff_hot    1.98      86.6     207.9    207.9       0.85
+     tt        1.62      43.9     151.9    151.9       0.85
+     tt        1.98      47.8     171.4    171.4       0.85
+     ss_cold   1.62      19.0     117.9    117.9       0.85
+     ss_cold   1.98      21.4     132.9    132.9       0.85
+     ss_hot    1.62      53.9     146.5    146.5       0.85
+     ss_hot    1.98      58.0     160.4    160.4       0.85
+     ff_cold   1.62      35.9     159.4    159.4       0.85
+     ff_cold   1.98      39.7     186.2    186.2       0.85
+     ff_hot    1.62      78.0     184.4    184.4       0.85
+     ff_hot    1.98      84.5     205.7    205.7       0.85
 
 Verdicts::
 
@@ -198,7 +199,7 @@ Verdicts::
      tt        1.62   147.58   454.95   3.08     30.4 at 0.85    10 at 0.85    19 at 0.85  MISS: converter MNV 10 mV above Vds,sat at 0.85 V; stage source MPS 19 mV above Vds,sat at 0.85 V
      tt        1.98   149.07   484.19   3.25     35.7 at 0.85    87 at 0.70    97 at 0.70  pass
      ss_cold   1.62    62.00   342.63   5.53     47.6 at 0.85    33 at 0.85    13 at 0.85  MISS: converter MNV 33 mV above Vds,sat at 0.85 V; stage source MPS 13 mV above Vds,sat at 0.85 V
-     ss_cold   1.98        -        -      -                -             -             -  MISS: no result at VCTRL 0.70 V
+     ss_cold   1.98    62.87   362.99   5.77     53.8 at 0.85    74 at 0.70    53 at 0.70  pass
      ss_hot    1.62   173.89   425.13   2.44     25.3 at 0.85    45 at 0.85    52 at 0.85  MISS: converter MNV 45 mV above Vds,sat at 0.85 V
      ss_hot    1.98   175.71   445.56   2.54     28.4 at 0.85   119 at 0.70   133 at 0.70  pass
      ff_cold   1.62   125.08   497.02   3.97     35.7 at 0.85    -5 at 0.85     1 at 0.85  MISS: converter MNV -5 mV above Vds,sat at 0.85 V; stage source MPS 1 mV above Vds,sat at 0.85 V
@@ -206,60 +207,63 @@ Verdicts::
      ff_hot    1.62   271.44   581.68   2.14     20.9 at 0.85     9 at 0.85    49 at 0.85  MISS: converter MNV 9 mV above Vds,sat at 0.85 V; stage source MPS 49 mV above Vds,sat at 0.85 V
      ff_hot    1.98   274.18   615.22   2.24     24.6 at 0.85   106 at 0.70   152 at 0.70  pass
 
-   tuning: 4 passed, 6 failed
+   tuning: 5 passed, 5 failed
 
 Sweep points::
 
    sweep points (margins above Vds,sat, loop node held at the clamp level)
      corner   VDD V VCTRL V    f MHz  rise %  IDD uA  MNV mV  MPS mV run ns time s  note
-     ff_cold   1.62    0.70   125.08       -    36.9      64      62    400    7.6
-     ff_cold   1.62    0.75   232.25    85.7    70.8      85      78    400    7.6
-     ff_cold   1.62    0.80   366.31    57.7   115.6      75      64    400    7.7
-     ff_cold   1.62    0.85   497.02    35.7   160.4      -5       1    400    8.2
-     ff_cold   1.98    0.70   126.35       -    42.2      68      75    400    7.6
-     ff_cold   1.98    0.75   234.89    85.9    77.9      91      96    400    7.7
-     ff_cold   1.98    0.80   375.33    59.8   127.2     120     121    400    7.8
-     ff_cold   1.98    0.85   540.95    44.1   188.7     152     145    400    7.9
-     ff_hot    1.62    0.70   271.44       -    79.0     100     136    400    7.6
-     ff_hot    1.62    0.75   374.13    37.8   112.9     123     144    400    7.8
-     ff_hot    1.62    0.80   481.05    28.6   149.7      86     107    400    7.6
-     ff_hot    1.62    0.85   581.68    20.9   185.5       9      49    400    7.9
-     ff_hot    1.98    0.70   274.18       -    86.6     106     152    400    7.7
-     ff_hot    1.98    0.75   378.93    38.2   122.0     139     173    400    7.8
-     ff_hot    1.98    0.80   493.83    30.3   162.9     177     193    400    7.6
-     ff_hot    1.98    0.85   615.22    24.6   207.9     213     210    400    7.5
-     ss_cold   1.62    0.70    62.00       -    19.8      70      42    400    7.7
-     ss_cold   1.62    0.75   132.39   113.5    43.0      90      56    400    7.5
-     ss_cold   1.62    0.80   232.08    75.3    78.2     104      66    400    7.6
-     ss_cold   1.62    0.85   342.63    47.6   118.7      33      13    400    7.6
-     ss_cold   1.98    0.70        -       -       -      81     103   3200   76.5  no settled oscillation in 3200 ns (3200 ns: periods scatter over 24% of their mean)
-     ss_cold   1.98    0.75   134.04       -    47.9      94      70    400    7.6
-     ss_cold   1.98    0.80   236.00    76.1    85.3     125      95    400    7.6
-     ss_cold   1.98    0.85   362.99    53.8   134.9     161     121    400    8.0
-     ss_hot    1.62    0.70   173.89       -    54.8     114     119    400    8.1
-     ss_hot    1.62    0.75   252.89    45.4    82.7     144     132    400    7.5
-     ss_hot    1.62    0.80   339.39    34.2   114.7     122     111    400    7.8
-     ss_hot    1.62    0.85   425.13    25.3   147.4      45      52    400    7.8
-     ss_hot    1.98    0.70   175.71       -    59.6     119     133    400    7.8
-     ss_hot    1.98    0.75   255.78    45.6    88.6     154     154    400    7.5
-     ss_hot    1.98    0.80   346.95    35.6   123.4     196     176    400    7.6
-     ss_hot    1.98    0.85   445.56    28.4   162.1     239     196    400    7.9
-     tt        1.62    0.70   147.58       -    44.8      83      84    400    8.1
-     tt        1.62    0.75   240.74    63.1    75.9     108      99    400    7.6
-     tt        1.62    0.80   348.76    44.9   114.0      90      79    400    7.8
-     tt        1.62    0.85   454.95    30.4   152.8      10      19    400    7.6
-     tt        1.98    0.70   149.07       -    49.9      87      97    400    7.9
-     tt        1.98    0.75   243.41    63.3    82.4     115     118    400    7.6
-     tt        1.98    0.80   356.75    46.6   124.0     148     141    400    7.7
-     tt        1.98    0.85   484.19    35.7   173.5     184     162    400    8.0
+     ff_cold   1.62    0.70   125.08       -    35.9      64      62    400    8.9
+     ff_cold   1.62    0.75   232.25    85.7    69.8      85      78    400    8.0
+     ff_cold   1.62    0.80   366.31    57.7   114.6      75      64    400    7.9
+     ff_cold   1.62    0.85   497.02    35.7   159.4      -5       1    400    8.7
+     ff_cold   1.98    0.70   126.35       -    39.7      68      75    400    8.6
+     ff_cold   1.98    0.75   234.89    85.9    75.4      91      96    400    8.1
+     ff_cold   1.98    0.80   375.33    59.8   124.7     120     121    400    8.0
+     ff_cold   1.98    0.85   540.95    44.1   186.2     152     145    400    8.5
+     ff_hot    1.62    0.70   271.44       -    78.0     100     136    400    8.2
+     ff_hot    1.62    0.75   374.13    37.8   111.8     123     144    400    8.0
+     ff_hot    1.62    0.80   481.05    28.6   148.6      86     107    400    8.0
+     ff_hot    1.62    0.85   581.68    20.9   184.4       9      49    400    8.0
+     ff_hot    1.98    0.70   274.18       -    84.5     106     152    400    8.3
+     ff_hot    1.98    0.75   378.93    38.2   119.8     139     173    400    7.9
+     ff_hot    1.98    0.80   493.83    30.3   160.8     177     193    400    7.9
+     ff_hot    1.98    0.85   615.22    24.6   205.7     213     210    400    8.9
+     ss_cold   1.62    0.70    62.00       -    19.0      70      42    400    7.6
+     ss_cold   1.62    0.75   132.39   113.5    42.2      90      56    400    7.8
+     ss_cold   1.62    0.80   232.08    75.3    77.4     104      66    400    7.6
+     ss_cold   1.62    0.85   342.63    47.6   117.9      33      13    400    7.8
+     ss_cold   1.98    0.70    62.87       -    21.4      74      53    400    7.6
+     ss_cold   1.98    0.75   134.04   113.2    45.9      94      70    400    7.8
+     ss_cold   1.98    0.80   236.00    76.1    83.3     125      95    400    7.6
+     ss_cold   1.98    0.85   362.99    53.8   132.9     161     121    400    7.9
+     ss_hot    1.62    0.70   173.89       -    53.9     114     119    400    8.2
+     ss_hot    1.62    0.75   252.89    45.4    81.8     144     132    400    8.0
+     ss_hot    1.62    0.80   339.39    34.2   113.8     122     111    400    7.8
+     ss_hot    1.62    0.85   425.13    25.3   146.5      45      52    400    8.0
+     ss_hot    1.98    0.70   175.71       -    58.0     119     133    400    7.9
+     ss_hot    1.98    0.75   255.78    45.6    87.0     154     154    400    8.3
+     ss_hot    1.98    0.80   346.95    35.6   121.7     196     176    400    7.6
+     ss_hot    1.98    0.85   445.56    28.4   160.4     239     196    400    7.9
+     tt        1.62    0.70   147.58       -    43.9      83      84    400    7.8
+     tt        1.62    0.75   240.74    63.1    75.0     108      99    400    7.9
+     tt        1.62    0.80   348.76    44.9   113.0      90      79    400    7.9
+     tt        1.62    0.85   454.95    30.4   151.9      10      19    400    7.9
+     tt        1.98    0.70   149.07       -    47.8      87      97    400    7.6
+     tt        1.98    0.75   243.41    63.3    80.4     115     118    400    8.0
+     tt        1.98    0.80   356.75    46.6   122.0     148     141    400    7.7
+     tt        1.98    0.85   484.19    35.7   171.4     184     162    400    8.2
 
-The committed sizing fails the check in 6 of the 10 cases, and the command exits with 1. At 1.62 V
+The committed sizing fails the check in 5 of the 10 cases, and the command exits with 1. At 1.62 V
 every corner misses the saturation margin at VCTRL 0.85 V. MNV comes down to -5 mV above Vds,sat at
-ff_cold and MPS to 1 mV. At ss_cold and 1.98 V the ring has no settled frequency at VCTRL 0.70 V in
-3.2 µs, because its periods scatter over 24 % of their mean. That case has no verdict on the other
-limits, and the run gives no current at 0.70 V for it. Every case with all four points meets the
-frequency rise and the frequency change. The limits were left as they are.
+ff_cold and MPS to 1 mV. Every case meets the frequency rise and the frequency change. The limits
+were left as they are. The design review table, section Frequency after extraction, gives the cause
+and the attempts, and ``signoff/pending`` lists the design test at ff_cold and 1.62 V as a miss.
 
-At VCTRL 0.75 V the current stays within 150 µA at every corner and supply, up to 122.0 µA at ff_hot
-and 1.98 V. At 0.85 V it is between 118.7 and 207.9 µA, and above 150 µA in 7 of the 10 cases. Where
-every point was read, the largest current of the sweep is at 0.85 V.
+An earlier run on the same day, with the start-up pull-up MSP at 0.42/4 µm, also found no settled
+frequency at ss_cold, 1.98 V and VCTRL 0.70 V, where the periods scattered over 24 % of their mean in
+3.2 µs. With MSP back at 0.42/8 µm that case passes.
+
+At VCTRL 0.75 V the current stays within 150 µA at every corner and supply, up to 119.8 µA at ff_hot
+and 1.98 V. At 0.85 V it is between 117.9 and 205.7 µA, and above 150 µA in 7 of the 10 cases. The
+largest current of each sweep is at 0.85 V.
