@@ -147,12 +147,16 @@ stage cascode and interface were resized for the frequency row (section Frequenc
      - VCTRL's range is 0.70 to 0.85 V. Over it, each 50 mV step must raise the frequency by at least
        3 %, f(0.85 V) / f(0.70 V) must be at least 2.0, and the converter MNV and the stage source MPS
        must stay 50 mV above Vds,sat. The own tuning check sweeps VCTRL at every corner at 1.62 and
-       1.98 V on the schematic. On the committed sizing it passes 4 of the 10 cases (VCTRL tuning
+       1.98 V on the schematic. It passed all 10 cases before the resizing for the frequency row
+       (least margins MNV 51 mV at ff, -40 °C, 1.62 V, VCTRL 0.85 V and MPS 54 mV at ss, -40 °C,
+       1.62 V, VCTRL 0.70 V). On the committed sizing it passes 5 of the 10 cases (VCTRL tuning
        check, section Results on the committed sizing, run on 2026-12-25). At 1.62 V MNV or MPS comes
-       within 50 mV of Vds,sat at VCTRL 0.85 V at every corner, down to -5 mV for MNV at ff, -40 °C,
-       and at ss, -40 °C, 1.98 V the ring has no settled frequency at VCTRL 0.70 V.
+       within 50 mV of Vds,sat at VCTRL 0.85 V at every corner, down to -5 mV for MNV and 1 mV for MPS
+       at ff, -40 °C. The design test at that corner is a listed miss; the cause and the attempts are
+       in section Frequency after extraction.
        Outside the range nothing is checked.
-     - ``python3 -m rimos.tuning`` (``make own``)
+     - ``python3 -m rimos.tuning`` (``make own``);
+       ``rimos:miss:test_design_keeps_margins_over_vctrl_at_ff_cold_low_supply``
    * - I1
      - A pfet gated by a loop node with its source on VDD draws a charge from the node that follows VDD
        one for one, and a cascode does not remove it.
@@ -170,8 +174,8 @@ stage cascode and interface were resized for the frequency row (section Frequenc
        -40 °C overtakes ff, 125 °C.
      - moderate
      - The supply-current row stays at the specification's nominal VCTRL. The tuning check reports the
-       mean supply current at every VCTRL point without a limit. On the schematic it reaches 207.9 µA
-       at ff, 125 °C, 1.98 V and VCTRL 0.85 V, and 122.0 µA at most at 0.75 V (VCTRL tuning check,
+       mean supply current at every VCTRL point without a limit. On the schematic it reaches 205.7 µA
+       at ff, 125 °C, 1.98 V and VCTRL 0.85 V, and 119.8 µA at most at 0.75 V (VCTRL tuning check,
        section Results on the committed sizing). The datasheet is not written yet.
      - ``python3 -m rimos.tuning`` (``make own``); ``rimos:views:datasheet``
    * - I3
