@@ -271,7 +271,8 @@ The block was then resized for 200 MHz at tt on the extracted netlist (design re
 Frequency after extraction). The converter MNV went from two to three fingers, so the reference, the
 stage sources, the interface loads and every bias branch carry 1.5 times their current. The same split
 commands, run on 2026-12-25 on the layout built from the sizing file of this commit, gave the table
-below in µA. The tran bench figures are those of the whole sign-off run of the same layout.
+below in µA. The tran bench figures at ff_hot are those of the whole sign-off run of the same
+layout, and at tt those of ``signoff sim signoff/ring3_sky130.toml tran --corner tt``.
 
 .. list-table::
    :header-rows: 1
@@ -282,48 +283,48 @@ below in µA. The tran bench figures are those of the whole sign-off run of the 
      - tt, 1.8 V
    * - Stage sources
      - ``stage_ua``
-     - 51.433
-     - 34.905
+     - 51.432
+     - 34.906
    * - Interface loads
      - ``iface_load_ua``
-     - 17.758
-     - 11.924
+     - 17.759
+     - 11.925
    * - Output inverters
      - ``out_inv_ua``
-     - 27.339
-     - 14.862
+     - 27.334
+     - 14.858
    * - of which load
      - ``out_load_ua``
      - 18.253
      - 10.656
    * - of which crowbar
      - ``out_crowbar_ua``
-     - 1.874
+     - 1.875
      - 0.361
    * - of which own
      - ``out_own_ua``
-     - 7.212
-     - 3.844
+     - 7.206
+     - 3.841
    * - Bias
      - ``bias_ua``
-     - 26.947
-     - 18.346
+     - 24.781
+     - 16.882
    * - Block
      - ``total_ua``
-     - 123.48
-     - 80.037
+     - 121.31
+     - 78.571
    * - tran bench
      - ``tran.idd_ua``
-     - 123.48
-     - 80.039
+     - 121.31
+     - 78.572
    * - Frequency of n1, split run (MHz)
      - ``freq_mhz``
-     - 307.28
-     - 197.33
+     - 307.29
+     - 197.34
 
 The crowbar current at ff_hot and 1.98 V is 1.9 µA against 7.9 µA before, with the output pfet MOP now
 at 0.42/0.35 µm and the interface cascode MRC at 1.2/0.15 µm. The load term grew with the frequency.
-The bias takes 22 % of the block's current at ff_hot.
+The bias takes 20 % of the block's current at ff_hot.
 
 Stage sources at the operating point
 ------------------------------------

@@ -35,7 +35,7 @@ stage cascode and interface were resized for the frequency row (section Frequenc
      - serious
      - The converter MNV is held by the nfet cascode MNC, whose gate vcn comes from the long-channel
        diode MNN fed by a mirror of vbp. VCTRL stays at 0.75 V. MNV keeps 90 mV of saturation margin
-       at ss, -40 °C, 1.62 V, and the reference current moves by 0.84 %/V or less at both headroom
+       at ss, -40 °C, 1.62 V, and the reference current moves by 0.83 %/V or less at both headroom
        corners (saturation table of the resized sizing).
      - saturation table (half-range slopes of the reference); pushing row in sign-off
    * - R2

@@ -58,9 +58,9 @@ their lines.
      ring3_stage  MPC       0.712     0.228     0.484
      ring3_iface  MRP       1.958     0.305     1.653
      currents over VDD (1.62, 1.80, 1.98 V), uA, and half-range slopes, %/V
-     reference     11.715  11.732  11.737     0.84   0.23
+     reference     11.715  11.732  11.737     0.83   0.23
      stage         17.038  17.098  17.121     1.95   0.74
-     vbc branch     2.332   2.464   2.520    29.71  12.67
+     vbc branch     2.332   2.464   2.520    29.70  12.67
    saturation: every checked device at least 50 mV above Vds,sat
 
 ``tests/test_saturation.py`` runs the same command and fails when any device is less than 50 mV above

@@ -107,21 +107,21 @@ table. Run ``make netlist`` after every sizing change.
 Table of the committed sizing
 -----------------------------
 
-Printed on 2026-12-25 by ``taskset -c 6,7 make tripwindow``, on the netlist built from the sizing file
-of this commit, after the bias, stage cascode and interface were resized for the frequency row (76 s on
-two cores):
+Printed on 2026-12-25 by ``taskset -c 0-2 make tripwindow``, on the netlist built from the sizing file
+of this commit, after the bias, stage cascode and interface were resized for the frequency row (50 s on
+three cores):
 
 .. code-block:: text
 
       corner  process  temp C  VDD V  f MHz  clamp V  trip V   low V  node  clamp-trip mV  trip-low mV  result
-          tt       tt      27   1.62  185.7   0.8248  0.6585  0.0192    n2          166.3        639.3  pass
-          tt       tt      27   1.98  187.7   0.8251  0.6585  0.0192    n1          166.6        639.3  pass
+          tt       tt      27   1.62  185.7   0.8248  0.6585  0.0192    n3          166.3        639.3  pass
+          tt       tt      27   1.98  187.7   0.8251  0.6585  0.0192    n2          166.6        639.3  pass
      ss_cold       ss     -40   1.62  101.6   0.8517  0.7295  0.0144    n1          122.2        715.1  pass
-     ss_cold       ss     -40   1.98  102.8   0.8521  0.7295  0.0144    n3          122.6        715.1  pass
-      ss_hot       ss     125   1.62  197.1   0.8297  0.6195  0.0247    n1          210.2        594.8  pass
+     ss_cold       ss     -40   1.98  102.8   0.8521  0.7295  0.0144    n2          122.6        715.1  pass
+      ss_hot       ss     125   1.62  197.1   0.8297  0.6195  0.0247    n3          210.2        594.8  pass
       ss_hot       ss     125   1.98  199.1   0.8301  0.6198  0.0249    n1          210.3        594.9  pass
      ff_cold       ff     -40   1.62  177.5   0.8188  0.6895  0.0164    n1          129.3        673.1  pass
-     ff_cold       ff     -40   1.98  179.4   0.8191  0.6895  0.0163    n3          129.7        673.2  pass
+     ff_cold       ff     -40   1.98  179.4   0.8191  0.6895  0.0163    n1          129.7        673.2  pass
       ff_hot       ff     125   1.62  289.7   0.7829  0.5655  0.0266    n3          217.4        538.9  pass
       ff_hot       ff     125   1.98  292.9   0.7834  0.5654  0.0269    n2          218.0        538.6  pass
 
