@@ -13,7 +13,7 @@ SCHEMATICS := $(DESIGN)/xschem/ring3_stage.sch $(DESIGN)/xschem/ring3_iface.sch 
 	$(DESIGN)/xschem/ring3_bias.sch $(DESIGN)/xschem/$(BLOCK).sch
 LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
-.PHONY: all views schematic netlist layout lef saturation tripwindow ifpush summary own tables test pytest signoff clean
+.PHONY: all views schematic netlist layout lef saturation tripwindow ifpush pushbudget summary own tables test pytest signoff clean
 
 all: views saturation summary
 
@@ -71,7 +71,12 @@ own: $(BUILD)/$(BLOCK).spice
 
 # Interface pushing with an ideal stage current at every corner (slow; not part of CI)
 ifpush: $(BUILD)/$(BLOCK).spice
-	$(PYTHON) -m rimos.ifpush $(DESIGN)/sizing.json $(BUILD)/$(BLOCK).spice
+	$(PYTHON) -m rimos.ifpush $(DESIGN)/sizing.json $(BUILD)/$(BLOCK).spice --csv build/ifpush.csv
+
+# Pushing budget at every corner, from the sign-off run's values and the table of make ifpush
+pushbudget: $(BUILD)/$(BLOCK).spice
+	$(PYTHON) -m rimos.pushbudget $(DESIGN)/sizing.json $(BUILD)/$(BLOCK).spice \
+	  --values build/signoff/$(BLOCK)/spec/values.csv --interface build/ifpush.csv
 
 # Device tables of both kits, rewritten from ngspice sweeps
 tables:

@@ -49,6 +49,8 @@ You run the bench on the sizing file and the netlist built from it::
    taskset -c 0-5 python3 -m rimos.ifpush designs/ring3_sky130/sizing.json build/ring3_sky130/ring3_sky130.spice --jobs 6 --keep build/ifpush
 
 ``make ifpush`` runs the same without ``--keep``, and the run folders then go to a temporary folder.
+It adds ``--csv build/ifpush.csv``, which writes the per-corner table for the pushing budget (pushing
+budget document) when the bench can be trusted.
 The tool makes 54 ngspice runs, three at a time on one thread each unless ``--jobs`` says otherwise,
 and prints the stage currents, the table, the checks below and the largest slope. On three cores it
 takes about 5 minutes and on six about 3, and the kept folders take about 200 MB.
@@ -85,7 +87,7 @@ takes about 5 minutes and on six about 3, and the kept folders take about 200 MB
    * - kicks of the second method
      - a kick's delay still moves by more than 0.1 % of the largest delay over the eight timed crossings
    * - second method, tt
-     - it differs from a simulated slope by more than a quarter of that slope plus 0.01 %/V
+     - it differs from a simulated slope by more than a quarter of that slope plus 0.01 %/V, or it cannot finish (the table is still printed)
 
 Results
 -------

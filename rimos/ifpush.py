@@ -1,5 +1,6 @@
 # Interface pushing with an ideal stage current
 import argparse
+import csv
 import os
 import re
 import sys
@@ -583,7 +584,12 @@ def bench(design, corners, loop_cap_ff, folder, jobs):
         if corner is typical:
             nominal_waves = waves[1]
     checks = {"bare": measure_rings(design, bare)[2], "fine": measure_rings(design, fine)[2]}
-    checks["second"] = second_method(design, typical, currents[TYPICAL], loop_cap_ff, nominal_waves, folder, jobs)
+
+    # Keep a second method that cannot finish as a failed check, so the table is still printed
+    try:
+        checks["second"] = second_method(design, typical, currents[TYPICAL], loop_cap_ff, nominal_waves, folder, jobs)
+    except (PushError, MeasureError, CheckError) as error:
+        checks["second"] = error
     return results, checks
 
 
@@ -613,6 +619,25 @@ def print_second(second, typical):
     return predicted
 
 
+CSV_FIELDS = ("corner", "current_ua", "vdd_low", "vdd_nominal", "vdd_high", "f_low_mhz", "f_nominal_mhz",
+              "f_high_mhz", "slope_low_pct_per_v", "slope_high_pct_per_v")
+
+
+def write_csv(path, results):
+    # Write beside the target and rename, so a reader never sees half a table
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    with partial.open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(CSV_FIELDS)
+        for row in results:
+            writer.writerow([row.name, f"{row.current * 1e6:.6g}", *(f"{value:.6g}" for value in row.supplies),
+                             *(f"{value / 1e6:.9g}" for value in row.frequencies),
+                             *(f"{value:.6g}" for value in row.slopes)])
+    partial.replace(path)
+
+
 def report(results, checks, loop_cap_ff):
     print_table(results, loop_cap_ff)
     failures = []
@@ -634,6 +659,10 @@ def report(results, checks, loop_cap_ff):
         failures.append(f"the {TYPICAL} slopes move by {change:.4f} %/V in a finer run, more than {RESOLUTION} %/V")
 
     # Second method
+    if isinstance(checks["second"], Exception):
+        print(f"\nsecond method at {TYPICAL}: not finished, {checks['second']}")
+        failures.append(f"the second method at {TYPICAL} did not finish: {checks['second']}")
+        return failures
     predicted = print_second(checks["second"], typical)
     for half, guess, value in zip(("low", "high"), predicted, typical.slopes):
         if not agrees(guess, value):
@@ -651,8 +680,13 @@ def main(argv=None):
                         help=f"lumped wiring on each loop node, fF (default {LOOP_CAP_FF:g})")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at a time (default {JOBS})")
     parser.add_argument("--keep", metavar="DIR", help="keep the run folders here")
+    parser.add_argument("--csv", metavar="FILE", help="write the per-corner table here when the bench can be trusted")
     args = parser.parse_args(argv)
     started = time.monotonic()
+
+    # Remove an old table first, so a failed run leaves none behind for the pushing budget
+    if args.csv:
+        Path(args.csv).unlink(missing_ok=True)
 
     try:
         design = Design.read(args.sizing, args.netlist)
@@ -675,6 +709,9 @@ def main(argv=None):
         for failure in failures:
             print(f"ifpush: cannot judge, {failure}", file=sys.stderr)
         return 2
+    if args.csv:
+        write_csv(args.csv, results)
+        print(f"ifpush: table written to {args.csv}")
     if not within_limit(value):
         print(f"ifpush: FAIL, {abs(value):.4f} %/V is above {LIMIT:g} %/V")
         return 1

@@ -62,7 +62,7 @@ def instance(name, cell, ports, renames):
     return f"{name} " + " ".join(renames.get(port, port) for port in ports) + f" {cell}"
 
 
-def deck(sizing, netlist, process, temp, vdd, probes):
+def deck(sizing, netlist, process, temp, vdd, probes, vctrl=0.75):
     cells = sizing["cells"]
     # Hold the stage input low, so that its clamp carries the whole source
     # current and the loop node sits at the clamp level.
@@ -73,7 +73,7 @@ def deck(sizing, netlist, process, temp, vdd, probes):
         f".temp {temp}",
         f"Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
-        "Vc VCTRL 0 0.75",
+        f"Vc VCTRL 0 {vctrl:g}",
         instance("xb", "ring3_bias", cells["ring3_bias"]["ports"], {}),
         instance("xs", "ring3_stage", cells["ring3_stage"]["ports"], {"in": "VSS", "out": "node"}),
         instance("xi", "ring3_iface", cells["ring3_iface"]["ports"], {"in": "node", "out": "out"}),
@@ -100,9 +100,9 @@ def parse(text, names):
     return values
 
 
-def simulate(sizing, netlist, process, temp, vdd, probes, folder):
+def simulate(sizing, netlist, process, temp, vdd, probes, folder, vctrl=0.75):
     path = Path(folder) / "deck.sp"
-    path.write_text(deck(sizing, netlist, process, temp, vdd, probes))
+    path.write_text(deck(sizing, netlist, process, temp, vdd, probes, vctrl))
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                                 text=True, timeout=120)
@@ -121,6 +121,25 @@ def slopes(currents, vdd):
     return ((nominal - low) / step / nominal * 100, (high - nominal) / step / nominal * 100)
 
 
+def current_probes(sizing):
+    probes = []
+    for _, cell, name in CURRENTS:
+        device = next((d for d in sizing["cells"][cell]["devices"] if d["name"] == name), None)
+        if device is None:
+            raise SizingError(f"sizing cell {cell} has no device {name}")
+        probes.append(probe(cell, device, "id"))
+    return probes
+
+
+def sweep_currents(sizing, netlist, process, temp, nominal, probes, folder, vctrl=0.75):
+    """Magnitudes of the probed currents at each of SCALES times the nominal supply, a row a supply."""
+    table = []
+    for scale in SCALES:
+        values = simulate(sizing, netlist, process, temp, round(nominal * scale, 3), probes, folder, vctrl)
+        table.append([abs(values[name]) for name in probes])
+    return table
+
+
 def margins(values, devices):
     rows = []
     for cell, device in devices:
@@ -134,12 +153,7 @@ def run(sizing_path, netlist, folder):
     sizing = load_sizing(sizing_path)
     devices = checked_devices(sizing)
     probes = [probe(cell, device, q) for cell, device in devices for q in ("vds", "vdsat")]
-    currents = []
-    for _, cell, name in CURRENTS:
-        device = next((d for d in sizing["cells"][cell]["devices"] if d["name"] == name), None)
-        if device is None:
-            raise SizingError(f"sizing cell {cell} has no device {name}")
-        currents.append(probe(cell, device, "id"))
+    currents = current_probes(sizing)
     failures = []
     for point, (process, temp, vdd) in POINTS.items():
         print(f"saturation at {point} ({process}, {temp} C, VDD {vdd} V)", flush=True)
@@ -153,10 +167,7 @@ def run(sizing_path, netlist, folder):
                 failures.append(f"{point} {cell}.{name} margin {margin * 1000:.0f} mV")
         nominal = vdd / 1.1 if point == "ff_hot" else vdd / 0.9
         nominal = round(nominal, 3)
-        table = []
-        for scale in SCALES:
-            values = simulate(sizing, netlist, process, temp, round(nominal * scale, 3), currents, folder)
-            table.append([abs(values[name]) for name in currents])
+        table = sweep_currents(sizing, netlist, process, temp, nominal, currents, folder)
         print(f"  currents over VDD ({', '.join(f'{nominal * s:.2f}' for s in SCALES)} V), uA, and half-range slopes, %/V")
         for index, (label, _, _) in enumerate(CURRENTS):
             column = [row[index] for row in table]

@@ -207,3 +207,35 @@ def test_predicted_slopes_in_both_orders_and_signs(change_low, change_high, low,
     values = ifpush.predicted_slopes(sensitivity, charges, SUPPLIES, 6e-9)
     unit = 3 * 1e5 * 1e-18 / 6e-9 / 0.18 * 100
     assert values == pytest.approx((low * unit, high * unit), rel=1e-9)
+
+
+# Table for the pushing budget
+def test_csv_table_holds_one_row_a_corner(tmp_path):
+    rows = [ifpush.CornerResult("tt", 7.820945e-6, (142.1812e6, 142.2201e6, 142.2553e6), SUPPLIES, (0.1522, 0.1376)),
+            ifpush.CornerResult("ff_hot", 11.506e-6, (223.7456e6, 223.858e6, 223.959e6), SUPPLIES, (-0.279, 0.2506))]
+    path = tmp_path / "ifpush.csv"
+    ifpush.write_csv(path, rows)
+    lines = path.read_text().splitlines()
+    print("\n".join(lines))
+    assert lines[0] == ",".join(ifpush.CSV_FIELDS)
+    assert lines[1] == "tt,7.82095,1.62,1.8,1.98,142.1812,142.2201,142.2553,0.1522,0.1376"
+    assert lines[2] == "ff_hot,11.506,1.62,1.8,1.98,223.7456,223.858,223.959,-0.279,0.2506"
+    assert len(lines) == 3
+
+
+def test_failed_run_leaves_no_csv_behind(tmp_path, capsys):
+    old = tmp_path / "ifpush.csv"
+    old.write_text("corner\nstale\n")
+    assert ifpush.main([str(SIZING), str(tmp_path / "none.spice"), "--csv", str(old)]) == 2
+    assert not old.exists()
+
+
+def test_second_method_that_cannot_finish_is_a_failed_check(capsys):
+    rows = [ifpush.CornerResult("tt", 11.6e-6, (200e6, 200.05e6, 200.1e6), SUPPLIES, (0.1389, 0.1389))]
+    checks = {"bare": (0.0, 0.0), "fine": (0.1389, 0.1389),
+              "second": MeasureError("a kick's delay still moves by 20.1 fs after 8 periods")}
+    failures = ifpush.report(rows, checks, 6.22)
+    output = capsys.readouterr().out
+    print(output)
+    assert "200.0500" in output
+    assert failures == ["the second method at tt did not finish: a kick's delay still moves by 20.1 fs after 8 periods"]

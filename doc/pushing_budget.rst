@@ -1,0 +1,208 @@
+Pushing budget
+==============
+
+Pushing is the change of the ring's frequency over VDD. Its figure is the larger magnitude of the two
+half-range slopes, from 0.9 to 1.0 and from 1.0 to 1.1 times VDD, in %/V relative to the frequency at
+nominal VDD, and the specification allows 6 %/V at every corner. The budget of the RIMOS architecture
+(section Pushing budget) splits the 6 %/V into one line a contributor. Each contributor is held to its
+own line, and two contributors of opposite sign are not left to cancel each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Contributor
+     - Line, sky130A
+     - Measured by
+   * - reference current over VDD
+     - 1.5 %/V
+     - ``rimos.pushbudget``
+   * - stage source copy (output resistance of the cascode pair, vbc tracking)
+     - 1.0 %/V
+     - ``rimos.pushbudget``
+   * - stage pair's charge on the loop node over VDD
+     - 1.5 %/V
+     - no bench yet
+   * - interface's charge on the loop node over VDD, with an ideal stage current
+     - 0.5 %/V
+     - ``rimos.ifpush`` (interface pushing document)
+   * - margin for corners and extraction
+     - 1.5 %/V
+     - not measured
+
+The figures
+-----------
+
+``rimos.pushbudget`` forms the figures below at every corner of the specification's limits file, each
+at its nominal VDD of 1.8 V. A half-range slope of a current is formed as for the frequency, for example
+(I(1.8 V) - I(1.62 V)) / 0.18 V / I(1.8 V) for the low half.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Figure
+     - Source
+     - Formed as
+   * - block
+     - the ``pushing`` row of the values file that the sign-off push bench leaves, on the extracted netlist
+     - as read, already the larger magnitude and without a sign
+   * - interface
+     - the table that ``rimos.ifpush --csv`` writes
+     - the half of larger magnitude
+   * - reference
+     - the current of the pfet diode MPD in the saturation table's operating point (``ring3_bias``, one ``ring3_stage`` with its input on VSS and one ``ring3_iface``) at 1.62, 1.8 and 1.98 V, on the xschem netlist
+     - the half of larger magnitude
+   * - stage copy
+     - the current of the stage source MPS in the same operating points
+     - MPS slope minus MPD slope in each half, then the half of larger magnitude
+   * - remainder
+     - block, stage current and interface
+     - block minus the stage current's slope of larger magnitude minus the interface's
+
+The reference, the stage copy and the interface are judged against their lines. The block figure and
+the remainder are printed as not attributed and are not judged. The remainder holds the pair's charge
+on the loop node and the margin, which no bench separates yet. Note that the block figure can come from
+the other half than the stage current's or the interface's figure, so the remainder is a rough guide.
+
+Running it
+----------
+
+You need the views of the committed sizing (``make views``). Then you run three steps::
+
+   taskset -c 3-5 signoff sim signoff/ring3_sky130.toml push
+   taskset -c 3-5 python3 -m rimos.ifpush --jobs 3 --csv build/ifpush.csv
+   taskset -c 3-5 python3 -m rimos.pushbudget --values build/signoff/ring3_sky130.sim.push/spec/values.csv --interface build/ifpush.csv
+
+The push bench extracts the layout from ``build/ring3_sky130/ring3_sky130.gds`` itself and leaves
+``build/signoff/ring3_sky130.sim.push/spec/values.csv``. A whole ``signoff run`` leaves the same rows
+in ``build/signoff/ring3_sky130/spec/values.csv``, which is the tool's default for ``--values``.
+``make ifpush`` writes ``build/ifpush.csv``, and ``make pushbudget`` reads it with the whole run's
+values file.
+
+ifpush writes its table only when its own checks pass (exit 0 or 1). It removes an older table at the
+start, so a run that cannot be trusted leaves none behind for the budget. The table has one row a
+corner, with the columns ``corner``, ``current_ua``, ``vdd_low``, ``vdd_nominal``, ``vdd_high``,
+``f_low_mhz``, ``f_nominal_mhz``, ``f_high_mhz``, ``slope_low_pct_per_v`` and
+``slope_high_pct_per_v``.
+
+pushbudget never runs ifpush or the push bench. It runs 15 operating points, three supplies at each
+of the five corners, one after the other on one ngspice thread, in about 55 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Exit
+     - Meaning
+   * - 0
+     - every judged contributor within its line at every corner
+   * - 1
+     - a judged contributor exceeds its line, and each miss is printed with its corner and figure
+   * - 2
+     - an input is missing or garbled, lacks a corner, or a simulation failed
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Input
+     - Fails when
+   * - values file
+     - the first line is not ``row,where,value,unit,netlist``, a line has another number of fields, a ``pushing`` row is not a finite number in %/V, or a corner has two rows
+   * - interface table
+     - the first line is not the header above, a line has another number of fields, a slope or the nominal supply is not a finite number, a corner has two rows, or a corner was run more than 5 mV away from its nominal VDD
+   * - both files
+     - a corner of the limits file is absent, or a corner is named that the limits file does not name
+   * - simulations
+     - ngspice reports an error or prints no value, or the reference or stage current is below 0.1 µA (a bias that has not started)
+
+A bad input does not stop the run. The tool still measures and prints everything else, marks what is
+absent as ``missing``, prints every miss it can judge, lists each problem on stderr and exits 2.
+
+Results
+-------
+
+The three commands above were run on 2026-12-25 on the committed sizing (the resize for 200 MHz on the
+extracted netlist) and its views, on cores 3 to 5. The push bench began at 22:30 UTC and took 47 s for
+the five corners. It printed:
+
+.. code-block:: text
+
+   push tt: f_lo_mhz=196.36, f_nom_mhz=197.34, f_hi_mhz=198.04, slope_lo_pct_per_v=2.7466, slope_hi_pct_per_v=1.9725, pushing_pct_per_v=2.7466
+   push ss_cold: f_lo_mhz=108.26, f_nom_mhz=108.85, f_hi_mhz=109.31, slope_lo_pct_per_v=3.0224, slope_hi_pct_per_v=2.3656, pushing_pct_per_v=3.0224
+   push ss_hot: f_lo_mhz=209.6, f_nom_mhz=210.67, f_hi_mhz=211.49, slope_lo_pct_per_v=2.8381, slope_hi_pct_per_v=2.1645, pushing_pct_per_v=2.8381
+   push ff_cold: f_lo_mhz=186.49, f_nom_mhz=187.46, f_hi_mhz=188.17, slope_lo_pct_per_v=2.8653, slope_hi_pct_per_v=2.1229, pushing_pct_per_v=2.8653
+   push ff_hot: f_lo_mhz=304.39, f_nom_mhz=306.19, f_hi_mhz=307.28, slope_lo_pct_per_v=3.2527, slope_hi_pct_per_v=1.9924, pushing_pct_per_v=3.2527
+   row pushing, met: 3.25266 %/V (at most 6) at ff_hot; 5 values from 2.7466 to 3.2527
+
+ifpush began at 22:39 UTC, took 302 s and exited 2. Its second method at tt did not finish, so it
+wrote no table. It printed:
+
+.. code-block:: text
+
+   interface pushing with an ideal stage current, 6.22 fF of wiring on each loop node
+     corner      I uA    f 1.62 MHz    f 1.80 MHz    f 1.98 MHz  low %/V high %/V
+     tt        11.616      202.1774      202.2427      202.2958   0.1794   0.1459
+     ss_cold    6.588      111.0320      111.0696      111.0943   0.1881   0.1235
+     ss_hot    12.698      215.0208      215.0959      215.1590   0.1939   0.1630
+     ff_cold   10.786      192.6098      192.6938      192.7023   0.2422   0.0244
+     ff_hot    17.098      314.5306      314.7001      314.8329   0.2992   0.2344
+
+   ring without interfaces at tt: 0.0000 and 0.0000 %/V
+   tt at half the step and a tenth of reltol: 0.1770 and 0.1462 %/V, 0.0024 %/V from the table
+
+   second method at tt: not finished, a kick's delay still moves by 20.1 fs after 8 periods
+
+   largest: 0.2992 %/V at ff_hot, 1.62 to 1.80 V (limit 0.5 %/V)
+   ifpush: 302 s
+   ifpush: cannot judge, the second method at tt did not finish: a kick's delay still moves by 20.1 fs after 8 periods
+
+pushbudget began at 22:49 UTC, took 57 s and exited 2. It printed the currents of each corner, then
+the lines below, of which the ``cannot judge`` line went to stderr:
+
+.. code-block:: text
+
+   half-range slopes, %/V (low 1.62 to 1.80 V, high 1.80 to 1.98 V)
+                      interface         reference     stage current        stage copy
+     corner        low     high      low     high      low     high      low     high
+     tt        missing  missing   0.3957   0.1983   1.3783   0.8389   0.9826   0.6406
+     ss_cold   missing  missing   0.3281   0.2311   1.7638   1.3371   1.4356   1.1060
+     ss_hot    missing  missing   0.4357   0.1807   1.2688   0.6843   0.8331   0.5036
+     ff_cold   missing  missing   0.4342   0.2531   1.6395   1.0889   1.2053   0.8357
+     ff_hot    missing  missing   0.8353   0.2259   1.9518   0.7369   1.1165   0.5111
+
+   contributors, %/V, the half of larger magnitude
+     corner     reference  stage copy   interface       block remainder
+     line            1.50        1.00        0.50        not attributed
+     tt            0.3957      0.9826     missing      2.7466   missing
+     ss_cold       0.3281      1.4356     missing      3.0224   missing
+     ss_hot        0.4357      0.8331     missing      2.8381   missing
+     ff_cold       0.4342      1.2053     missing      2.8653   missing
+     ff_hot        0.8353      1.1165     missing      3.2527   missing
+     remainder: block minus the stage current's slope minus the interface's, holding the pair's charge on the loop node and the margin
+
+   pushbudget: 57 s
+   pushbudget: MISS stage copy at ss_cold: 1.4356 %/V against its line of 1 %/V, 0.4356 %/V over
+   pushbudget: MISS stage copy at ff_cold: 1.2053 %/V against its line of 1 %/V, 0.2053 %/V over
+   pushbudget: MISS stage copy at ff_hot: 1.1165 %/V against its line of 1 %/V, 0.1165 %/V over
+   pushbudget: cannot judge, build/ifpush.csv: no such file
+   pushbudget: INCOMPLETE, 1 of the inputs or simulations failed (listed on stderr)
+
+The reference stays within its 1.5 %/V line at every corner, at 0.84 %/V at most (ff, 125 °C). The
+stage copy exceeds its 1.0 %/V line at three corners: by 0.44 %/V at ss, -40 °C, by 0.21 %/V at ff,
+-40 °C and by 0.12 %/V at ff, 125 °C. At tt it is 0.98 %/V, just inside. The low half, from 1.62 to
+1.80 V, is the larger at every corner, and at ss, -40 °C the high half exceeds the line as well
+(1.11 %/V). The block itself is 2.75 to 3.25 %/V, within the 6 %/V of the specification.
+
+The interface was not judged and the remainder was not formed, because ifpush wrote no table. The slopes
+that ifpush printed are within 0.5 %/V at every corner (0.30 %/V at most), but that run failed its own
+second method, so they are not part of the budget.
+
+What was not run
+----------------
+
+No whole ``signoff run`` was made for this table, so the default values file was not read. The reference
+and stage currents come from the xschem netlist with the loop node held at the clamp level, while the
+real source's current moves along the swing. Mismatch samples and VCTRL values other than 0.75 V were
+not simulated.

@@ -44,7 +44,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, saturation table, trip window, interface pushing, supply current split, loop-node wiring, reference ring, device tables |
+| `doc/` | design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, reference ring, device tables |
 
 ## Make targets
 
@@ -56,6 +56,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `make tripwindow` | the interface trip window (clamp level, trip point, low level in oscillation) at every corner, 1.62 and 1.98 V |
 | `make own` | the own start-up and VCTRL tuning checks at every corner (slow) |
 | `make ifpush` | the interface's own pushing with an ideal stage current at every corner (slow) |
+| `make pushbudget` | the pushing budget at every corner, from the sign-off run's values and the table of `make ifpush` |
 | `make tables` | the device tables in `rimos/tables/`, swept again in ngspice |
 | `make test` | pytest, then `signoff run signoff/ring3_sky130.toml` |
 
@@ -68,3 +69,4 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `rimos reference` | simulates the reference ring of the Ring Oscillator note and prints its period beside the pole formula's |
 | `python3 -m rimos.devices` | writes a device table (gm, gds, Cgg, Cdd over Vgs, Vds and length) from ngspice sweeps |
 | `python3 -m rimos.split` | splits the block's supply current by branch group on the extracted netlist (the `split` bench, `doc/current_split.rst`) |
+| `python3 -m rimos.pushbudget` | judges the reference, stage copy and interface against their pushing-budget lines at every corner (`doc/pushing_budget.rst`) |
