@@ -189,3 +189,19 @@ def test_currents_of_the_built_netlist_at_every_corner():
     assert result.stdout.count("currents at") == len(CORNERS)
     for label in ("reference", "stage"):
         assert len(re.findall(rf"^  {label} +\d", result.stdout, re.M)) == len(CORNERS)
+
+
+# Design at the corner with the largest stage copy slope
+@pytest.mark.ngspice
+def test_design_stage_copy_within_its_line_at_ss_cold(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"netlist not built: {NETLIST} (run make netlist)")
+    corners = [corner for corner in pushbudget.load_corners(pushbudget.LIMITS_FILE) if corner.name == "ss_cold"]
+    problems = []
+    measured = pushbudget.measure_currents(SIZING, str(NETLIST), corners, tmp_path, problems)
+    assert not problems
+    budget = pushbudget.Budget("ss_cold", reference=measured["ss_cold"]["reference"],
+                               stage=measured["ss_cold"]["stage"])
+    copy = budget.contributors()["stage copy"]
+    print(f"stage copy at ss_cold: {copy:.4f} %/V")
+    assert pushbudget.within(copy, pushbudget.LINES["stage copy"])
