@@ -163,12 +163,16 @@ stage cascode and interface were resized for the frequency row (section Frequenc
      - serious
      - The block as built has no such device. Only MD, MCL and MRN are gated by a loop node, and all
        three are nfets with their sources on VSS. The interface's own pushing, measured on a ring with
-       an ideal stage current at every corner, is 0.28 %/V at most (ff, 125 °C, 1.62 to 1.80 V),
-       within its 0.5 %/V line; a second method from charge kicks and driven interfaces gives the tt
-       slopes within 11 % (interface pushing document). The block's pushing row reads 3.28 %/V at
-       most (the resized sign-off run; 2.30 %/V before the resizing).
+       an ideal stage current at every corner, was 0.28 %/V at most before the resizing, and a second
+       method from charge kicks and driven interfaces gave the tt slopes within 11 % (interface
+       pushing document). On the resized sizing the ring table gives 0.30 %/V at most (ff, 125 °C,
+       1.62 to 1.80 V), within the 0.5 %/V line, but the second method does not settle (a kick's
+       delay still moves by about 20 fs after eight periods), so ``rimos.ifpush`` exits 2 and the
+       pushing budget leaves the interface unjudged (pushing budget document). The block's pushing
+       row reads 3.28 %/V at most (the resized sign-off run; 2.30 %/V before the resizing).
      - ``tests/test_interface_rules.py``; ``python3 -m rimos.ifpush`` (``make ifpush``,
-       ``tests/test_ifpush.py``); ``pushing`` row
+       ``tests/test_ifpush.py``); ``python3 -m rimos.pushbudget`` (``make pushbudget``); ``pushing``
+       row
    * - I2
      - At VCTRL = 0.85 V the converter carries 1.7 times its current at the nominal point, and ff,
        -40 °C overtakes ff, 125 °C.
@@ -616,6 +620,16 @@ four, which gives the stage 1.33 times the earlier current at a lower density in
 draw (attempt 12). The design test
 ``test_design_keeps_margins_over_vctrl_at_ff_cold_low_supply`` stands in ``signoff/pending`` as a
 listed miss with these figures.
+
+The pushing row is met at 3.28 %/V, but not every line of the plan's pushing budget is (pushing budget
+document, run on the adopted sizing). The reference moves by 0.83 %/V at most, within its 1.5 %/V line.
+The stage source copy, the stage current's slope less the reference's, is 1.44 %/V at ss, -40 °C,
+1.21 %/V at ff, -40 °C and 1.12 %/V at ff, 125 °C in the lower half-range, over its 1.0 %/V line. The
+sizing before the resizing had 1.01 %/V at both headroom corners (saturation table), so the line was
+already at its limit, and the added stage current took MPS closer to the edge of saturation at
+1.62 V. The design test ``test_design_stage_copy_within_its_line_at_ss_cold`` is a listed miss with
+these figures. The interface line is not judged, because the interface pushing bench cannot finish its
+second method on this sizing (row I1).
 
 Three things bound the resizing. The reference branch has about 0.36 V for MNV and MNC under the pfet
 diode at ss, -40 °C, 1.62 V, so any change in vcn moves margin from one to the other. The vbc branch has
