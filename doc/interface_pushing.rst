@@ -92,9 +92,11 @@ takes about 5 minutes and on six about 3, and the kept folders take about 200 MB
 Results
 -------
 
-The table below was printed on 2026-12-25 by the command above, on the committed sizing (after the
-interface change of the design review table) and its xschem netlist. The run took 170 s on six cores
-and exited 0.
+The table below was printed on 2026-12-25 by the command above, on the sizing after the interface
+change of the design review table and its xschem netlist. The run took 170 s on six cores and exited
+0. On the committed sizing, resized for the frequency row, the same command exits 2, because its
+second method at tt does not settle. Its ring table then gives 0.30 %/V at most, and the run is
+printed in the pushing budget document.
 
 .. code-block:: text
 
