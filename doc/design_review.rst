@@ -563,19 +563,18 @@ are of 40 samples at ss, -40 °C, 1.62 V.
     fails (23 pfets in the layout against 17 in the schematic, with unmatched nets on vbp, vbc and x).
     The pair cell draws the extra fingers but does not wire them as the schematic does. Not fixed here.
 13. MPS, MPC and the interface load MRP wider, at the same finger count (widths in µm, MPS/MPC/MRP):
-    3/1.5/3 gives 177.8 MHz and 110.2 µA, 3.5/1.75/3.5 gives 196.2 MHz and 121.2 µA, 4/2/4 gives
-    213.2 MHz and 131.9 µA, with pushing of 3.2 %/V or less. With 3.7/1.85/3.7 µm and MOP at
-    0.42/0.5 µm the whole run gives 203.2 MHz and 119.2 µA, but start-up at ss, -40 °C, 1.62 V takes
+    3/1.5/3 gives 177.8 MHz and 110.2 µA, 3.5/1.75/3.5 gives 196.2 MHz and 121.2 µA, 4/2/4 gives 213.2
+    MHz and 131.9 µA, with pushing of 3.2 %/V or less. With 3.7/1.85/3.7 µm and MOP at 0.42/0.5 µm the
+    tran bench gives 203.2 MHz and 119.2 µA, but in the whole run start-up at ss, -40 °C, 1.62 V takes
     96.8 ns and 7 of 40 samples fail. In a start-up run with vbp written out, vbp stays near 1.40 V
     until about 35 ns, falls to 0.26 V at 80 ns and settles near 0.40 V after about 110 ns, with the
-    larger MPS gates on it. MSP at
-    0.42/4 µm, a stronger pull-up on the start-up node su, brings start-up back to 76 ns. The mismatch failures remain: 2 of 40 with MOP at 0.42/0.15 µm. In a failing sample,
-    node r of one interface falls from 1.62 to 0.58 V in 3 ns while its loop node sits at 0.86 V,
-    so its output stays low. The wider MRP puts more drain on r. A longer load (MRP at 3.7/1.25 µm)
-    gives 3 failures, 3.7/1.5 µm stops every output, and a higher clamp level (MCL at 0.6/0.2 µm)
-    gives 2 failures. MRP at a width other than MPS's gave a broken layout in three tries (LVS and DRC
-    fail in the one checked), so a narrower load with the wider source was not tried extracted. Not
-    adopted.
+    larger MPS gates on it. MSP at 0.42/4 µm, a stronger pull-up on the start-up node su, brings
+    start-up back to 76 ns. The mismatch failures remain: 2 of 40 with MOP at 0.42/0.15 µm. In a failing
+    sample, node r of one interface falls from 1.62 to 0.58 V in 3 ns while its loop node sits at 0.86
+    V, so its output stays low. The wider MRP puts more drain on r. A longer load (MRP at 3.7/1.25 µm)
+    gives 3 failures, 3.7/1.5 µm stops every output, and a higher clamp level (MCL at 0.6/0.2 µm) gives
+    2 failures. MRP at a width other than MPS's gave a broken layout in three tries (LVS and DRC fail in
+    the one checked), so a narrower load with the wider source was not tried extracted. Not adopted.
 14. Back to MNV at three fingers, with MNN at 0.63/3 µm so that vcn keeps its old current density, and
     MSP at 0.42/4 µm: the saturation table passes, 202.2 MHz, 128.8 µA, 40 of 40 pass (worst 56.1 ns),
     but pushing is 5.42 %/V at ff, 125 °C. The stage current's lower half-range slope there is

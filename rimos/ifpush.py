@@ -12,12 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .caps import CapsError, logical_lines
 from .design import ROOT, SizingError, load_sizing
 from .kits import KitError, kit as find_kit
+from .netlist import NetlistError, read_subcircuits
 from .measure import MeasureError, crossings, loop_frequency, mean_between, pushing, supply_level, window
 from .saturation import SimulationError, parse
-from .startcheck import CheckError, Run, load_corners, read_table, simulate, split_card
+from .startcheck import CheckError, Run, load_corners, read_table, simulate
 
 SIZING = ROOT / "designs" / "ring3_sky130" / "sizing.json"
 NETLIST = ROOT / "build" / "ring3_sky130" / "ring3_sky130.spice"
@@ -110,33 +110,13 @@ class Cell:
 
 
 def read_cells(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PushError(f"netlist not found: {path}")
-
-    # Join continuation lines
     try:
-        lines = logical_lines(path.read_text(errors="replace"))
-    except CapsError as error:
-        raise PushError(f"{path}: {error}") from None
-
-    # Collect subcircuits and their X elements
-    cells, current = {}, None
-    for line in lines:
-        words = split_card(line)
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1:
-            current = Cell(words[1], words[2:], {})
-            cells[words[1]] = current
-        elif head == ".ends":
-            current = None
-        elif current is not None and head.startswith("x"):
-            if len(words) < 3:
-                raise PushError(f"{path}: cannot read element line '{line[:60]}'")
-            current.elements[head] = Element(words[0], words[-1], words[1:-1], line)
-    return cells
+        subcircuits = read_subcircuits(path)
+    except NetlistError as error:
+        raise PushError(str(error)) from None
+    return {name: Cell(name, cell.ports, {key: Element(element.name, element.model, element.nets, element.line)
+                                          for key, element in cell.elements.items()})
+            for name, cell in subcircuits.items()}
 
 
 def sizing_device(sizing, cell, name):

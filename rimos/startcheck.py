@@ -12,9 +12,9 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from .caps import CapsError, logical_lines
 from .design import ROOT
 from .kits import KitError, kit
+from .netlist import NetlistError, read_subcircuits
 
 LIMITS_FILE = ROOT / "signoff" / "ring3_sky130.limits.toml"
 BENCHES = ROOT / "benches" / "own"
@@ -133,40 +133,16 @@ class Cell:
         return nets[cells[model].ports.index(port)]
 
 
-def split_card(line):
-    # Blank out quoted and braced parameter values, which may hold spaces
-    text = re.sub(r"'[^']*'|\{[^}]*\}", "x", line)
-    words = text.split()
-    head = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    return words[:head]
-
-
 def read_netlist(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such netlist")
-
-    # Join continuation lines
     try:
-        lines = logical_lines(path.read_text(errors="replace"))
-    except CapsError as error:
-        raise CheckError(f"{path}: {error}") from None
-
-    # Collect subcircuits and their X elements
-    cells, current = {}, None
-    for line in lines:
-        words = split_card(line)
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1:
-            current = Cell(words[2:])
-            cells[words[1]] = current
-        elif head == ".ends":
-            current = None
-        elif current is not None and head.startswith("x") and len(words) > 2:
-            current.elements[head] = (words[-1], words[1:-1])
-    return cells
+        subcircuits = read_subcircuits(path)
+    except NetlistError as error:
+        raise CheckError(str(error)) from None
+    return {name: Cell(cell.ports, {key: (element.model, element.nets) for key, element in cell.elements.items()})
+            for name, cell in subcircuits.items()}
 
 
 def require_cell(cells, name, ports):

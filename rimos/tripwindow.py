@@ -7,14 +7,14 @@ import tempfile
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .caps import CapsError, logical_lines
 from .design import ROOT, SizingError, load_sizing
 from .kits import KitError, kit
+from .netlist import NetlistError, read_subcircuits
 
 SIZING = ROOT / "designs" / "ring3_sky130" / "sizing.json"
 NETLIST = ROOT / "build" / "ring3_sky130" / "ring3_sky130.spice"
@@ -100,45 +100,14 @@ def points(corners, scales=SUPPLY_SCALES):
 
 
 # Netlist
-@dataclass
-class Subcircuit:
-    ports: list
-    elements: dict = field(default_factory=dict)
-
-
-def card_words(line):
-    # Blank out quoted and braced values, which may hold spaces
-    return re.sub(r"'[^']*'|\{[^}]*\}", "x", line).split()
-
-
 def read_netlist(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TripError(f"netlist not found: {path}")
-
-    # Join continuation lines
     try:
-        lines = logical_lines(path.read_text(errors="replace"))
-    except CapsError as error:
-        raise TripError(f"{path}: {error}") from None
-
-    # Collect every subcircuit's ports and X elements with their parameters
-    cells, current = {}, None
-    for line in lines:
-        words = card_words(line)
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1:
-            current = Subcircuit(words[2:])
-            cells[words[1]] = current
-        elif head == ".ends":
-            current = None
-        elif current is not None and head.startswith("x"):
-            split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-            if split < 3:
-                raise TripError(f"{path}: cannot read element line '{line[:60]}'")
-            params = dict(word.split("=", 1) for word in words[split:] if "=" in word)
-            current.elements[head] = (words[1:split - 1], words[split - 1], {k.lower(): v for k, v in params.items()})
-    return cells
+        subcircuits = read_subcircuits(path)
+    except NetlistError as error:
+        raise TripError(str(error)) from None
+    for cell in subcircuits.values():
+        cell.elements = {key: (element.nets, element.model, element.params) for key, element in cell.elements.items()}
+    return subcircuits
 
 
 def number(text, where):
