@@ -137,7 +137,7 @@ You build the netlist and run the check on it::
    * - ``--span LOW HIGH``
      - simulates a wider VCTRL span in 50 mV steps, while the verdict stays on 0.70 to 0.85 V
    * - ``--jobs N``
-     - ngspice runs at a time, at most 2 (default 2)
+     - ngspice runs at a time, one thread each (default 2); a count below 1 is refused
    * - ``--build DIR``
      - run folder (default ``build/own/tuning``)
 
@@ -173,7 +173,8 @@ Results on the committed sizing
 The tables below are from
 ``taskset -c 0-2 python3 -m rimos.tuning build/ring3_sky130/ring3_sky130.spice --jobs 3`` on
 2026-12-25, on the schematic netlist that ``make netlist`` built from the committed sizing file. The
-50 ngspice runs took 180 s of wall time. Because ``--jobs`` is held at 2, two runs went at a time.
+50 ngspice runs took 180 s of wall time. ``--jobs`` was then held at 2 whatever was asked, so two
+runs went at a time.
 These are schematic figures without the wiring capacitance of the extracted netlist that sign-off
 uses.
 

@@ -1,7 +1,6 @@
 # Interface pushing with an ideal stage current
 import argparse
 import csv
-import os
 import re
 import sys
 import tempfile
@@ -17,7 +16,7 @@ from .kits import KitError, kit as find_kit
 from .netlist import NetlistError, read_subcircuits
 from .measure import MeasureError, crossings, loop_frequency, mean_between, pushing, supply_level, window
 from .saturation import SimulationError, parse
-from .startcheck import CheckError, Run, load_corners, read_table, simulate
+from .startcheck import CheckError, Run, job_count, load_corners, read_table, simulate
 
 SIZING = ROOT / "designs" / "ring3_sky130" / "sizing.json"
 NETLIST = ROOT / "build" / "ring3_sky130" / "ring3_sky130.spice"
@@ -658,7 +657,8 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", default=str(NETLIST))
     parser.add_argument("--loop-cap", type=float, default=LOOP_CAP_FF, metavar="FF",
                         help=f"lumped wiring on each loop node, fF (default {LOOP_CAP_FF:g})")
-    parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at a time (default {JOBS})")
+    parser.add_argument("--jobs", type=job_count, default=JOBS,
+                        help=f"ngspice runs at a time, one thread each (default {JOBS})")
     parser.add_argument("--keep", metavar="DIR", help="keep the run folders here")
     parser.add_argument("--csv", metavar="FILE", help="write the per-corner table here when the bench can be trusted")
     args = parser.parse_args(argv)
@@ -671,10 +671,9 @@ def main(argv=None):
     try:
         design = Design.read(args.sizing, args.netlist)
         corners = load_corners(LIMITS_FILE)
-        jobs = max(1, min(args.jobs, len(os.sched_getaffinity(0))))
         with tempfile.TemporaryDirectory(prefix="ifpush-") as scratch:
             folder = Path(args.keep) if args.keep else Path(scratch)
-            results, checks = bench(design, corners, args.loop_cap, folder, jobs)
+            results, checks = bench(design, corners, args.loop_cap, folder, args.jobs)
     except (PushError, SizingError, KitError, CheckError, MeasureError, SimulationError) as error:
         print(f"ifpush: {error}", file=sys.stderr)
         return 2

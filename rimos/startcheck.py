@@ -20,7 +20,7 @@ LIMITS_FILE = ROOT / "signoff" / "ring3_sky130.limits.toml"
 BENCHES = ROOT / "benches" / "own"
 BUILD = ROOT / "build" / "own"
 SUPPLY_SCALES = (0.9, 1.0, 1.1)
-MAX_JOBS = 2
+JOBS = 2
 RUN_TIMEOUT = 1800
 
 # Limits
@@ -111,13 +111,23 @@ def pick_supplies(corners, wanted, scales=SUPPLY_SCALES):
     return [(corner, vdd) for corner in corners for vdd in corner.supplies(scales) if not supplies or vdd in supplies]
 
 
+def job_count(text):
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of runs") from None
+    if jobs < 1:
+        raise argparse.ArgumentTypeError(f"{jobs} runs at a time: give 1 or more")
+    return jobs
+
+
 def check_parser(prog, build):
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("netlist")
     parser.add_argument("--corner", action="append", help="corner name from the limits file (repeatable)")
     parser.add_argument("--vdd", action="append", type=float, help="supply in V (repeatable)")
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS,
-                        help=f"ngspice runs at a time, at most {MAX_JOBS} (default {MAX_JOBS})")
+    parser.add_argument("--jobs", type=job_count, default=JOBS,
+                        help=f"ngspice runs at a time, one thread each (default {JOBS})")
     parser.add_argument("--build", default=str(build), help=f"run folder (default {build})")
     return parser
 
@@ -285,8 +295,9 @@ def simulate(run):
     return run
 
 
-def run_all(runs, jobs=MAX_JOBS, action=simulate):
-    jobs = max(1, min(jobs, MAX_JOBS))
+def run_all(runs, jobs=JOBS, action=simulate):
+    if not isinstance(jobs, int) or jobs < 1:
+        raise CheckError(f"{jobs!r} runs at a time: give a whole number of 1 or more")
     print(f"running {len(runs)} ngspice runs, {jobs} at a time", flush=True)
     done = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -140,6 +140,14 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert "not found" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("text", ["0", "-1", "x"])
+def test_bad_job_counts_are_refused(text, capsys):
+    with pytest.raises(SystemExit) as stop:
+        ifpush.main([str(SIZING), "--jobs", text])
+    assert stop.value.code == 2
+    assert "--jobs" in capsys.readouterr().err
+
+
 def test_netlist_older_than_the_sizing_fails():
     with pytest.raises(ifpush.PushError, match="make netlist"):
         ifpush.Design.read(SIZING, CASES / "ring3_stale.spice")

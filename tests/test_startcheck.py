@@ -2,6 +2,8 @@
 import csv
 import re
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -223,6 +225,44 @@ def test_missing_garbled_or_failed_run_fails(tmp_path):
         assert len(rows) == 1
         assert not rows[0].passed
         assert rows[0].misses[0].startswith("void")
+
+
+# Runs at a time
+@pytest.mark.parametrize("jobs", [1, 3, 5])
+def test_jobs_are_honoured(jobs, capsys):
+    lock = threading.Lock()
+    state = {"running": 0, "most": 0}
+
+    def action(run):
+        with lock:
+            state["running"] += 1
+            state["most"] = max(state["most"], state["running"])
+        time.sleep(0.05)
+        with lock:
+            state["running"] -= 1
+        return run
+
+    runs = [startcheck.Run(f"run{index}", CASES, "", "none.txt") for index in range(2 * jobs)]
+    assert len(startcheck.run_all(runs, jobs, action=action)) == 2 * jobs
+    print(f"--jobs {jobs}: {state['most']} at once")
+    assert state["most"] == jobs
+    assert f"{jobs} at a time" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5"])
+def test_bad_job_counts_are_refused(text, capsys):
+    with pytest.raises(SystemExit) as stop:
+        startcheck.main(["ring3.spice", "--jobs", text])
+    assert stop.value.code == 2
+    error = capsys.readouterr().err
+    print(error.strip().splitlines()[-1])
+    assert "--jobs" in error
+
+
+@pytest.mark.parametrize("jobs", [0, -1, 2.0])
+def test_run_all_refuses_a_bad_job_count(jobs):
+    with pytest.raises(CheckError, match="runs at a time"):
+        startcheck.run_all([], jobs)
 
 
 def test_command_fails_without_a_netlist(tmp_path, capsys):
