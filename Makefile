@@ -58,11 +58,10 @@ saturation: $(BUILD)/$(BLOCK).spice
 tripwindow: $(BUILD)/$(BLOCK).spice
 	$(PYTHON) -m rimos.tripwindow $(DESIGN)/sizing.json $(BUILD)/$(BLOCK).spice
 
-# Figures of the schematic at the typical corner
-summary: $(BUILD)/$(BLOCK).spice
-	signoff sim $(CONFIG) tran --schematic --corner tt
-	signoff sim $(CONFIG) push --schematic --corner tt
-	signoff sim $(CONFIG) startup --schematic --corner tt --samples 0
+# Figures at the typical corner, schematic beside extracted. signoff sim extracts the
+# layout itself. A missed row is printed, and only a run that cannot be read fails.
+summary: views
+	$(PYTHON) -m rimos.summary $(CONFIG)
 
 # Own start-up and tuning checks (slow; not part of CI)
 own: $(BUILD)/$(BLOCK).spice

@@ -8,8 +8,8 @@ from VCTRL.
 
 ## Fresh machine
 
-Run the whole flow on sky130A (sizing file to schematic, netlist, layout and LEF, then a summary of the
-block's figures):
+Run the whole flow on sky130A (sizing file to schematic, netlist, layout and LEF, the saturation table,
+then the block's figures at tt on its extracted netlist beside those of its schematic):
 
     pip install -e . && make
 
@@ -51,6 +51,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | Target | Does |
 |---|---|
 | `make` | views, saturation table, summary at tt |
+| `make summary` | tran, push and startup benches at tt through `signoff sim`, on the schematic and on the extracted layout, with the change between them. It exits 0 when every run was read, missed rows included, and 1 when a run fails or cannot be read |
 | `make views` | schematic, netlist, layout, LEF |
 | `make saturation` | the saturation table at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V |
 | `make tripwindow` | the interface trip window (clamp level, trip point, low level in oscillation) at every corner, 1.62 and 1.98 V |
@@ -68,5 +69,6 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `rimos layout-params SIZING OUT` | writes the Tcl sizing file that the Magic script reads |
 | `rimos reference` | simulates the reference ring of the Ring Oscillator note and prints its period beside the pole formula's |
 | `python3 -m rimos.devices` | writes a device table (gm, gds, Cgg, Cdd over Vgs, Vds and length) from ngspice sweeps |
+| `python3 -m rimos.summary CONFIG` | prints the figures and rows of the tran, push and startup benches at tt on the schematic and on the extracted layout (`make summary`) |
 | `python3 -m rimos.split` | splits the block's supply current by branch group on the extracted netlist (the `split` bench, `doc/current_split.rst`) |
 | `python3 -m rimos.pushbudget` | judges the reference, stage copy and interface against their pushing-budget lines at every corner (`doc/pushing_budget.rst`) |
