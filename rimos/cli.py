@@ -31,12 +31,13 @@ def cmd_reference(args):
 
     # Judge both simulations against the pole formula
     missed = reference.failures(rows)
-    for row in missed:
-        print(f"reference: FAIL, {row.label} is {row.deviation * 100:+.2f}% off the pole formula, "
-              f"limit {reference.TOLERANCE * 100:g}%")
+    for row, problem in missed:
+        print(f"reference: FAIL, {row.label}: {problem}")
     if missed:
         return 1
-    print(f"reference: both simulated periods within {reference.TOLERANCE * 100:g}% of the pole formula")
+    print(f"reference: both simulated rings grow or decay as the poles predict, periods within "
+          f"{reference.TOLERANCE * 100:g}% and rates within {reference.RATE_TOLERANCE * 100:g}% of the larger of "
+          f"the predicted rate and {reference.RATE_FLOOR * 100:g}% of the angular frequency")
     return 0
 
 
@@ -54,7 +55,7 @@ def main(argv=None):
     schematic.add_argument("--out", help="output folder (default: xschem/ beside the sizing file)")
     schematic.set_defaults(run=cmd_schematic)
 
-    reference = commands.add_parser("reference", help="simulate the Ring Oscillator note's ring and compare periods")
+    reference = commands.add_parser("reference", help="simulate the Ring Oscillator note's ring and compare periods and growth rates")
     reference.add_argument("--gm", type=float, help="stage transconductance, S (default: the note's 1)")
     reference.add_argument("--go", type=float, help="stage output conductance, S (default: the note's 0.1)")
     reference.add_argument("--co", type=float, help="node capacitance, F (default: the note's 1e-9)")
