@@ -92,7 +92,7 @@ The tables below were printed on 2026-12-26. The first was printed at the note's
 
 .. code-block:: text
 
-   reference ring: 3 stages, gm 1 S, go 0.1 S, Co 1 nF
+   reference ring: 3 stages, gm 1 S, go 0.1 S, Co 1e-09 F
    start-up, rimos deck: gm*cos(pi/3) 0.5 S > go 0.1 S, starts
    start-up, note's netlist: gm*cos(pi/3) 0.5 S > go 0.1 S, starts
    period of A1 from its rising crossings of the settling level, rate from its peaks above that level
@@ -115,8 +115,8 @@ A three-stage ring at gm/go = 1.82 does not start. It was printed by::
 
 .. code-block:: text
 
-   reference ring: 3 stages, gm 0.001 S, go 0.00055 S, Co 2e-05 nF
-   the note's rows stay at its own values: 3 stages, gm 1 S, go 0.1 S, Co 1 nF
+   reference ring: 3 stages, gm 0.001 S, go 0.00055 S, Co 2e-14 F
+   the note's rows stay at its own values: 3 stages, gm 1 S, go 0.1 S, Co 1e-09 F
    start-up, rimos deck: gm*cos(pi/3) 0.0005 S <= go 0.00055 S, does not start
    start-up, note's netlist: gm*cos(pi/3) 0.5 S > go 0.1 S, starts
    period of A1 from its rising crossings of the settling level, rate from its peaks above that level
@@ -135,8 +135,8 @@ A five-stage ring with gm·cos(π/5) just below go decays slowly. It was printed
 
 .. code-block:: text
 
-   reference ring: 5 stages, gm 0.001 S, go 0.00081 S, Co 2e-05 nF
-   the note's rows stay at its own values: 3 stages, gm 1 S, go 0.1 S, Co 1 nF
+   reference ring: 5 stages, gm 0.001 S, go 0.00081 S, Co 2e-14 F
+   the note's rows stay at its own values: 3 stages, gm 1 S, go 0.1 S, Co 1e-09 F
    start-up, rimos deck: gm*cos(pi/5) 0.000809017 S <= go 0.00081 S, does not start
    start-up, note's netlist: gm*cos(pi/3) 0.5 S > go 0.1 S, starts
    period of A1 from its rising crossings of the settling level, rate from its peaks above that level

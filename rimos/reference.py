@@ -356,12 +356,12 @@ def percent(value, width):
 
 
 def print_table(rows, gm=NOTE_GM, go=NOTE_GO, co=NOTE_CO, stages=NOTE_STAGES):
-    print(f"reference ring: {stages} stages, gm {gm:g} S, go {go:g} S, Co {co * 1e9:g} nF")
+    print(f"reference ring: {stages} stages, gm {gm:g} S, go {go:g} S, Co {co:g} F")
     values = (stages, gm, go, co)
     note_values = (NOTE_STAGES, NOTE_GM, NOTE_GO, NOTE_CO)
     if values != note_values:
         print(f"the note's rows stay at its own values: {NOTE_STAGES} stages, gm {NOTE_GM:g} S, "
-              f"go {NOTE_GO:g} S, Co {NOTE_CO * 1e9:g} nF")
+              f"go {NOTE_GO:g} S, Co {NOTE_CO:g} F")
     print(f"start-up, rimos deck: {startup_line(*values)}")
     print(f"start-up, note's netlist: {startup_line(*note_values)}")
     print(f"period of {NODE.upper()} from its rising crossings of the settling level, "
