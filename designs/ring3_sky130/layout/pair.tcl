@@ -226,6 +226,12 @@ proc pair_build {name specs ports} {
             set low [expr {min($low, [lindex $pad 1])}]
         }
     }
+
+    # Keep the VSS tap clear of the gate ends of a wide device with no bottom pads. Its
+    # poly still reaches 0.13 um below the diffusion.
+    foreach device {MCL MON} {
+        set low [expr {min($low, [lindex [dev_diff [dict get $devs $device]] 1] - 26)}]
+    }
     set vss_y [expr {$low - $poly_pad - $tap_gap - 17}]
     set in_x [expr {[lindex [dev_diff [dict get $devs MD]] 0] - $li_space - 16 - $li_half}]
     set left [expr {$in_x - 90}]
