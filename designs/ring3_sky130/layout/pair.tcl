@@ -269,12 +269,14 @@ proc pair_build {name specs ports} {
     pp nwell $well_x1 $well_ndiff $well_x2 [expr {$vdd_y + 17 + 36}]
 
     # Source drops to the rails
+    set drops [dict create $vss_y {} $vdd_y {}]
     foreach {device contacts side rail} [list MD [even_contacts $MD] bottom $vss_y MCL {1} bottom $vss_y \
         MRN [even_contacts $MRN] bottom $vss_y MON {0} bottom $vss_y MPS {1 3} top $vdd_y \
         MRP [even_contacts $MRP] top $vdd_y MOP {0} top $vdd_y] {
         foreach index $contacts {
             lassign [contact_end [set $device] $index $side] x y
             pp_m1 $x $y $x $rail
+            dict lappend drops $rail $x
         }
     }
 
@@ -369,10 +371,11 @@ proc pair_build {name specs ports} {
     set gate_x [expr {($mx1 + $mx2) / 2}]
     pp poly [expr {$gate_x - 15}] $my2 [expr {$gate_x + 15}] [lindex [dev_diff $MOP] 1]
 
-    # Inverter drains
+    # Inverter drains. A longer MON puts its drain right of MOP's, and pp_m1 needs the
+    # left end first.
     lassign [contact_end $MON 1 top] ix iy
     lassign [contact_end $MOP 1 bottom] jx jy
-    pp_m1 $ix $iy $jx $jy
+    pp_m1 [expr {min($ix, $jx)}] $iy [expr {max($ix, $jx)}] $jy
 
     # Port bars on metal3, each net taken up at its own point
     set bars [dict create]
@@ -399,9 +402,27 @@ proc pair_build {name specs ports} {
         lassign $at x y
         if {$contact} {pp_mcon $x $y}
         pp_stack $x $y m2
+
+        # Fill the notch between a rail drop and the rail's via stack, whose metal1 stands
+        # 0.015 um past the rail, where the gap is under the metal1 spacing
+        if {$net in {VSS VDD}} {
+            foreach drop [dict get $drops $y] {
+                set gap [expr {abs($drop - $x) - 49}]
+                if {$gap > 0 && $gap < 28} {
+                    pp m1 [expr {min($drop, $x)}] [expr {$y - 38}] [expr {max($drop, $x)}] [expr {$y + 38}]
+                }
+            }
+        }
         set bx [dict get $bar_x $net]
         pp m2 [expr {min($x, $bx) - 32}] [expr {$y - 32}] [expr {max($x, $bx) + 32}] [expr {$y + 32}]
         pp_via2 $bx $y
+
+        # Widen the metal2 run to the via pads' height where the pads nearly meet, which
+        # would leave a notch under the metal2 spacing
+        set gap [expr {abs($x - $bx) - 64}]
+        if {$gap > 0 && $gap < 28} {
+            pp m2 [expr {min($x, $bx)}] [expr {$y - 40}] [expr {max($x, $bx)}] [expr {$y + 40}]
+        }
     }
 
     # Label the ports
