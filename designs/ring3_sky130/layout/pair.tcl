@@ -206,6 +206,10 @@ proc pair_build {name specs ports} {
     # MPC's gate pads as above, with 0.02 um to spare.
     set pad_top [lindex [dev_pads [dict get $devs MPC] top] 0 3]
     set upper [expr {$pad_top + $poly_pad + $poly_space + 36}]
+
+    # Lift the upper level over a wide MOP too, its gate end 0.13 um above its diffusion
+    # and the poly spacing to the upper gates' ends
+    set upper [expr {max($upper, [lindex [dev_diff [dict get $devs MOP]] 3] + 26 + $poly_space + 26)}]
     foreach device {MPS MRP} {
         dict set devs $device y [expr {$upper - [lindex [dict get $devs $device diffusion] 1]}]
     }
