@@ -26,6 +26,174 @@ set pair_options {
     MOP {facing down drains inner pads none}
 }
 
+# Sizes the pair cell draws. Each row is a device (* for every device without a row of its
+# own for that size and relation), a size, a relation, a value in um or fingers, and the
+# reason. The sweep script reads this table too, so keep one row to a line.
+set pair_sizes {
+    *   w       grid 0.005 {the device generator rounds a size to the grid, so the drawn device would differ from the schematic}
+    *   l       grid 0.005 {the device generator rounds a size to the grid, so the drawn device would differ from the schematic}
+    *   w       min  0.42  {0.42 um is the kit's minimum width}
+    *   w       max  4     {wider devices were not drawn yet}
+    *   l       min  0.15  {0.15 um is the kit's minimum length}
+    *   l       max  2     {longer devices were not drawn yet}
+    *   fingers max  8     {more fingers were not drawn yet}
+    MPS fingers is   3     {its stack node joins MPS columns 0 and 2 to MPC columns 1 and 3, and its source drops use columns 1 and 3}
+    MPS l       min  0.3   {the top gate contacts of neighbouring fingers are closer than the contact spacing below 0.3 um}
+    MPS l       max  4     {longer devices were not drawn yet}
+    MPC fingers is   3     {its stack node joins MPC columns 1 and 3 to MPS columns 0 and 2, and its drains drop to the output bus from columns 0 and 2}
+    MPC l       min  0.3   {the top gate contacts of neighbouring fingers are closer than the contact spacing below 0.3 um}
+    MCL fingers is   1     {MCL is wired on columns 0 and 1 only}
+    MRC fingers is   1     {MRN's drain bus runs at the height of r, so only MRC column 1 can reach r}
+    MRP fingers is   1     {only MRP column 1 is wired to r}
+    MRP w       same MPS   {MRP's top gate pads join MPS's on one vbp strap at the height of MPS's pads}
+    MRP l       min  0.75  {a shorter MRP brings its source drop at column 0 within the metal1 spacing of the vbp via stack}
+    MRP l       max  4     {longer devices were not drawn yet}
+    MON fingers is   1     {MON is wired on columns 0 and 1 only}
+    MOP fingers is   1     {MOP is wired on columns 0 and 1 only}
+}
+
+# Words for a size in the refusal messages
+set size_words {
+    fingers {"has %s" "" more fewer}
+    w {"is %s um wide" " um" wider narrower}
+    l {"is %s um long" " um" longer shorter}
+}
+
+proc fingers_text {count} {
+    return [expr {$count == 1 ? "1 finger" : "$count fingers"}]
+}
+
+proc pair_refuse {text reason} {
+    error "pair cell: $text because $reason"
+}
+
+# Refuse every size the pair cell does not draw, before any device is generated
+proc pair_check_sizes {specs} {
+    global pair_topology pair_sizes size_words grid
+    set sizes [dict create]
+    foreach spec $specs {
+        set device [dict get $spec name]
+        foreach size {fingers w l} {
+            if {![dict exists $spec $size]} {
+                error "pair cell: $device has no $size"
+            }
+            set value [dict get $spec $size]
+            if {$size eq "fingers"} {
+                if {![string is digit -strict $value] || $value < 1} {
+                    error "pair cell: $device has '$value' fingers, not a whole number of one or more"
+                }
+            } elseif {![string is double -strict $value] || $value <= 0} {
+                error "pair cell: $device $size is '$value', not a positive number"
+            }
+            dict set sizes $device $size $value
+        }
+    }
+    foreach device [dict keys $pair_topology] {
+        if {![dict exists $sizes $device]} {
+            error "pair cell: $device is missing from the pair's devices"
+        }
+    }
+
+    # Per-device limits, in grid units for w and l
+    dict for {device values} $sizes {
+        set own [dict create]
+        foreach {name size relation value reason} $pair_sizes {
+            if {$name eq $device} {dict set own "$size $relation" 1}
+        }
+        foreach {name size relation limit reason} $pair_sizes {
+            if {$name ne $device && ($name ne "*" || [dict exists $own "$size $relation"])} continue
+            set value [dict get $values $size]
+            lassign [dict get $size_words $size] phrase unit more fewer
+            set shown [expr {$size eq "fingers" ? [fingers_text $value] : $value}]
+            set have "$device [format $phrase $shown]"
+            if {$relation eq "grid"} {
+                if {abs($value * $grid - round($value * $grid)) > 1e-6} {
+                    pair_refuse "$have, the pair draws multiples of $limit um" $reason
+                }
+                continue
+            }
+            if {$relation eq "same"} {
+                set other [dict get $sizes $limit $size]
+                if {[to_internal $value] != [to_internal $other]} {
+                    pair_refuse "$have and $limit [format $phrase $other], the pair draws them equal" $reason
+                }
+                continue
+            }
+            if {$size eq "fingers"} {
+                set have_units $value
+                set limit_units $limit
+            } else {
+                set have_units [to_internal $value]
+                set limit_units [to_internal $limit]
+            }
+            switch $relation {
+                is {set refused [expr {$have_units != $limit_units}]; set draws "$limit$unit"}
+                min {set refused [expr {$have_units < $limit_units}]; set draws "$limit$unit or $more"}
+                max {set refused [expr {$have_units > $limit_units}]; set draws "$limit$unit or $fewer"}
+                default {error "pair cell: size table has relation '$relation'"}
+            }
+            if {$refused} {
+                pair_refuse "$have, the pair draws $draws" $reason
+            }
+        }
+    }
+
+    # Joint limits from the placement, in grid units. The generator puts the contact
+    # columns of a device l + 0.29 um apart.
+    dict for {device values} $sizes {
+        set pitch($device) [expr {[to_internal [dict get $values l]] + 58}]
+    }
+    set md_fingers [dict get $sizes MD fingers]
+
+    # MPC's drain drop at column 2 against the out pin's via stack over MCL's drain
+    set offset [expr {($md_fingers - 1) * $pitch(MD) + 112 - 2 * $pitch(MPC)}]
+    if {$offset < -49 || ($offset > 49 && $offset < 77)} {
+        pair_refuse "MD with [fingers_text $md_fingers] of [dict get $sizes MD l] um and MPC\
+            [dict get $sizes MPC l] um long put MPC's drain drop at column 2 [to_microns $offset] um\
+            left of the out pin, the pair draws offsets of -0.245 to 0.245 um, or of 0.385 um or more" \
+            "the drop must join the out pin's via stack on the output bus or clear it by the metal1 spacing"
+    }
+
+    # MPS's stack node bar against MPC's column 1
+    if {$pitch(MPC) - $pitch(MPS) > 23} {
+        pair_refuse "MPS is [dict get $sizes MPS l] um long and MPC [dict get $sizes MPC l] um long,\
+            the pair draws MPS at most 0.115 um shorter than MPC" \
+            "the stack node bar from MPS column 0 to MPC column 3 must reach MPC column 1"
+    }
+
+    # MPS's n-well against the left edge of the cell
+    set room [expr {61 + $pitch(MD) + 3 * $pitch(MPC) - 2 * $pitch(MPS)}]
+    if {$room < 0} {
+        pair_refuse "MPS is [dict get $sizes MPS l] um long with MD at [dict get $sizes MD l] um and MPC at\
+            [dict get $sizes MPC l] um, the pair draws MPS up to\
+            [to_microns [expr {(61 + $pitch(MD) + 3 * $pitch(MPC)) / 2 - 58}]] um long" \
+            "MPS's n-well would reach past the left edge of the cell"
+    }
+
+    # MRP's drain column lines up with MRC's unless MPS pushes MRP further right
+    set mrn_fingers [dict get $sizes MRN fingers]
+    set shift [expr {max(0, 3 * $pitch(MPC) + $pitch(MPS) + $pitch(MRP) + 112 - (($md_fingers - 1) * $pitch(MD) \
+        + $pitch(MCL) + $mrn_fingers * $pitch(MRN) + $pitch(MRC) + 392))}]
+
+    # MOP's source drop against MRP's drain drop to r. MOP's columns sit half a pitch either
+    # side of MON's gate, and odd half pitches are rounded, so 0.01 um is kept in hand.
+    set clear [expr {168 + ($pitch(MON) - $pitch(MOP)) / 2 - $shift}]
+    if {$clear < 76} {
+        pair_refuse "MOP [dict get $sizes MOP l] um long over MON [dict get $sizes MON l] um long puts its source\
+            drop [to_microns $clear] um right of MRP's drain drop, which MPS pushes [to_microns $shift] um\
+            right of MRC's drain, the pair draws 0.38 um or more" \
+            "MOP's source drop must clear r by the metal1 spacing"
+    }
+
+    # MRP's vbp via stack against the VDD bar's via stack, with 0.01 um in hand as above
+    set apart [expr {$shift + $pitch(MRC) - 472}]
+    if {abs($apart) < 94} {
+        pair_refuse "MRC [dict get $sizes MRC l] um long puts MRP's vbp via stack [to_microns $apart] um from the\
+            VDD bar's, after a push of [to_microns $shift] um by MPS, the pair draws 0.47 um or more either side" \
+            "the two via stacks must clear each other by the metal2 spacing"
+    }
+}
+
 # Rule values (internal units)
 set pair_rule [dict create diff_space 54 li_space 34 li_half 17 well_ndiff 68 poly_space 42 \
     poly_pad 10 tap_gap 60 bar_pitch 130 bar_half 34]
@@ -77,6 +245,7 @@ proc pp_tap {x1 x2 yc polarity} {
 # Generate the pair devices and check their nets against the fixed topology
 proc pair_devices {name specs} {
     global pair_topology pair_options
+    pair_check_sizes $specs
     set found [dict create]
     foreach spec $specs {
         set device [dict get $spec name]
@@ -337,11 +506,7 @@ proc pair_build {name specs ports} {
     pp_m1 [lindex [contact_end $MPS 0 bottom] 0] $x_mid [lindex [contact_end $MPC 3 top] 0] $x_mid
 
     # Join MRN's drains over its top gate pads, as for the output bus, and drop onto
-    # MRC's source past MRN's last source column. The bus shares its height with r, so
-    # MRC must be one finger.
-    if {[llength [dict get $MRC contacts]] != 2} {
-        error "pair cell: MRC has [expr {[llength [dict get $MRC contacts]] - 1}] fingers, the pair needs one"
-    }
+    # MRC's source past MRN's last source column
     lassign [lindex [dev_pads $MRN top] 0] px1 py1 px2 py2
     set m_y [expr {($py1 + $py2) / 2}]
     lassign [contact_end $MRC 0 bottom] cx cy
