@@ -13,7 +13,7 @@ SCHEMATICS := $(DESIGN)/xschem/ring3_stage.sch $(DESIGN)/xschem/ring3_iface.sch 
 	$(DESIGN)/xschem/ring3_bias.sch $(DESIGN)/xschem/$(BLOCK).sch
 LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
-.PHONY: all views schematic netlist layout lef saturation tripwindow ifpush pushbudget summary own tables test pytest signoff clean
+.PHONY: all views schematic netlist layout lef saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
 
 all: views saturation summary
 
@@ -81,6 +81,12 @@ pushbudget: $(BUILD)/$(BLOCK).spice
 # Device tables of both kits, rewritten from ngspice sweeps
 tables:
 	$(PYTHON) -m rimos.devices --all
+
+# Pair cell size sweep and random sample, each sizing built and judged by signoff drc,lvs in
+# a scratch copy under build/pairsweep (about ten minutes each on four cores; not part of CI)
+pairsweep:
+	$(PYTHON) designs/ring3_sky130/layout/sweep_pair.py --out doc/pair_sweep.csv
+	$(PYTHON) designs/ring3_sky130/layout/sweep_pair.py --sample 40 --seed 19 --out doc/pair_sample.csv
 
 # Tests, then sign-off of what was just built
 test: pytest signoff

@@ -1,0 +1,253 @@
+# Pair cell size sweep
+import argparse
+import concurrent.futures
+import copy
+import csv
+import datetime
+import json
+import queue
+import random
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+SIZING = Path("designs/ring3_sky130/sizing.json")
+PAIR_TCL = ROOT / "designs" / "ring3_sky130" / "layout" / "pair.tcl"
+LAYOUT_LOG = Path("build/ring3_sky130/layout.log")
+GDS = Path("build/ring3_sky130/ring3_sky130.gds")
+SIGNOFF = ["signoff", "run", "signoff/ring3_sky130.toml", "--only", "drc,lvs"]
+
+PAIR_CELLS = {"ring3_stage": ("MPS", "MPC", "MD", "MCL"),
+              "ring3_iface": ("MRN", "MRC", "MRP", "MON", "MOP")}
+SOURCES = ("MPS", "MRP")
+
+# Swept values
+FINGERS = tuple(range(1, 9))
+WIDTHS = (0.42, 0.5, 0.63, 0.84, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
+LENGTHS = (0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
+SOURCE_LENGTHS = LENGTHS + (3.0, 4.0)
+
+RULE_LINE = re.compile(r"^\s*(\*|M[A-Z]+)\s+(fingers|w|l)\s+(is|min|max|same|grid)\s+(\S+)\s+\{.*\}\s*$")
+VERDICT_LINE = re.compile(r"^(PASS|FAIL)\s+(drc|lvs)\b.*$")
+REFUSAL = re.compile(r"(pair cell: .*)$")
+SCRIPT_ERROR = re.compile(r"^Error parsing \"[^\"]*\": (.*)$")
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def pair_devices(sizing):
+    devices = {}
+    for cell, names in PAIR_CELLS.items():
+        for device in sizing["cells"][cell]["devices"]:
+            if device["name"] in names:
+                devices[device["name"]] = device
+    missing = set(name for names in PAIR_CELLS.values() for name in names) - set(devices)
+    if missing:
+        raise SweepError("sizing file lacks pair devices " + ", ".join(sorted(missing)))
+    return devices
+
+
+def read_rules(path=PAIR_TCL):
+    text = path.read_text()
+    start = text.find("set pair_sizes {")
+    if start < 0:
+        return []
+    rules = []
+    for line in text[start:].splitlines()[1:]:
+        if line.strip() == "}":
+            return rules
+        if not line.strip() or line.strip().startswith("#"):
+            continue
+        match = RULE_LINE.match(line)
+        if not match:
+            raise SweepError(f"{path.name}: rule line not readable: {line.strip()}")
+        rules.append(match.groups())
+    raise SweepError(f"{path.name}: pair_sizes has no closing brace")
+
+
+def apply_ties(devices, rules):
+    for device, size, relation, other in rules:
+        if relation == "same":
+            devices[device][size] = devices[other][size]
+
+
+def describe(devices):
+    return " ".join(f"{name} {device['fingers']}x{device['w']:g}/{device['l']:g}"
+                    for name, device in devices.items())
+
+
+# One size at a time round the committed sizing
+def single_variants(sizing, rules):
+    variants = [("committed", "", "", sizing)]
+    for name, device in pair_devices(sizing).items():
+        lengths = SOURCE_LENGTHS if name in SOURCES else LENGTHS
+        for size, values in (("fingers", FINGERS), ("w", WIDTHS), ("l", lengths)):
+            for value in values:
+                if value == device[size]:
+                    continue
+                variant = copy.deepcopy(sizing)
+                devices = pair_devices(variant)
+                devices[name][size] = value
+                apply_ties(devices, [rule for rule in rules if rule[0] != name])
+                variants.append((name, size, value, variant))
+    return variants
+
+
+# Random sizings inside the size table, every pair device at once. The joint limits are
+# left to the pair cell, which refuses a sizing that breaks one.
+def bounds(rules, name, size):
+    found = {}
+    for device, rule_size, relation, value in rules:
+        if relation in ("same", "grid"):
+            continue
+        if rule_size == size and (device == name or (device == "*" and (relation, "own") not in found)):
+            found[relation] = float(value)
+            if device == name:
+                found[(relation, "own")] = True
+    if "is" in found:
+        return found["is"], found["is"]
+    low = found.get("min", 1.0 if size == "fingers" else None)
+    if low is None or "max" not in found:
+        raise SweepError(f"size table gives no range for {name} {size}")
+    return low, found["max"]
+
+
+def sample_variant(sizing, rules, generator):
+    variant = copy.deepcopy(sizing)
+    devices = pair_devices(variant)
+    for name, device in devices.items():
+        low, high = bounds(rules, name, "fingers")
+        device["fingers"] = generator.randint(int(low), int(high))
+        for size in ("w", "l"):
+            low, high = bounds(rules, name, size)
+            device[size] = round(generator.uniform(low, high), 2)
+    apply_ties(devices, rules)
+    return variant
+
+
+# Sizings given on the command line as DEVICE.SIZE=VALUE lists
+def given_variant(sizing, text):
+    variant = copy.deepcopy(sizing)
+    devices = pair_devices(variant)
+    for item in text.split(","):
+        try:
+            key, value = item.split("=")
+            name, size = key.split(".")
+            devices[name][size] = int(value) if size == "fingers" else float(value)
+        except (KeyError, ValueError) as error:
+            raise SweepError(f"variant item '{item}' is not DEVICE.SIZE=VALUE for a pair device") from error
+    return variant
+
+
+# Scratch copies of the worktree
+def make_slots(scratch, jobs):
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT,
+                           check=True, capture_output=True, text=True).stdout.split("\0")
+    slots = queue.Queue()
+    for index in range(jobs):
+        slot = scratch / f"slot{index}"
+        if slot.exists():
+            shutil.rmtree(slot)
+        for name in filter(None, files):
+            if (ROOT / name).is_file():
+                (slot / name).parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy2(ROOT / name, slot / name)
+        slots.put(slot)
+    return slots
+
+
+# Build one variant and run sign-off on it, keeping both logs
+def run_variant(slot, variant, logs):
+    shutil.rmtree(slot / "build", ignore_errors=True)
+    logs.mkdir(parents=True, exist_ok=True)
+    (slot / SIZING).write_text(json.dumps(variant, indent=2) + "\n")
+    (logs / "sizing.json").write_text(json.dumps(variant, indent=2) + "\n")
+    views = subprocess.run(["make", "views"], cwd=slot, capture_output=True, text=True)
+    log = (slot / LAYOUT_LOG).read_text() if (slot / LAYOUT_LOG).is_file() else ""
+    (logs / "layout.log").write_text(log)
+    if not (slot / GDS).is_file():
+        for line in log.splitlines():
+            match = REFUSAL.search(line)
+            if match:
+                return "refused", match.group(1)
+        errors = [SCRIPT_ERROR.match(line).group(1) for line in log.splitlines() if SCRIPT_ERROR.match(line)]
+        lines = errors or (views.stdout + views.stderr).strip().splitlines() or ["no output"]
+        return "error", f"no GDS, make views exit {views.returncode}: {lines[-1]}"
+
+    signoff = subprocess.run(SIGNOFF + ["-v"], cwd=slot, capture_output=True, text=True)
+    (logs / "signoff.txt").write_text(signoff.stdout + signoff.stderr)
+    verdicts = [line.strip() for line in signoff.stdout.splitlines() if VERDICT_LINE.match(line.strip())]
+    words = {VERDICT_LINE.match(line).group(2): VERDICT_LINE.match(line).group(1) for line in verdicts}
+    if set(words) != {"drc", "lvs"}:
+        tail = signoff.stdout.strip().splitlines()[-1:] or ["no output"]
+        return "error", f"signoff exit {signoff.returncode} without both verdict lines: {tail[0]}"
+    result = "pass" if set(words.values()) == {"PASS"} else "fail"
+    return result, " | ".join(verdicts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="build pair cell size variants and run signoff drc,lvs on each")
+    parser.add_argument("--out", required=True, help="CSV table to write")
+    parser.add_argument("--sample", type=int, default=0, help="drawn random sizings wanted instead of the sweep")
+    parser.add_argument("--seed", type=int, default=19)
+    parser.add_argument("--variant", action="append", default=[], help="DEVICE.SIZE=VALUE,... instead of the sweep")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--scratch", default=str(ROOT / "build" / "pairsweep"))
+    args = parser.parse_args(argv)
+
+    sizing = json.loads((ROOT / SIZING).read_text())
+    rules = read_rules()
+    if args.sample and not rules:
+        raise SweepError("pair.tcl has no size table to sample inside")
+    if args.variant:
+        variants = [("given", "", text, given_variant(sizing, text)) for text in args.variant]
+    elif args.sample:
+        generator = random.Random(args.seed)
+        variants = [("sample", "seed", f"{args.seed}.{index}", sample_variant(sizing, rules, generator))
+                    for index in range(20 * args.sample)]
+    else:
+        variants = single_variants(sizing, rules)
+    print(f"sweep: {len(variants)} variants, {len(rules)} size rows read, {args.jobs} scratch copies", flush=True)
+    slots = make_slots(Path(args.scratch), args.jobs)
+
+    def work(index, variant):
+        slot = slots.get()
+        try:
+            return run_variant(slot, variant, Path(args.scratch) / "logs" / f"{index:03d}")
+        finally:
+            slots.put(slot)
+
+    # Run in batches, so that a sample stops once enough sizings were drawn
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        for start in range(0, len(variants), args.jobs):
+            batch = variants[start:start + args.jobs]
+            futures = [pool.submit(work, start + offset + 1, variant[3]) for offset, variant in enumerate(batch)]
+            for offset, ((device, size, value, variant), future) in enumerate(zip(batch, futures)):
+                result, detail = future.result()
+                print(f"sweep: {start + offset + 1}/{len(variants)} {device} {size} {value}: {result}, {detail}",
+                      flush=True)
+                rows.append([device, size, value, describe(pair_devices(variant)), result, detail])
+            if args.sample and sum(row[4] != "refused" for row in rows) >= args.sample:
+                break
+
+    # Write the table with the command that made it
+    command = "python3 " + " ".join([str(Path(__file__).resolve().relative_to(ROOT))] + sys.argv[1:])
+    today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    with open(args.out, "w", newline="") as handle:
+        handle.write(f"# made by {command} on {today}\n")
+        writer = csv.writer(handle)
+        writer.writerow(["device", "size", "value", "pair sizing", "result", "signoff lines or refusal"])
+        writer.writerows(rows)
+    counts = {result: sum(row[4] == result for row in rows) for result in ("pass", "fail", "refused", "error")}
+    print("sweep: " + ", ".join(f"{count} {result}" for result, count in counts.items()) + f", table in {args.out}")
+    return 1 if counts["error"] or (args.sample and len(rows) - counts["refused"] < args.sample) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -44,7 +44,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, VCTRL tuning check, reference ring, device tables |
+| `doc/` | design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, pair cell sizes, VCTRL tuning check, reference ring, device tables |
 
 ## Make targets
 
@@ -58,6 +58,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `make ifpush` | the interface's own pushing with an ideal stage current at every corner (slow) |
 | `make pushbudget` | the pushing budget at every corner, from the sign-off run's values and the table of `make ifpush` |
 | `make tables` | the device tables in `rimos/tables/`, swept again in ngspice |
+| `make pairsweep` | the pair cell's size sweep and random sample, each sizing through `make views` and `signoff run --only drc,lvs` in a scratch copy (slow; `doc/pair_cell.rst`) |
 | `make test` | pytest, then `signoff run signoff/ring3_sky130.toml` |
 
 ## Tool commands
