@@ -1,4 +1,5 @@
 # Size rules of the pair cell
+import importlib.util
 import json
 import os
 import subprocess
@@ -16,7 +17,7 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 
 STACK = "its stack node joins MPS columns 0 and 2 to MPC columns 1 and 3"
 OWN_STACK = "its stack node joins MPC columns 1 and 3 to MPS columns 0 and 2"
-GRID = "the device generator rounds a size to the grid"
+GRID = "the device generator rounds a size to 0.01 um"
 PADS = "the top gate contacts of neighbouring fingers are closer than the contact spacing"
 NOT_DRAWN = "were not drawn yet"
 OUT_PIN = "the drop must join the out pin's via stack on the output bus or clear it by the metal1 spacing"
@@ -72,37 +73,37 @@ REFUSED = [
 
     # just past each numeric limit
     ({"MD": {"fingers": 9}}, "MD has 9 fingers, the pair draws 8 or fewer because more fingers were not drawn yet"),
-    ({"MD": {"w": 0.415}}, "MD is 0.415 um wide, the pair draws 0.42 um or wider because 0.42 um is the kit's minimum width"),
-    ({"MON": {"w": 4.005}}, f"MON is 4.005 um wide, the pair draws 4 um or narrower because wider devices {NOT_DRAWN}"),
-    ({"MRN": {"l": 0.145}}, "MRN is 0.145 um long, the pair draws 0.15 um or longer because 0.15 um is the kit's minimum length"),
-    ({"MCL": {"l": 2.005}}, f"MCL is 2.005 um long, the pair draws 2 um or shorter because longer devices {NOT_DRAWN}"),
-    ({"MPS": {"l": 0.295}}, f"MPS is 0.295 um long, the pair draws 0.3 um or longer because {PADS}"),
-    ({"MPC": {"l": 0.295}}, f"MPC is 0.295 um long, the pair draws 0.3 um or longer because {PADS}"),
-    ({"MPS": {"l": 4.005}}, f"MPS is 4.005 um long, the pair draws 4 um or shorter because longer devices {NOT_DRAWN}"),
-    ({"MRP": {"l": 0.745}}, "MRP is 0.745 um long, the pair draws 0.75 um or longer because a shorter MRP brings"),
-    ({"MRP": {"l": 4.005}}, f"MRP is 4.005 um long, the pair draws 4 um or shorter because longer devices {NOT_DRAWN}"),
-    ({"MRP": {"w": 2.005}}, "MRP is 2.005 um wide and MPS is 2.0 um wide, the pair draws them equal because"),
-    ({"MD": {"w": 0.843}}, f"MD is 0.843 um wide, the pair draws multiples of 0.005 um because {GRID}"),
-    ({"MOP": {"l": 0.351}}, f"MOP is 0.351 um long, the pair draws multiples of 0.005 um because {GRID}"),
+    ({"MD": {"w": 0.41}}, "MD is 0.41 um wide, the pair draws 0.42 um or wider because 0.42 um is the kit's minimum width"),
+    ({"MON": {"w": 4.01}}, f"MON is 4.01 um wide, the pair draws 4 um or narrower because wider devices {NOT_DRAWN}"),
+    ({"MRN": {"l": 0.14}}, "MRN is 0.14 um long, the pair draws 0.15 um or longer because 0.15 um is the kit's minimum length"),
+    ({"MCL": {"l": 2.01}}, f"MCL is 2.01 um long, the pair draws 2 um or shorter because longer devices {NOT_DRAWN}"),
+    ({"MPS": {"l": 0.29}}, f"MPS is 0.29 um long, the pair draws 0.3 um or longer because {PADS}"),
+    ({"MPC": {"l": 0.29}}, f"MPC is 0.29 um long, the pair draws 0.3 um or longer because {PADS}"),
+    ({"MPS": {"l": 4.01}}, f"MPS is 4.01 um long, the pair draws 4 um or shorter because longer devices {NOT_DRAWN}"),
+    ({"MRP": {"l": 0.74}}, "MRP is 0.74 um long, the pair draws 0.75 um or longer because a shorter MRP brings"),
+    ({"MRP": {"l": 4.01}}, f"MRP is 4.01 um long, the pair draws 4 um or shorter because longer devices {NOT_DRAWN}"),
+    ({"MRP": {"w": 2.01}}, "MRP is 2.01 um wide and MPS is 2.0 um wide, the pair draws them equal because"),
+    ({"MD": {"w": 0.843}}, f"MD is 0.843 um wide, the pair draws multiples of 0.01 um because {GRID}"),
+    ({"MD": {"l": 0.185}}, f"MD is 0.185 um long, the pair draws multiples of 0.01 um because {GRID}"),
 
     # just past each joint limit
-    ({"MD": {"fingers": 3, "l": 0.26}, "MPC": {"l": 0.35}},
+    ({"MD": {"fingers": 3, "l": 0.26}},
      f"put MPC's drain drop at column 2 0.380 um left of the out pin, the pair draws offsets of -0.245 to 0.245 um, "
      f"or of 0.385 um or more because {OUT_PIN}"),
-    ({"MD": {"fingers": 3, "l": 0.195}}, "MPC's drain drop at column 2 0.250 um left of the out pin"),
-    ({"MD": {"fingers": 1}}, "MPC's drain drop at column 2 -0.720 um left of the out pin"),
+    ({"MD": {"fingers": 3}}, "MD with 3 fingers of 0.2 um and MPC 0.35 um long put MPC's drain drop at column 2 0.260 um"),
+    ({"MD": {"fingers": 1}}, "MD with 1 finger of 0.2 um and MPC 0.35 um long put MPC's drain drop at column 2 -0.720 um"),
     ({"MPS": {"l": 0.3}, "MPC": {"l": 0.42}},
      "MPS is 0.3 um long and MPC 0.42 um long, the pair draws MPS at most 0.115 um shorter than MPC because "
      "the stack node bar from MPS column 0 to MPC column 3 must reach MPC column 1"),
     ({"MPS": {"l": 1.07}},
-     "MPS is 1.07 um long with MD at 0.2 um and MPC at 0.35 um, the pair draws MPS up to 1.065 um long because "
+     "MPS is 1.07 um long with MD at 0.2 um and MPC at 0.35 um, the pair draws MPS up to 1.060 um long because "
      "MPS's n-well would reach past the left edge of the cell"),
-    ({"MOP": {"l": 1.075}},
-     "MOP 1.075 um long over MON 0.15 um long puts its source drop 0.375 um right of MRP's drain drop, which MPS "
+    ({"MOP": {"l": 1.08}},
+     "MOP 1.08 um long over MON 0.15 um long puts its source drop 0.375 um right of MRP's drain drop, which MPS "
      "pushes 0.000 um right of MRC's drain, the pair draws 0.38 um or more because "
      "MOP's source drop must clear r by the metal1 spacing"),
-    ({"MRC": {"l": 1.605}},
-     "MRC 1.605 um long puts MRP's vbp via stack -0.465 um from the VDD bar's, after a push of 0.000 um by MPS, "
+    ({"MRC": {"l": 1.61}},
+     "MRC 1.61 um long puts MRP's vbp via stack -0.460 um from the VDD bar's, after a push of 0.000 um by MPS, "
      "the pair draws 0.47 um or more either side because the two via stacks must clear each other by the metal2 spacing"),
 ]
 
@@ -137,8 +138,9 @@ DRAWN = {
         "MPS": {"w": 4.0, "l": 4.0}, "MPC": {"w": 4.0, "l": 2.0}, "MD": {"fingers": 8, "w": 4.0, "l": 2.0},
         "MCL": {"w": 4.0, "l": 2.0}, "MRN": {"fingers": 8, "w": 4.0, "l": 2.0}, "MRC": {"w": 4.0, "l": 1.6},
         "MRP": {"w": 4.0, "l": 4.0}, "MON": {"w": 4.0, "l": 2.0}, "MOP": {"w": 4.0, "l": 2.0}},
-    "stack": {"MD": {"fingers": 3, "l": 0.33}, "MPC": {"l": 0.415}, "MPS": {"l": 0.3}, "MOP": {"l": 1.07}},
+    "stack": {"MD": {"fingers": 3, "l": 0.33}, "MPC": {"l": 0.41}, "MPS": {"l": 0.3}, "MOP": {"l": 1.07}},
     "well": {"MD": {"fingers": 3, "l": 0.19}, "MPS": {"l": 1.06}},
+    "merge": {"MD": {"fingers": 2, "l": 0.19}},
 }
 
 
@@ -153,3 +155,37 @@ def test_committed_sizing_drawn(tmp_path):
     log, drawn = run_layout(tmp_path, {})
     assert "pair cell:" not in log
     assert drawn
+
+
+# Size table as the sweep script reads it
+def sweep_module():
+    spec = importlib.util.spec_from_file_location("sweep_pair", ROOT / "designs" / "ring3_sky130" / "layout" / "sweep_pair.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_sweep_reads_the_size_table():
+    sweep = sweep_module()
+    rules = sweep.read_rules()
+    assert ("MRP", "w", "same", "MPS") in rules
+    assert sweep.bounds(rules, "MPS", "l") == (0.3, 4.0)
+    assert sweep.bounds(rules, "MD", "fingers") == (1.0, 8.0)
+
+
+@pytest.mark.parametrize("table, message", [
+    ("set pair_sizes {\n    MPS fingers is 3 {reason}\n    MPS l maximum 4 {reason}\n}\n", "rule line not readable"),
+    ("set pair_sizes {\n    MPS fingers is 3 {reason}\n", "no closing brace"),
+])
+def test_sweep_refuses_a_garbled_table(tmp_path, table, message):
+    sweep = sweep_module()
+    path = tmp_path / "pair.tcl"
+    path.write_text(table)
+    with pytest.raises(sweep.SweepError, match=message):
+        sweep.read_rules(path)
+
+
+def test_sweep_refuses_a_garbled_variant():
+    sweep = sweep_module()
+    with pytest.raises(sweep.SweepError, match="not DEVICE.SIZE=VALUE"):
+        sweep.given_variant(json.loads(SIZING.read_text()), "MPS.l=0.5,MXX.w=1")

@@ -30,8 +30,8 @@ set pair_options {
 # own for that size and relation), a size, a relation, a value in um or fingers, and the
 # reason. The sweep script reads this table too, so keep one row to a line.
 set pair_sizes {
-    *   w       grid 0.005 {the device generator rounds a size to the grid, so the drawn device would differ from the schematic}
-    *   l       grid 0.005 {the device generator rounds a size to the grid, so the drawn device would differ from the schematic}
+    *   w       grid 0.01  {the device generator rounds a size to 0.01 um, so the drawn device would differ from the schematic}
+    *   l       grid 0.01  {the device generator rounds a size to 0.01 um, so the drawn device would differ from the schematic}
     *   w       min  0.42  {0.42 um is the kit's minimum width}
     *   w       max  4     {wider devices were not drawn yet}
     *   l       min  0.15  {0.15 um is the kit's minimum length}
@@ -69,7 +69,7 @@ proc pair_refuse {text reason} {
 
 # Refuse every size the pair cell does not draw, before any device is generated
 proc pair_check_sizes {specs} {
-    global pair_topology pair_sizes size_words grid
+    global pair_topology pair_sizes size_words
     set sizes [dict create]
     foreach spec $specs {
         set device [dict get $spec name]
@@ -107,7 +107,7 @@ proc pair_check_sizes {specs} {
             set shown [expr {$size eq "fingers" ? [fingers_text $value] : $value}]
             set have "$device [format $phrase $shown]"
             if {$relation eq "grid"} {
-                if {abs($value * $grid - round($value * $grid)) > 1e-6} {
+                if {abs($value / $limit - round($value / $limit)) > 1e-6} {
                     pair_refuse "$have, the pair draws multiples of $limit um" $reason
                 }
                 continue
@@ -139,7 +139,8 @@ proc pair_check_sizes {specs} {
     }
 
     # Joint limits from the placement, in grid units. The generator puts the contact
-    # columns of a device l + 0.29 um apart.
+    # columns of a device l + 0.29 um apart. The MOP and vbp limits keep 0.01 um in hand
+    # over the metal spacing.
     dict for {device values} $sizes {
         set pitch($device) [expr {[to_internal [dict get $values l]] + 58}]
     }
@@ -166,7 +167,7 @@ proc pair_check_sizes {specs} {
     if {$room < 0} {
         pair_refuse "MPS is [dict get $sizes MPS l] um long with MD at [dict get $sizes MD l] um and MPC at\
             [dict get $sizes MPC l] um, the pair draws MPS up to\
-            [to_microns [expr {(61 + $pitch(MD) + 3 * $pitch(MPC)) / 2 - 58}]] um long" \
+            [to_microns [expr {((61 + $pitch(MD) + 3 * $pitch(MPC)) / 2 - 58) / 2 * 2}]] um long" \
             "MPS's n-well would reach past the left edge of the cell"
     }
 
@@ -175,8 +176,7 @@ proc pair_check_sizes {specs} {
     set shift [expr {max(0, 3 * $pitch(MPC) + $pitch(MPS) + $pitch(MRP) + 112 - (($md_fingers - 1) * $pitch(MD) \
         + $pitch(MCL) + $mrn_fingers * $pitch(MRN) + $pitch(MRC) + 392))}]
 
-    # MOP's source drop against MRP's drain drop to r. MOP's columns sit half a pitch either
-    # side of MON's gate, and odd half pitches are rounded, so 0.01 um is kept in hand.
+    # MOP's source drop against MRP's drain drop to r
     set clear [expr {168 + ($pitch(MON) - $pitch(MOP)) / 2 - $shift}]
     if {$clear < 76} {
         pair_refuse "MOP [dict get $sizes MOP l] um long over MON [dict get $sizes MON l] um long puts its source\
@@ -185,7 +185,7 @@ proc pair_check_sizes {specs} {
             "MOP's source drop must clear r by the metal1 spacing"
     }
 
-    # MRP's vbp via stack against the VDD bar's via stack, with 0.01 um in hand as above
+    # MRP's vbp via stack against the VDD bar's via stack
     set apart [expr {$shift + $pitch(MRC) - 472}]
     if {abs($apart) < 94} {
         pair_refuse "MRC [dict get $sizes MRC l] um long puts MRP's vbp via stack [to_microns $apart] um from the\
