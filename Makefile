@@ -82,11 +82,20 @@ pushbudget: $(BUILD)/$(BLOCK).spice
 tables:
 	$(PYTHON) -m rimos.devices --all
 
-# Pair cell size sweep and random sample, each sizing built and judged by signoff drc,lvs in
-# a scratch copy under build/pairsweep (about ten minutes each on four cores; not part of CI)
+# Pair cell size sweep, random sample and the sizings of tests/test_pair_rules.py drawn just
+# inside the limits, each built and judged by signoff drc,lvs in a scratch copy under build/
+# (about 25 minutes in all on four cores; not part of CI)
+PAIR_EDGES := \
+	--variant MPS.w=0.42,MPS.l=0.3,MPC.w=0.42,MPC.l=0.3,MD.fingers=4,MD.w=0.42,MD.l=0.15,MCL.w=0.42,MCL.l=0.15,MRN.fingers=1,MRN.w=0.42,MRN.l=0.15,MRC.w=0.42,MRC.l=0.15,MRP.w=0.42,MRP.l=0.75,MON.w=0.42,MON.l=0.15,MOP.w=0.42,MOP.l=0.15 \
+	--variant MPS.w=4,MPS.l=4,MPC.w=4,MPC.l=2,MD.fingers=8,MD.w=4,MD.l=2,MCL.w=4,MCL.l=2,MRN.fingers=8,MRN.w=4,MRN.l=2,MRC.w=4,MRC.l=1.6,MRP.w=4,MRP.l=4,MON.w=4,MON.l=2,MOP.w=4,MOP.l=2 \
+	--variant MD.fingers=3,MD.l=0.33,MPC.l=0.41,MPS.l=0.3,MOP.l=1.07 \
+	--variant MD.fingers=3,MD.l=0.19,MPS.l=1.06 \
+	--variant MD.fingers=2,MD.l=0.19
+
 pairsweep:
 	$(PYTHON) designs/ring3_sky130/layout/sweep_pair.py --out doc/pair_sweep.csv
 	$(PYTHON) designs/ring3_sky130/layout/sweep_pair.py --sample 40 --seed 19 --out doc/pair_sample.csv
+	$(PYTHON) designs/ring3_sky130/layout/sweep_pair.py $(PAIR_EDGES) --scratch build/pairedges --out doc/pair_edges.csv
 
 # Tests, then sign-off of what was just built
 test: pytest signoff
