@@ -28,6 +28,9 @@ geometry and the design rules:
   past MRN's last source column.
 - The six port bars (VDD, VSS, vbp, vbc, vcn, the output) run on metal3 over the interface half only.
 
+The sizes that this arrangement can draw, and the rules that refuse the others, are given in Pair cell
+sizes.
+
 The three pairs sit close together above the bias (``floorplan.tcl``), and each loop wire is 5.80 to
 5.94 µm of metal4 with two bends and a via3 at each end (the layout script's log of this commit).
 
