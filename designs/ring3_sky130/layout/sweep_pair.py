@@ -237,7 +237,8 @@ def main(argv=None):
                 break
 
     # Write the table with the command that made it
-    command = "python3 " + " ".join([str(Path(__file__).resolve().relative_to(ROOT))] + sys.argv[1:])
+    words = sys.argv[1:] if argv is None else argv
+    command = "python3 " + " ".join([str(Path(__file__).resolve().relative_to(ROOT))] + words)
     today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     with open(args.out, "w", newline="") as handle:
         handle.write(f"# made by {command} on {today}\n")
