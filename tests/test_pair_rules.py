@@ -176,6 +176,7 @@ def test_sweep_reads_the_size_table():
 @pytest.mark.parametrize("table, message", [
     ("set pair_sizes {\n    MPS fingers is 3 {reason}\n    MPS l maximum 4 {reason}\n}\n", "rule line not readable"),
     ("set pair_sizes {\n    MPS fingers is 3 {reason}\n", "no closing brace"),
+    ("set pair_topology {\n    MPS {d x}\n}\n", "no pair_sizes table"),
 ])
 def test_sweep_refuses_a_garbled_table(tmp_path, table, message):
     sweep = sweep_module()

@@ -56,7 +56,7 @@ def read_rules(path=PAIR_TCL):
     text = path.read_text()
     start = text.find("set pair_sizes {")
     if start < 0:
-        return []
+        raise SweepError(f"{path.name}: no pair_sizes table")
     rules = []
     for line in text[start:].splitlines()[1:]:
         if line.strip() == "}":
