@@ -561,7 +561,8 @@ are of 40 samples at ss, -40 °C, 1.62 V.
 11. MNV at two fingers of 2/2.5 µm: 181.8 MHz, 117.8 µA, too close to the 180 MHz limit. Not pursued.
 12. The stage source MPS and cascode MPC at four or five fingers: the frequency does not move, and LVS
     fails (23 pfets in the layout against 17 in the schematic, with unmatched nets on vbp, vbc and x).
-    The pair cell draws the extra fingers but does not wire them as the schematic does. Not fixed here.
+    The pair cell drew the extra fingers but did not wire them as the schematic does. It now refuses
+    any finger count of MPS and MPC but three before drawing (Pair cell sizes, section Drawable sizes).
 13. MPS, MPC and the interface load MRP wider, at the same finger count (widths in µm, MPS/MPC/MRP):
     3/1.5/3 gives 177.8 MHz and 110.2 µA, 3.5/1.75/3.5 gives 196.2 MHz and 121.2 µA, 4/2/4 gives 213.2
     MHz and 131.9 µA, with pushing of 3.2 %/V or less. With 3.7/1.85/3.7 µm and MOP at 0.42/0.5 µm the
@@ -575,6 +576,7 @@ are of 40 samples at ss, -40 °C, 1.62 V.
     gives 3 failures, 3.7/1.5 µm stops every output, and a higher clamp level (MCL at 0.6/0.2 µm) gives
     2 failures. MRP at a width other than MPS's gave a broken layout in three tries (LVS and DRC fail in
     the one checked), so a narrower load with the wider source was not tried extracted. Not adopted.
+    The pair cell now refuses an MRP of another width than MPS's before drawing.
 14. Back to MNV at three fingers, with MNN at 0.63/3 µm so that vcn keeps its old current density, and
     MSP at 0.42/4 µm: the saturation table passes, 202.2 MHz, 128.8 µA, 40 of 40 pass (worst 56.1 ns),
     but pushing is 5.42 %/V at ff, 125 °C. The stage current's lower half-range slope there is
@@ -590,8 +592,8 @@ are of 40 samples at ss, -40 °C, 1.62 V.
 16. The stage cascode MPC at 1.5/0.35 µm fingers, which needs less gate voltage, with MPB at
     0.84/4.5 µm: the table passes with MPS at 56 mV, and the stage current's lower half-range slope at
     ff, 125 °C falls from 3.29 to 1.95 %/V. One sample of 40 fails (2 with MPB at 0.63 µm). MPC at
-    2/0.35 µm passes 40 of 40 but runs at 192.3 MHz with 3.17 %/V at tt. MPC at 0.25 µm length breaks
-    the pair cell (LVS and DRC fail).
+    2/0.35 µm passes 40 of 40 but runs at 192.3 MHz with 3.17 %/V at tt. MPC at 0.25 µm length broke
+    the pair cell (LVS and DRC fail), and the cell now refuses MPC shorter than 0.3 µm before drawing.
 17. The interface cascode MRC at 1.2/0.15 µm on attempt 15: 40 of 40 pass with the worst at 56.5 ns
     instead of 66.1 ns, 129.2 µA. With the output pfet MOP at 0.42/0.35 µm as well: 124.2 µA, 40 of 40
     (worst 58.3 ns). MOP at 0.42/0.25 µm gives 124.9 µA.
