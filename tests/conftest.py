@@ -39,8 +39,10 @@ def pytest_collection_modifyitems(config, items):
                 item.add_marker(pytest.mark.xfail(reason=f"listed miss: {misses[key]}", strict=True))
                 found.add(key)
                 break
+    # Hold the list to the tests only when the whole suite was collected
+    chosen = [arg for arg in config.args if ".py" in arg]
     unknown = sorted(set(misses) - found)
-    if unknown and not config.getoption("keyword") and not config.getoption("markexpr"):
+    if unknown and not chosen and not config.getoption("keyword") and not config.getoption("markexpr"):
         raise pytest.UsageError("pending list names misses with no test: " + ", ".join(unknown))
 
 

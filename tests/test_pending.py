@@ -17,6 +17,9 @@ def test_missing_list_fails(tmp_path):
         listed_misses(tmp_path / "pending")
 
 
-def test_project_list_names_only_tests_that_exist(request):
-    names = {item.name.split("[")[0] for item in request.session.items}
-    assert set(listed_misses()) <= names
+def test_project_list_names_only_tests_that_exist():
+    # Read the test files, so that the check holds when only part of the suite runs
+    sources = "".join(path.read_text() for path in sorted((ROOT / "tests").glob("test_*.py")))
+    missing = [name for name in listed_misses() if f"def {name}(" not in sources]
+    print(f"{len(listed_misses())} listed misses, without a test: {missing or 'none'}")
+    assert not missing
