@@ -141,7 +141,9 @@ You make all three again with ``make pairsweep``, which runs::
 The variants of the last command are listed in the Makefile. The script uses four scratch copies under
 ``build/`` and keeps every variant's layout log and sign-off lines there. The tables record sign-off's
 lvs and drc lines, or the refusal, for each variant. The whole target takes about 25 minutes on four
-cores. It is a characterisation run and is not part of CI.
+cores. It is a characterisation run and is not part of CI. The script exits 1 when a variant that the
+pair cell drew fails DRC or LVS, when a variant cannot be built or judged, or when a sample draws
+fewer sizings than asked.
 
 The tables were made on 2026-12-26 with the pair cell of this commit. A variant passed when both of
 sign-off's lines read PASS.

@@ -199,11 +199,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--scratch", default=str(ROOT / "build" / "pairsweep"))
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error(f"--jobs {args.jobs}: give 1 or more scratch copies")
 
     sizing = json.loads((ROOT / SIZING).read_text())
     rules = read_rules()
-    if args.sample and not rules:
-        raise SweepError("pair.tcl has no size table to sample inside")
     if args.variant:
         variants = [("given", "", text, given_variant(sizing, text)) for text in args.variant]
     elif args.sample:
@@ -247,7 +247,7 @@ def main(argv=None):
         writer.writerows(rows)
     counts = {result: sum(row[4] == result for row in rows) for result in ("pass", "fail", "refused", "error")}
     print("sweep: " + ", ".join(f"{count} {result}" for result, count in counts.items()) + f", table in {args.out}")
-    return 1 if counts["error"] or (args.sample and len(rows) - counts["refused"] < args.sample) else 0
+    return 1 if counts["error"] or counts["fail"] or (args.sample and len(rows) - counts["refused"] < args.sample) else 0
 
 
 if __name__ == "__main__":
