@@ -8,14 +8,15 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/$(BLOCK).toml
+BIAS := ring3_bias
 
 SCHEMATICS := $(DESIGN)/xschem/ring3_stage.sch $(DESIGN)/xschem/ring3_iface.sch \
 	$(DESIGN)/xschem/ring3_bias.sch $(DESIGN)/xschem/$(BLOCK).sch
 LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
-.PHONY: all views schematic netlist layout lef saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
+.PHONY: all views schematic netlist layout lef check-layout saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
 
-all: views saturation summary
+all: views check-layout saturation summary
 
 views: schematic netlist layout lef
 
@@ -49,6 +50,10 @@ $(BUILD)/$(BLOCK).gds $(BUILD)/$(BLOCK).lef $(BUILD)/layout.log &: $(BUILD)/sizi
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(DESIGN)/layout/$(BLOCK).tcl < /dev/null > $(BUILD)/layout.log 2>&1; \
 	  status=$$?; cat $(BUILD)/layout.log; exit $$status
 	test -s $(BUILD)/$(BLOCK).gds && test -s $(BUILD)/$(BLOCK).lef
+
+# Guard ring round the bias, read from the GDS
+check-layout: $(BUILD)/$(BLOCK).gds
+	$(PYTHON) -m rimos.checks.guardring $< --cell $(BLOCK) --bias $(BIAS)
 
 # Saturation table at the two headroom corners
 saturation: $(BUILD)/$(BLOCK).spice

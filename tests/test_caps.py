@@ -51,6 +51,11 @@ def test_spread_just_past_the_limit():
     assert caps.spread_pct(sums) > 5
 
 
+def test_spread_just_inside_the_limit():
+    sums = {"n1": 104.99, "n2": 100.0, "n3": 102.0}
+    assert caps.spread_pct(sums) < 5
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled.spice", "not a number"),
     ("nonode.spice", "loop node n3"),

@@ -8,8 +8,8 @@ from VCTRL.
 
 ## Fresh machine
 
-Run the whole flow on sky130A (sizing file to schematic, netlist, layout and LEF, the saturation table,
-then the block's figures at tt on its extracted netlist beside those of its schematic):
+Run the whole flow on sky130A (sizing file to schematic, netlist, layout and LEF, the guard-ring check,
+the saturation table, then the block's figures at tt on its extracted netlist beside those of its schematic):
 
     pip install -e . && make
 
@@ -28,6 +28,7 @@ The flow calls these as installed, with `PDK_ROOT` pointing at the kits (default
 | ngspice | every simulation, one thread a run |
 | xschem | the LVS netlist from the committed schematics, in batch mode |
 | Magic | layout, GDS and LEF from `designs/ring3_sky130/layout/ring3_sky130.tcl` |
+| KLayout (Python module `klayout`) | the guard-ring check on the GDS |
 | netgen | LVS, run by `signoff` |
 | `signoff` | the project's sign-off (`signoff help`) |
 
@@ -39,20 +40,21 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 
 | Path | Contents |
 |---|---|
-| `rimos/` | the tool and its templates |
+| `rimos/` | the tool and its templates, and `checks/` for the own layout checks |
 | `designs/ring3_sky130/` | sizing file, xschem schematics and symbols, Magic script |
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, pair cell sizes, VCTRL tuning check, reference ring, device tables |
+| `doc/` | design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, pair cell sizes, guard ring, VCTRL tuning check, reference ring, device tables |
 
 ## Make targets
 
 | Target | Does |
 |---|---|
-| `make` | views, saturation table, summary at tt |
+| `make` | views, guard-ring check, saturation table, summary at tt |
 | `make summary` | tran, push and startup benches at tt through `signoff sim`, on the schematic and on the extracted layout, with the change between them. It exits 0 when every run was read, missed rows included, and 1 when a run fails or cannot be read |
 | `make views` | schematic, netlist, layout, LEF |
+| `make check-layout` | the guard-ring check on the GDS: a closed p+ tap ring must hold every device of the bias in its hole (KLayout) |
 | `make saturation` | the saturation table at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V |
 | `make tripwindow` | the interface trip window (clamp level, trip point, low level in oscillation) at every corner, 1.62 and 1.98 V |
 | `make own` | the own start-up and VCTRL tuning checks at every corner (slow) |
