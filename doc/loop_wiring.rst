@@ -76,3 +76,28 @@ the loop wire, 5.6 fF the output net inside the pair and 2.5 fF MD's gate poly a
 review table, section Frequency after extraction). A flat Magic extraction of the new pair cell alone
 puts 3.1 fF on its output net and 1.8 fF on its input net (scratch run, not committed), so the loop
 wire and its vias now add about 0.6 fF to each node.
+
+Pairs in a row
+--------------
+
+The planted fault ``linear_layout`` (``tests/faults/linear_layout.patch``) places the three pairs
+upright in a row, in loop order, with the return wire from the last pair's output rising above the
+output pins and running back across the row on metal4. Magic's DRC and the sign-off's DRC and LVS pass
+on that layout, and its loop wires are 9.98, 9.98 and 32.61 µm long. The caps bench of
+``signoff sim signoff/ring3_sky130.toml caps --corner tt --samples 0``, run on 2026-12-26 in a scratch
+copy of this commit with the patch applied, gave:
+
++------+--------+
+| node | fF     |
++======+========+
+| n1   | 7.611  |
++------+--------+
+| n2   | 7.625  |
++------+--------+
+| n3   | 10.476 |
++------+--------+
+
+The spread is 37.6 % against the 5 % of ``cap_balance``, and the largest node is over the 8 fF of
+``loop_wiring`` too. The whole sign-off run of 2026-12-26 caught the fault on ``cap_balance`` at 37.64 %.
+The nodes of the two short wires carry about 1.44 fF more than in the triangle (6.17 fF). That
+increase was not split by layer.
