@@ -1,5 +1,4 @@
 # Guard ring round the bias
-#
 import argparse
 import sys
 from pathlib import Path
