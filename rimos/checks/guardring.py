@@ -65,7 +65,7 @@ def check(path, cell_name, bias_name, kit="sky130A"):
     bias = layout.cell(bias_name)
     if bias is None:
         raise GuardRingError(f"{path}: no cell {bias_name}")
-    if bias.cell_index() == cell.cell_index() or bias.cell_index() not in cell.called_cells():
+    if bias.cell_index() not in cell.called_cells():
         raise GuardRingError(f"{path}: {bias_name} is not placed in {cell_name}")
     dbu = layout.dbu
 
