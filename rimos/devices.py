@@ -26,6 +26,15 @@ BLOCK_TABLES = (
     ("sky130A", "pfet", 2.0), ("sky130A", "pfet", 1.0),
     ("ihp-sg13g2", "nfet", 1.0), ("ihp-sg13g2", "pfet", 1.0),
 )
+# Tables of the sizing at the five corners of the specification, each at the
+# finger width and the lengths that the sizing draws
+SIZING = Path(__file__).resolve().parent / "tables" / "sizing"
+SIZING_CORNERS = (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125))
+SIZING_TABLES = {
+    "sky130A": (("nfet", 0.84, (0.15, 0.2, 0.25, 0.3)),
+                ("nfet", 2.0, (1.0, 2.0, 3.0, 3.5)),
+                ("pfet", 2.0, (0.35, 1.0, 2.0))),
+}
 CHECK_TOLERANCE = 1e-3
 CHECK_FLOOR = 1e-6
 
@@ -63,6 +72,10 @@ class TableError(ValueError):
 def table_name(kit_name, device, w, corner="tt", temperature=27):
     suffix = "" if temperature == 27 else f"_{temperature:g}c"
     return f"{kit_name}_{device}_w{w:g}_{corner}{suffix}.csv"
+
+
+def sizing_table_name(kit_name, device, w, corner, temperature):
+    return f"{kit_name}_{device}_w{w:g}_{corner}_{temperature:g}c.csv"
 
 
 def command(kit_name, device, w, lengths, corner, temperature):
@@ -224,6 +237,20 @@ def table(kit_name, device, w, corner="tt", temperature=27):
     return read(path)
 
 
+def sizing_table(kit_name, device, w, corner, temperature):
+    kit = find_kit(kit_name)
+    model_values(kit, device)
+    entry = next((lengths for name, width, lengths in SIZING_TABLES.get(kit.name, ())
+                  if name == device and abs(width - w) < 1e-9), None)
+    if entry is None:
+        raise TableError(f"{kit.name}: the sizing has no {device} table at W = {w:g} um")
+    path = SIZING / sizing_table_name(kit.name, device, w, corner, temperature)
+    if not path.is_file():
+        raise TableError(f"no sizing table {path.name}: write it with "
+                         f"{command(kit.name, device, w, entry, corner, temperature)} --out {path.relative_to(SIZING.parents[2])}")
+    return read(path)
+
+
 def write(table, path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -273,7 +300,11 @@ def build(kit_name, device, w, lengths, corner, temperature, folder, check, out)
     fresh = sweep(kit.name, device, w, folder, lengths, corner, temperature)
     print(f"  {len(fresh)} points in {time.monotonic() - started:.1f} s", flush=True)
     if not check:
-        write(fresh, path, command(kit.name, device, w, lengths, corner, temperature))
+        text = command(kit.name, device, w, lengths, corner, temperature)
+        if out:
+            shown = path.resolve().relative_to(SIZING.parents[2]) if SIZING.parents[2] in path.resolve().parents else path
+            text += f" --out {shown}"
+        write(fresh, path, text)
         print(f"  wrote {path} ({path.stat().st_size / 1000:.0f} kB)")
         return []
 
@@ -297,13 +328,19 @@ def main(argv=None):
     parser.add_argument("--out", help="table file (default: rimos/tables/ and the usual name)")
     parser.add_argument("--check", action="store_true", help="compare the table with a fresh run")
     parser.add_argument("--all", action="store_true", help="every table the block uses, at tt and 27 C")
+    parser.add_argument("--sizing", action="store_true", help="every table the sizing uses, at each corner")
     args = parser.parse_args(argv)
-    if args.all:
-        if args.kit or args.device or args.w or args.lengths or args.out:
-            parser.error("--all takes no kit, type, width, lengths or output")
-        jobs = [(kit_name, device, w, None, "tt", 27.0) for kit_name, device, w in BLOCK_TABLES]
+    if args.all or args.sizing:
+        if args.kit or args.device or args.w or args.lengths or args.out or (args.all and args.sizing):
+            parser.error("--all and --sizing take no kit, type, width, lengths or output, and not each other")
+        jobs = [(kit_name, device, w, None, "tt", 27.0, None) for kit_name, device, w in BLOCK_TABLES]
+        if args.sizing:
+            jobs = [(kit_name, device, w, lengths, corner, float(temperature),
+                     str(SIZING / sizing_table_name(kit_name, device, w, corner, temperature)))
+                    for kit_name, entries in SIZING_TABLES.items() for device, w, lengths in entries
+                    for corner, temperature in SIZING_CORNERS]
     elif args.kit and args.device and args.w:
-        jobs = [(args.kit, args.device, args.w, args.lengths, args.corner, args.temp)]
+        jobs = [(args.kit, args.device, args.w, args.lengths, args.corner, args.temp, args.out)]
     else:
         parser.error("give --kit, --type and --w, or --all")
 
@@ -311,7 +348,8 @@ def main(argv=None):
     with tempfile.TemporaryDirectory(prefix="devices-") as folder:
         for job in jobs:
             try:
-                misses += build(*job, folder, args.check, args.out)
+                *settings, out = job
+                misses += build(*settings, folder, args.check, out)
             except (KitError, TableError, SimulationError, CheckError) as error:
                 print(f"rimos devices: {error}", file=sys.stderr)
                 return 2

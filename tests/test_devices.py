@@ -189,3 +189,27 @@ def test_committed_table_matches_a_fresh_run(capsys):
     code = devices.main(["--kit", "ihp-sg13g2", "--type", "pfet", "--w", "1", "--check"])
     report(capsys, capsys.readouterr().out.splitlines())
     assert code == 0
+
+
+# Tables of the sizing
+SIZING_ENTRIES = [(kit_name, device, w, lengths, corner, temperature)
+                  for kit_name, entries in devices.SIZING_TABLES.items() for device, w, lengths in entries
+                  for corner, temperature in devices.SIZING_CORNERS]
+
+
+@pytest.mark.parametrize("kit_name, device, w, lengths, corner, temperature", SIZING_ENTRIES)
+def test_sizing_table_covers_its_lengths(kit_name, device, w, lengths, corner, temperature):
+    table = devices.sizing_table(kit_name, device, w, corner, temperature)
+    assert sorted(set(table["l_um"])) == pytest.approx(lengths)
+    assert f"--corner {corner} --temp {temperature:g}" in table.attrs["command"]
+    assert (table["id_ua"] > 0).all()
+
+
+def test_sizing_table_of_another_width_is_refused():
+    with pytest.raises(devices.TableError, match="no nfet table at W = 0.42 um"):
+        devices.sizing_table("sky130A", "nfet", 0.42, "tt", 27)
+
+
+def test_sizing_table_of_an_unknown_kit_is_refused():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        devices.sizing_table("nokit", "nfet", 0.84, "tt", 27)
