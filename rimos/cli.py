@@ -17,6 +17,22 @@ def cmd_schematic(args):
         print(f"rimos: wrote {path}")
 
 
+def cmd_size(args):
+    from . import sizing
+    from .models import ModelError
+    try:
+        result = sizing.size(args.kit, args.target_mhz, args.clamp_ratio)
+    except sizing.Refused as error:
+        print(f"rimos size: refused, {error}", file=sys.stderr)
+        return 2
+    except ModelError as error:
+        print(f"rimos size: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(result.lines))
+    path = sizing.write(result, args.out or sizing.ROOT / "designs" / result.sizing["block"] / "sizing.json")
+    print(f"rimos: wrote {path}")
+
+
 def cmd_reference(args):
     from . import reference
     from .poles import PoleError
@@ -49,6 +65,13 @@ def main(argv=None):
     layout_params.add_argument("sizing")
     layout_params.add_argument("out")
     layout_params.set_defaults(run=cmd_layout_params)
+
+    size = commands.add_parser("size", help="size the block and write its sizing file")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--target-mhz", type=float, help="frequency at tt after extraction (default: the kit's)")
+    size.add_argument("--clamp-ratio", type=int, default=6, help="discharge fingers a clamp finger, 4 to 8 (default 6)")
+    size.add_argument("--out", help="sizing file (default: the block's in designs/)")
+    size.set_defaults(run=cmd_size)
 
     schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols")
     schematic.add_argument("sizing")

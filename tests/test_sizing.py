@@ -1,0 +1,218 @@
+# Block sizing
+import json
+import math
+
+import pytest
+
+from rimos import models, sizing
+from rimos.cli import main as rimos_main
+from rimos.design import ROOT, SizingError
+
+COMMITTED = ROOT / "designs" / "ring3_sky130" / "sizing.json"
+WIRING = {"loop_ff": 6.17, "r_ff": 4.0}
+
+
+@pytest.fixture(scope="module")
+def generated():
+    print("\nsizing ring3_sky130 with the committed inputs", flush=True)
+    return sizing.size("sky130A")
+
+
+def devices_of(sizing_data, cell):
+    return {device["name"]: device for device in sizing_data["cells"][cell]["devices"]}
+
+
+# Regeneration
+def test_size_writes_the_committed_sizing_exactly(generated, tmp_path):
+    path = sizing.write(generated, tmp_path / "sizing.json")
+    assert path.read_text() == COMMITTED.read_text()
+
+
+def test_committed_sizing_says_it_is_generated():
+    data = json.loads(COMMITTED.read_text())
+    assert data["origin"] == sizing.ORIGIN
+    assert data["command"] == "rimos size --kit sky130A"
+
+
+def test_command_line_writes_the_file(tmp_path, capsys):
+    out = tmp_path / "sizing.json"
+    assert rimos_main(["size", "--kit", "sky130A", "--out", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert "chosen" in printed and "current budget" in printed
+    assert out.read_text() == COMMITTED.read_text()
+
+
+# Choices
+def test_clamp_and_discharge_device_share_finger_and_length(generated):
+    stage = devices_of(generated.sizing, "ring3_stage")
+    interface = devices_of(generated.sizing, "ring3_iface")
+    assert stage["MD"]["w"] == stage["MCL"]["w"] == interface["MRN"]["w"]
+    assert stage["MD"]["l"] == stage["MCL"]["l"] == interface["MRN"]["l"]
+    assert stage["MD"]["fingers"] == 6 * stage["MCL"]["fingers"] == interface["MRN"]["fingers"]
+
+
+def test_converter_is_trimmed_to_the_target(generated):
+    predicted = generated.sizing["predicted"]
+    assert predicted["settled_trimmed_mhz"] == pytest.approx(200, abs=0.01)
+    assert predicted["budget_ua"] < 150
+
+
+# Hand calculations
+def test_threshold_sigma_matches_the_hand_sum():
+    # 3.356 mV um / sqrt(0.84 * 0.2) = 8.188 mV, times (0.008 * 8 / 0.2 + 0.992) = 1.312,
+    # (0.035 * 7 / 0.84 + 0.965) = 1.2567 and (0.001 * 56 / 0.168 + 0.999) = 1.3323: 17.99 mV
+    assert models.threshold_sigma("sky130A", "nfet", 0.84, 0.2) == pytest.approx(17.99e-3, rel=1e-3)
+    assert models.threshold_sigma("sky130A", "nfet", 0.84, 0.2, 6) == pytest.approx(17.99e-3 / math.sqrt(6), rel=1e-3)
+
+
+def test_loop_gain_product_is_the_cube_of_one_stage_at_the_equilibrium():
+    rules = sizing.rules_of("sky130A")
+    stage = sizing.Stage(rules, ("tt", 27), 11.6e-6, 6, 0.2, 6.17e-15, 1.8)
+
+    # One finger carries a seventh of the current at the equilibrium
+    finger = stage.nfet
+    v = stage.equilibrium
+    assert finger.current(v, v) == pytest.approx(11.6e-6 / 7, rel=1e-6)
+    gm, gds = finger.gm(v, v), finger.gds(v, v)
+    by_hand = (6 * gm / (gm + gds + 6 * gds)) ** 3
+    nominal, sample = sizing.loop_gain_sample(stage)
+    assert nominal == pytest.approx(by_hand, rel=1e-6)
+    assert sample < nominal
+
+
+def test_clamp_level_is_the_clamp_gate_voltage_at_the_stage_current():
+    stage = sizing.Stage(sizing.rules_of("sky130A"), ("tt", 27), 11.6e-6, 6, 0.2, 6.17e-15, 1.8)
+    level = stage.clamp_level
+    assert stage.nfet.current(level, level) == pytest.approx(11.6e-6, rel=1e-6)
+
+    # The trip-window table put the clamp level at 0.82 V at tt on the schematic
+    assert level == pytest.approx(0.82, abs=0.02)
+
+
+def test_charge_time_grows_with_wiring():
+    rules = sizing.rules_of("sky130A")
+    bare = sizing.Stage(rules, ("tt", 27), 11.6e-6, 6, 0.2, 0.0, 1.8)
+    wired = sizing.Stage(rules, ("tt", 27), 11.6e-6, 6, 0.2, 10e-15, 1.8)
+    charge_bare, _ = bare.charge_times()
+    charge_wired, _ = wired.charge_times()
+
+    # 10 fF charged to the clamp level by the stage current
+    assert charge_wired - charge_bare == pytest.approx(10e-15 * bare.clamp_level / 11.6e-6, rel=1e-3)
+
+
+# Limits, each just inside and just outside
+def test_clamp_offset_limit_picks_the_next_length(monkeypatch):
+    rules = sizing.rules_of("sky130A")
+    offset = sizing.clamp_offset(rules, 0.2, 6)
+
+    # Just inside, 0.2 um is kept
+    monkeypatch.setattr(rules, "low_level_limit", offset + 1e-5)
+    result = sizing.size("sky130A", wiring=WIRING)
+    assert devices_of(result.sizing, "ring3_stage")["MCL"]["l"] == 0.2
+
+    # Just outside, 0.25 um is chosen, for which the committed trim run does not hold
+    monkeypatch.setattr(rules, "low_level_limit", offset - 1e-5)
+    with pytest.raises(sizing.Refused, match=r"trim run .* at 0.2 um"):
+        sizing.size("sky130A", wiring=WIRING)
+
+
+def test_loop_gain_limit_refuses_a_short_clamp(monkeypatch):
+    rules = sizing.rules_of("sky130A")
+    monkeypatch.setattr(rules, "stage_lengths", (0.15,))
+    monkeypatch.setattr(rules, "low_level_limit", 1.0)
+    stage_products = []
+    original = sizing.loop_gain_sample
+
+    def recorded(stage):
+        result = original(stage)
+        stage_products.append(result[1])
+        return result
+    monkeypatch.setattr(sizing, "loop_gain_sample", recorded)
+    with pytest.raises(sizing.Refused, match="trim run"):
+        sizing.size("sky130A", wiring=WIRING)
+    lowest = min(stage_products)
+    monkeypatch.setattr(sizing, "LOOP_GAIN_MIN", lowest + 0.01)
+    with pytest.raises(sizing.Refused, match="startup: no clamp length"):
+        sizing.size("sky130A", wiring=WIRING)
+
+
+def test_supply_current_limit(generated, monkeypatch):
+    budget = generated.sizing["predicted"]["budget_ua"] * 1e-6
+    table, _ = sizing.corners(sizing.rules_of("sky130A"))
+    monkeypatch.setattr(sizing, "corners", lambda rules: (table, budget - 0.02e-6))
+    with pytest.raises(sizing.Refused, match="supply_current: .* against"):
+        sizing.size("sky130A")
+    monkeypatch.setattr(sizing, "corners", lambda rules: (table, budget + 0.02e-6))
+    assert sizing.size("sky130A").sizing["predicted"]["budget_ua"] == pytest.approx(budget * 1e6)
+
+
+def test_target_beyond_the_converter_is_refused():
+    with pytest.raises(sizing.Refused, match="freq_typ: a stage current of .* needs a converter outside"):
+        sizing.size("sky130A", target_mhz=400, wiring=WIRING)
+
+
+def test_target_beyond_the_charge_time_model_is_refused():
+    with pytest.raises(sizing.Refused, match="freq_typ: 2000 MHz is outside"):
+        sizing.size("sky130A", target_mhz=2000, wiring=WIRING)
+
+
+def test_target_beyond_the_current_cap_is_refused():
+    with pytest.raises(sizing.Refused, match="supply_current"):
+        sizing.size("sky130A", target_mhz=320, wiring=WIRING)
+
+
+@pytest.mark.parametrize("ratio", [3, 9, 6.5])
+def test_clamp_ratio_outside_four_to_eight_is_refused(ratio):
+    with pytest.raises(sizing.Refused, match="startup: the clamp ratio"):
+        sizing.size("sky130A", clamp_ratio=ratio, wiring=WIRING)
+
+
+# Inputs
+def test_unknown_kit_is_refused(capsys):
+    assert rimos_main(["size", "--kit", "nokit"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_kit_without_rules_is_refused():
+    with pytest.raises(sizing.Refused, match="ihp-sg13g2: the sizing has no rules"):
+        sizing.size("ihp-sg13g2", wiring=WIRING)
+
+
+def test_missing_trim_record_fails(monkeypatch, tmp_path):
+    rules = sizing.rules_of("sky130A")
+    monkeypatch.setattr(rules, "trim", str(tmp_path / "trim.json"))
+    with pytest.raises(SizingError, match="trim record not found"):
+        sizing.size("sky130A", wiring=WIRING)
+
+
+@pytest.mark.parametrize("text, message", [("{not json", "not valid JSON"), ('{"run": "x"}', "no 'freq_mhz'")])
+def test_garbled_trim_record_fails(monkeypatch, tmp_path, text, message):
+    path = tmp_path / "trim.json"
+    path.write_text(text)
+    rules = sizing.rules_of("sky130A")
+    monkeypatch.setattr(rules, "trim", str(path))
+    with pytest.raises(SizingError, match=message):
+        sizing.size("sky130A", wiring=WIRING)
+
+
+def test_trim_of_another_stage_is_refused(monkeypatch, tmp_path):
+    data = json.loads((ROOT / "designs" / "ring3_sky130" / "trim.json").read_text())
+    data["stage_l"] = 0.25
+    path = tmp_path / "trim.json"
+    path.write_text(json.dumps(data))
+    rules = sizing.rules_of("sky130A")
+    monkeypatch.setattr(rules, "trim", str(path))
+    with pytest.raises(sizing.Refused, match="freq_typ: the trim run"):
+        sizing.size("sky130A", wiring=WIRING)
+
+
+def test_missing_limits_file_fails(monkeypatch):
+    rules = sizing.rules_of("sky130A")
+    monkeypatch.setattr(rules, "limits", "signoff/nokit.limits.toml")
+    with pytest.raises(SizingError, match="limits file not found"):
+        sizing.size("sky130A", wiring=WIRING)
+
+
+def test_length_outside_the_tables_fails():
+    with pytest.raises(models.ModelError, match="no nfet table at L = 0.5 um"):
+        models.finger("sky130A", "nfet", 0.84, 0.5, "tt", 27)
