@@ -67,15 +67,84 @@ Most of the wiring goes to VSS: poly, li and metal1 over the substrate and besid
 drops. The coupling to the other two loop nodes comes mostly from inside MD, where the li of each drain
 contact runs beside the poly fingers of the next node's gate.
 
+Estimate before layout
+----------------------
+
+The sizing sets the stage current before the block is drawn, so it takes the loop-node wiring from
+``python3 -m rimos.wire designs/ring3_sky130``. A loop node is estimated as the pair cell's output net
+``out``, the next pair's input net ``in`` and the metal4 loop wire between them. The restoring node r
+is the pair's own net alone. The two pair nets and r are extracted, and the loop wire is computed.
+
+The pair cell is drawn alone by the same procedures as in the block and extracted as the sign-off
+extracts the block: flattened, written to GDS and read back, then ``extract all`` and ``ext2spice``
+with ``cthresh 0``. Each net's figure is the sum of every capacitor with that net on exactly one
+terminal. A capacitor between ``out`` and ``in`` of the same pair counts in both, as it does in the
+block, where it joins two loop nodes. The net r has no label in the pair, so it is found as the only
+net on the gates of both an nfet and a pfet (MON and MOP).
+
+The loop wire's length is the target that ``cluster_place`` in ``floorplan.tcl`` finds for the pair
+cell just drawn, which is the longest of the three wires (5.94 µm, against 5.93, 5.94 and 5.795 µm in
+the layout script's log). The wire is 0.4 µm wide. A Manhattan wire of centre length L and width w
+with square ends covers L w + w² and has a perimeter of 2 L + 4 w for any number of bends, so its
+capacitance is::
+
+    C = a (L w + w²) + p (2 L + 4 w)
+
+with a and p the metal4 area and fringe capacitance to substrate, read from the extract section of
+the kit's Magic tech file (style ngspice, nominal variant, 8.42 aF/µm² and 36.68 aF/µm). The tech
+file gives via3 a contact resistance but no capacitance, and each via3 (0.32 µm square) lies inside
+the wire's square end, so the vias add nothing. A lone two-bend metal4 wire of 5.94 by 0.4 µm, drawn
+and extracted in Magic, carried 0.5158 fF, the same as the formula (scratch run, not committed).
+
+For the committed sizing the estimate is:
+
++--------------------------+--------+-----------+
+| part                     | fF     | how       |
++==========================+========+===========+
+| pair ``out``             | 3.7241 | extracted |
++--------------------------+--------+-----------+
+| next pair ``in``         | 1.8951 | extracted |
++--------------------------+--------+-----------+
+| loop wire, 5.94 x 0.4 µm | 0.5158 | computed  |
++--------------------------+--------+-----------+
+| loop node                | 6.1350 |           |
++--------------------------+--------+-----------+
+| r                        | 1.6350 | extracted |
++--------------------------+--------+-----------+
+
+The extracted block carries 6.1737 fF on its largest loop node, so the estimate is 0.6 % low. Its r
+nodes carry 1.6366 to 1.6447 fF, 0.1 to 0.6 % above the estimate. The remaining 0.04 fF on the loop
+node comes from what the pair alone does not see: the neighbouring pairs and the bias, and the loop
+wire's legs over the pair cells, where its area capacitance goes to metal3 and metal1 rather than
+to the substrate. That difference was not split further. Flattening the block in Magic without the
+trip through GDS gives 6.1927 fF, 0.3 % more than the sign-off's extraction, so the pair is taken
+through GDS too.
+
+The table was made with these commands, run on 2026-12-26 on the sizing of this commit:
+
+.. code-block:: sh
+
+    make views
+    python3 designs/ring3_sky130/layout/pair_wiring.py
+    python3 -m rimos.wire designs/ring3_sky130
+
+The second command runs ``designs/ring3_sky130/layout/pair_wiring.tcl`` in Magic on
+``build/ring3_sky130/sizing.tcl``, writes the pair's extracted netlist under
+``build/ring3_sky130/pair_wiring/``, runs ``signoff sim signoff/ring3_sky130.toml caps --corner tt``
+for the block's figure, and writes ``designs/ring3_sky130/layout/pair_wiring.csv``. It takes about
+2 s. After a change to the sizing, the pair cell or the floorplan, you run it again and commit the
+table. ``tests/test_wire.py`` holds the estimate within 5 % of a fresh caps bench where the views are
+built, and of the table's own block figure elsewhere.
+
 Against the first layout
 ------------------------
 
 The first layout placed the pairs round the bias, with 46.1 µm loop wires on metal4 and a pair cell
 wired by a channel router. Its loop nodes carried 12.9 to 13.3 fF of wiring, of which about 4.3 fF was
 the loop wire, 5.6 fF the output net inside the pair and 2.5 fF MD's gate poly and straps (design
-review table, section Frequency after extraction). A flat Magic extraction of the new pair cell alone
-puts 3.1 fF on its output net and 1.8 fF on its input net (scratch run, not committed), so the loop
-wire and its vias now add about 0.6 fF to each node.
+review table, section Frequency after extraction). The new pair cell extracted alone carries 3.72 fF
+on its output net and 1.90 fF on its input net (section Estimate before layout), so the loop wire and
+its vias now add about 0.55 fF to each node.
 
 Pairs in a row
 --------------
