@@ -114,9 +114,9 @@ For the committed sizing the estimate is:
 
 The extracted block carries 6.1737 fF on its largest loop node, so the estimate is 0.6 % low. Its r
 nodes carry 1.6366 to 1.6447 fF, 0.1 to 0.6 % above the estimate. The remaining 0.04 fF on the loop
-node comes from what the pair alone does not see: the neighbouring pairs and the bias, and the loop
-wire's legs over the pair cells, where its area capacitance goes to metal3 and metal1 rather than
-to the substrate. That difference was not split further. Flattening the block in Magic without the
+node is taken to come from what the pair alone does not see, which is the neighbouring pairs, the
+bias, the other loop wires, and the pair cells under the loop wire's legs, where its area
+capacitance goes to metal3 and metal1 rather than to the substrate. That difference was not split. Flattening the block in Magic without the
 trip through GDS gives 6.1927 fF, 0.3 % more than the sign-off's extraction, so the pair is taken
 through GDS too.
 
