@@ -1,6 +1,7 @@
 # RIMOS flow on sky130A
 
 BLOCK := ring3_sky130
+KIT := sky130A
 DESIGN := designs/$(BLOCK)
 BUILD := build/$(BLOCK)
 PDK_ROOT ?= /opt/pdk
@@ -14,9 +15,21 @@ SCHEMATICS := $(DESIGN)/xschem/ring3_stage.sch $(DESIGN)/xschem/ring3_iface.sch 
 	$(DESIGN)/xschem/ring3_bias.sch $(DESIGN)/xschem/$(BLOCK).sch
 LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
-.PHONY: all views schematic netlist layout lef check-layout saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
+.PHONY: all size views schematic netlist layout lef check-layout saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
 
-all: views check-layout saturation summary
+all: size views check-layout saturation summary
+
+# Sizing from the models, which must equal the committed sizing file
+SIZING_INPUTS := rimos/sizing.py rimos/models.py rimos/wire.py $(DESIGN)/trim.json $(DESIGN)/layout/pair_wiring.csv \
+	signoff/$(BLOCK).limits.toml $(wildcard rimos/tables/sizing/*.csv)
+
+size: $(BUILD)/sizing.json
+	@cmp -s $< $(DESIGN)/sizing.json || { diff $(DESIGN)/sizing.json $<; \
+	  echo "sizing: FAIL, $(DESIGN)/sizing.json is not what rimos size --kit $(KIT) writes"; exit 1; }
+	@echo "sizing: $(DESIGN)/sizing.json equals the one rimos size just wrote"
+
+$(BUILD)/sizing.json: $(SIZING_INPUTS)
+	$(PYTHON) -m rimos size --kit $(KIT) --out $@
 
 views: schematic netlist layout lef
 
@@ -82,9 +95,10 @@ pushbudget: $(BUILD)/$(BLOCK).spice
 	$(PYTHON) -m rimos.pushbudget $(DESIGN)/sizing.json $(BUILD)/$(BLOCK).spice \
 	  --values build/signoff/$(BLOCK)/spec/values.csv --interface build/ifpush.csv
 
-# Device tables of both kits, rewritten from ngspice sweeps
+# Device tables of both kits and the sizing's tables at each corner, rewritten from ngspice sweeps
 tables:
 	$(PYTHON) -m rimos.devices --all
+	$(PYTHON) -m rimos.devices --sizing
 
 # Pair cell size sweep, random sample and the sizings of tests/test_pair_rules.py drawn just
 # inside the limits, each built and judged by signoff drc,lvs in a scratch copy under build/

@@ -2,11 +2,17 @@ Device tables
 =============
 
 The device tables hold the small-signal values of one transistor finger, written once by ngspice for
-each kit, device type and finger width, for the sizing to read (the sizing itself is not built yet). A
+each kit, device type and finger width, for the tool to read. A
 table covers the magnitude of Vgs from 0.3 V to VDD and of Vds from 0.1 V to VDD in 0.1 V steps, at
 each drawn length the block uses, for one corner and temperature (tt and 27 °C unless you ask for
 others). The tables are small CSV files committed in ``rimos/tables/``, so you can
 look values up without a simulator.
+
+The sizing reads its own set in ``rimos/tables/sizing/``, one table for each corner of the
+specification (tt at 27 °C, ss and ff at -40 and 125 °C) at the finger widths and lengths that it draws
+(sizing document). ``python3 -m rimos.devices --sizing`` writes them all again, and each file's first
+line holds the command that made it. ``rimos.models`` interpolates them on a log scale for the
+current, gm and gds, because the 0.1 V grid of Vgs is coarse in weak inversion.
 
 Each table comes from a single ngspice run. The deck holds one finger for each length, all on the same
 gate and drain sources, and a nested ``.dc`` sweep saves the model's operating-point values of every

@@ -308,7 +308,8 @@ def size(kit_name="sky130A", target_mhz=None, clamp_ratio=6, wiring=None):
     trim = read_trim(rules)
     if wiring is None:
         from .wire import estimate
-        wiring = estimate(ROOT / "designs" / rules.block)
+        parts = estimate(ROOT / "designs" / rules.block)
+        wiring = {"loop_ff": sum(part.ff for part in parts["loop"]), "r_ff": sum(part.ff for part in parts["r"])}
     loop_f, r_f = wiring["loop_ff"] * 1e-15, wiring["r_ff"] * 1e-15
     lines = [f"rimos size --kit {rules.kit}: target {target:g} MHz at tt after extraction, clamp ratio {ratio}",
              f"  wiring estimate: {wiring['loop_ff']:.3f} fF on each loop node, {wiring['r_ff']:.3f} fF on r"]

@@ -1,0 +1,191 @@
+Sizing
+======
+
+``rimos size --kit sky130A`` writes ``designs/ring3_sky130/sizing.json``, from which the schematics, the
+layout and the LEF of ``ring3_sky130`` are made. The sizing file says that it is generated, and ``make``
+runs the command again into ``build/ring3_sky130/sizing.json`` and stops when the two differ. Sign-off
+holds the same comparison as a ``[[rebuilt]]`` entry. You never edit the sizing file by hand. To change
+the block, you change the sizing's rules or inputs and run the command again.
+
+The sizing computes the stage nfets' length, the stage current and the converter width from models,
+and checks the start-up margin and the current budget. The other devices follow rules of the topology,
+each with a reason below. The command prints each step, and a target that it cannot meet is refused
+with exit code 2 and a message that names the row of the specification which it would miss.
+
+Inputs
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Input
+     - Used for
+   * - device tables in ``rimos/tables/sizing/``
+     - gm, gds, Cgg and Cdd of the stage nfet finger (0.84 µm at 0.15 to 0.3 µm), the bias nfets (2 µm
+       fingers at 1 to 3.5 µm) and the pfets (2 µm fingers at 0.35 to 2 µm), at the five corners of the
+       specification. ``python3 -m rimos.devices --sizing`` writes them again.
+   * - the kit's matching constants
+     - threshold sigma of a finger, from ``sw_mm_vth0`` and the geometry factors of the nfet's
+       ``delvto`` in the kit's continuous model files
+   * - wiring estimate (``python3 -m rimos.wire designs/ring3_sky130``)
+     - wiring of each loop node and of r before layout: the pair cell's own nets, extracted once, and
+       the metal4 loop wire from the floorplan and the tech file (loop-node wiring document, section
+       Estimate before layout)
+   * - trim record ``designs/ring3_sky130/trim.json``
+     - one extracted run at tt: its frequency, its loop-node wiring, its stage current and the
+       converter it was run with
+   * - ``signoff/ring3_sky130.limits.toml``
+     - the corners and the supply-current limit
+
+Steps
+-----
+
+Clamp length
+~~~~~~~~~~~~
+
+Clamp MCL, discharge device MD and interface input MRN share one finger of 0.84 µm, the width of the
+nfet table, so that MD's strength is k times the clamp's. k is the clamp ratio, 6 by default and 4 to 8
+on the command line. The sizing takes the shortest length of 0.15, 0.2, 0.25 and 0.3 µm that meets both
+rules below at every corner.
+
+- The loop-gain product at the symmetric equilibrium stays above 8 in a 3-sigma sample. The product is
+  solved with each stage's own equilibrium, and each MD and MCL has a threshold offset drawn from the
+  kit's coefficients (MD's sigma divided by the root of its finger count). The sample lies 3 sigma along
+  the product's steepest descent, and the lower of the linear estimate and the product at that point is
+  taken.
+- The 3-sigma threshold offset of the clamp against its discharge device is at most 60 mV. This rule
+  comes from the mismatch runs in the design review table (section Cause of the raised low level): a
+  clamp at 0.15 µm (79 mV) raised the next node's low level and stuck an output in 2 of 40 samples at
+  ss, -40 °C, 1.62 V, and one at 0.2 µm (58 mV) in none.
+
+The first rule alone would take 0.15 µm. The second takes 0.2 µm.
+
+Stage current
+~~~~~~~~~~~~~
+
+The settled frequency comes from the charge-time model, T = 3 (C V_lim / I + t_dis) (Fast Integrated
+Oscillator thesis, section 4.3). The clamp level V_lim is the clamp's gate voltage at the stage current
+I. The charge C V_lim is the integral of the node's capacitance from 0 V to V_lim: MD's drain, the
+clamp's gate and drain, the next MD's gate, MRN's gate, the cascode MPC's drain and the estimated
+wiring. t_dis is the time the next stage's MD, its gate at the clamp level, takes to pull the node from
+V_lim to half of it against I.
+
+The model is trimmed once, by the extracted run of the trim record: its frequency over the model's
+frequency for the same stage current and wiring gives the frequency trim, and its stage current over
+the bias model's current for the same converter gives the current trim. The sizing then solves for the
+stage current that gives the target with the wiring estimate, and for the converter finger width that
+gives that current at VCTRL 0.75 V. The trim holds only for the stage it was run on, so the sizing
+refuses a clamp ratio or length that differs from the trim run's, until that run is made again.
+
+The start-up frequency comes from the closed-loop poles at the equilibrium, √3 gm / (2 Co), with gm
+the discharge device's and go the clamp's gm and every drain conductance (Ring Oscillator note,
+section 2). It is printed, and it does not set any size.
+
+Bias model
+~~~~~~~~~~
+
+The reference current is solved on the tables: the converter MNV on VCTRL, its drain held by MNC,
+whose gate vcn comes from the diode MNN at the current of MPN, all under the pfet diode MPD. The stage
+current is the reference times the ratio of MPS to MPD. The vcn, vbc and start-up branches follow by
+their ratios. The start-up pull-up MSP is 8 µm long, beyond the pfet tables, so its current is taken
+from the 2 µm entry scaled by length.
+
+Current budget
+~~~~~~~~~~~~~~
+
+The budget is summed at ff, 125 °C and 1.98 V, with the stage current and frequency of that corner from
+the same models and trims: three stage sources, three interface loads (a third of the stage current
+each), the bias branches, and C VDD f of each output (10 fF and the output inverter's drains) at the
+corner's frequency. The charge of r is drawn from the interface load, whose current is already counted.
+The output inverters' crowbar current is not modelled, so the budget reads low by that much (1.9 µA at
+that corner in the supply current split document).
+
+Rules
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Devices
+     - Size, µm
+     - Reason
+   * - MPS
+     - 3 × 2/1
+     - the reference's finger and length, so the copy holds over the corners; three fingers carry 1.5
+       times the reference, the ratio of the resizing for the frequency row (design review table,
+       section Frequency after extraction)
+   * - MPC
+     - 3 × 1.5/0.35
+     - keeps MPS 50 mV above Vds,sat at ss, -40 °C, 1.62 V at 1.5 times the current (row R2)
+   * - MRC, MRP, MON, MOP
+     - 1.2/0.15, 2/1, 0.42/0.15, 0.42/0.35
+     - the interface change: a load of a third of the stage current, and an output inverter with fast
+       edges (design review table, section Interface change; trip-window document)
+   * - MNV
+     - 3 × computed/3.5
+     - the converter, long for its output resistance and near weak inversion at VCTRL 0.75 V (row R1)
+   * - MNC, MPD, MPN, MNN
+     - 4 × 4/1, 2 × 2/1, 2/1, 0.63/3
+     - the reference's nfet cascode, pfet diode, and the vcn branch at half the reference (row R1)
+   * - MPM, MNS, MNK, MPB
+     - 2/2, 8/2, 8/2, 0.84/4.5
+     - the vbc branch, its sink mirrored from a low-density diode (row R2)
+   * - MSP, MSN, MSK, MSC
+     - 0.42/8, 1/1, 0.42/2, 0.42/1
+     - the start-up branch (row C1)
+
+Refusals
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row named
+     - When
+   * - ``startup``
+     - the clamp ratio is not a whole number from 4 to 8, or no length keeps the 3-sigma loop-gain
+       product above 8 and the clamp offset within 60 mV
+   * - ``freq_typ``
+     - the target lies outside what 0.2 to 5 times the trim run's stage current reaches, the converter
+       would need fingers outside 0.42 to 4 µm, or the trim run was made on another stage
+   * - ``supply_current``
+     - the budget exceeds the limit of the specification (150 µA)
+
+An unknown kit (a test uses nokit), a kit without rules (ihp-sg13g2 until its design is sized), a missing
+or garbled trim record or limits file, and a length outside the tables stop the command with exit code 2
+as well.
+
+Run on the committed sizing
+---------------------------
+
+``rimos size --kit sky130A`` printed, on 2026-12-26:
+
+.. code-block:: text
+
+   rimos size --kit sky130A: target 200 MHz at tt after extraction, clamp ratio 6
+     wiring estimate: 6.135 fF on each loop node, 1.635 fF on r
+     clamp length      3-sigma offset   loop-gain product, nominal and 3-sigma, lowest corner
+      0.15 um          78.8 mV           80.7     9.7 at ff_cold
+      0.20 um          58.3 mV          123.5    23.8 at ss_cold   chosen
+      0.25 um          47.1 mV          148.8    38.4 at ss_cold
+      0.30 um          40.1 mV          153.7    52.9 at ss_cold
+     trim from the resized sign-off run of 2026-12-25 (signoff run signoff/ring3_sky130.toml, tran at tt on the extracted netlist): frequency x1.0437, converter current x1.0135
+     stage current 11.775 uA at tt, converter 3 x 2.03/3.5 um
+     tt: clamp level 0.829 V, equilibrium 0.691 V, gm/go 4.89, Co 24.98 fF
+     tt: start-up 965.3 MHz (poles), settled 191.6 MHz (charge time), 200.0 MHz trimmed
+     current budget at ff_hot, 1.98 V, 306.8 MHz (r's charge is the load's current; crowbar not modelled):
+       stage sources        53.05 uA
+       interface loads      17.68 uA
+       outputs, C VDD f     18.67 uA
+       bias reference       11.79 uA
+       bias vcn              5.89 uA
+       bias vbc              2.95 uA
+       bias start-up         1.22 uA
+       total               111.25 uA (limit 150)
+
+Against the hand-sized file that it replaced, the generated sizing differs in one size: the converter
+fingers went from 2.0 to 2.03 µm. The trim run ran at 197.3 MHz, below the 200 MHz target, so the
+sizing raises the stage current by 1.4 %, from the trim run's 11.616 µA to 11.775 µA.

@@ -8,8 +8,9 @@ from VCTRL.
 
 ## Fresh machine
 
-Run the whole flow on sky130A (sizing file to schematic, netlist, layout and LEF, the guard-ring check,
-the saturation table, then the block's figures at tt on its extracted netlist beside those of its schematic):
+Run the whole flow on sky130A (the sizing from the models, which must equal the committed sizing file,
+then schematic, netlist, layout and LEF, the guard-ring check, the saturation table, then the block's
+figures at tt on its extracted netlist beside those of its schematic):
 
     pip install -e . && make
 
@@ -45,13 +46,14 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, pair cell sizes, guard ring, VCTRL tuning check, reference ring, device tables |
+| `doc/` | sizing, design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, pair cell sizes, guard ring, VCTRL tuning check, reference ring, device tables |
 
 ## Make targets
 
 | Target | Does |
 |---|---|
-| `make` | views, guard-ring check, saturation table, summary at tt |
+| `make` | sizing, views, guard-ring check, saturation table, summary at tt |
+| `make size` | `rimos size` into `build/ring3_sky130/sizing.json`, compared with the committed sizing file |
 | `make summary` | tran, push and startup benches at tt through `signoff sim`, on the schematic and on the extracted layout, with the change between them. It exits 0 when every run was read, missed rows included, and 1 when a run fails or cannot be read |
 | `make views` | schematic, netlist, layout, LEF |
 | `make check-layout` | the guard-ring check on the GDS: a closed p+ tap ring must hold every device of the bias in its hole (KLayout) |
@@ -60,7 +62,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `make own` | the own start-up and VCTRL tuning checks at every corner (slow) |
 | `make ifpush` | the interface's own pushing with an ideal stage current at every corner (slow) |
 | `make pushbudget` | the pushing budget at every corner, from the sign-off run's values and the table of `make ifpush` |
-| `make tables` | the device tables in `rimos/tables/`, swept again in ngspice |
+| `make tables` | the device tables in `rimos/tables/` and the sizing's in `rimos/tables/sizing/`, swept again in ngspice |
 | `make pairsweep` | the pair cell's size sweep and random sample, each sizing through `make views` and `signoff run --only drc,lvs` in a scratch copy (slow; `doc/pair_cell.rst`) |
 | `make test` | pytest, then `signoff run signoff/ring3_sky130.toml` |
 
@@ -68,6 +70,8 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 
 | Command | Does |
 |---|---|
+| `rimos size --kit sky130A` | sizes the block from the device tables, the wiring estimate and one trim run, and writes its sizing file (`doc/sizing.rst`) |
+| `python3 -m rimos.wire DESIGN` | prints the wiring estimate of each loop node and of r before layout |
 | `rimos schematic SIZING` | writes the xschem schematics and symbols of a sizing file |
 | `rimos layout-params SIZING OUT` | writes the Tcl sizing file that the Magic script reads |
 | `rimos reference` | simulates the reference ring of the Ring Oscillator note and prints its period beside the pole formula's |
