@@ -189,3 +189,51 @@ Run on the committed sizing
 Against the hand-sized file that it replaced, the generated sizing differs in one size: the converter
 fingers went from 2.0 to 2.03 µm. The trim run ran at 197.3 MHz, below the 200 MHz target, so the
 sizing raises the stage current by 1.4 %, from the trim run's 11.616 µA to 11.775 µA.
+
+The block rebuilt from the generated sizing was signed off with ``signoff run
+signoff/ring3_sky130.toml`` on 2026-12-26 (the generated-sizing sign-off run). Every binding row was met:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row
+     - Hand-sized file (the resized sign-off run)
+     - Generated sizing
+     - Where
+   * - freq_typ
+     - 197.34 MHz
+     - 200.31 MHz
+     - tt
+   * - pushing
+     - 3.283 %/V
+     - 3.415 %/V
+     - ff_hot
+   * - supply_current
+     - 121.31 µA
+     - 123.08 µA
+     - ff_hot, 1.98 V
+   * - startup
+     - 73.27 ns
+     - 73.03 ns
+     - ss_cold, 1.62 V
+   * - startup_mc
+     - 48.54 ns
+     - 47.82 ns
+     - tt, sample 22
+   * - startup_mc_cold
+     - 75.28 ns
+     - 83.84 ns
+     - ss_cold, 1.62 V, sample 9
+   * - cap_balance
+     - 0.280 %
+     - 0.280 %
+     - tt
+   * - area
+     - 1760 µm²
+     - 1760.8 µm²
+     -
+
+The frequency lies 0.16 % above the trimmed prediction of 200.0 MHz. The supply current lies 10.6 %
+above the budget's 111.25 µA, which leaves out the output inverters' crowbar current and their own
+gate capacitance on r. The stretch row duty_cycle is still missed (60.5 to 72.7 %).
