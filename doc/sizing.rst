@@ -235,5 +235,9 @@ signoff/ring3_sky130.toml`` on 2026-12-26 (the generated-sizing sign-off run). E
      -
 
 The frequency lies 0.16 % above the trimmed prediction of 200.0 MHz. The supply current lies 10.6 %
-above the budget's 111.25 µA, which leaves out the output inverters' crowbar current and their own
-gate capacitance on r. The stretch row duty_cycle is still missed (60.5 to 72.7 %).
+above the budget's 111.25 µA. Against the supply current split of the hand-sized block at ff_hot and
+1.98 V (supply current split document, converter at 2.0 µm fingers), the budget's stage sources
+(53.05 against 51.43 µA), interface loads (17.68 against 17.76 µA) and output loads (18.67 against
+18.25 µA) agree within 3.2 %. The budget leaves out the output inverters' own current and crowbar
+current (7.2 and 1.9 µA there), and its bias branches read 12 % low (21.85 against 24.78 µA). The
+stretch row duty_cycle is still missed (60.5 to 72.7 %).
