@@ -12,6 +12,8 @@ redrawn and the bias moved beside the pairs, with the sizing before the interfac
 sign-off run" is the same command on the first layout, run on 2026-12-25 after the interface input MRN
 went to three fingers. "The resized sign-off run" is the same command on 2026-12-25 after the bias,
 stage cascode and interface were resized for the frequency row (section Frequency after extraction).
+"The generated-sizing sign-off run" is the same command on 2026-12-26 on the block rebuilt from the
+sizing that ``rimos size`` writes (sizing document).
 
 .. list-table::
    :header-rows: 1
@@ -55,18 +57,20 @@ stage cascode and interface were resized for the frequency row (section Frequenc
      - The pole module gives the closed-loop poles of an N-stage ring, and ``rimos reference``
        reproduces the note's linear-transconductance ring: both simulated periods lie within 0.02 %
        of the pole formula's 7.255 ns (reference document). The phase-only formula, planted as the
-       ``predictor_razavi`` fault, fails the pole and reference tests. The prediction of the settled
-       frequency comes with the sizing tool.
-     - ``tests/test_poles.py``, ``tests/test_reference.py``; ``predictor_razavi`` fault;
-       ``rimos:tool:sizing``
+       ``predictor_razavi`` fault, fails the pole and reference tests. ``rimos size`` predicts the
+       settled frequency with the charge-time model, trimmed by one extracted run, and the block
+       rebuilt from its sizing ran at 200.31 MHz against the 200.0 MHz predicted (the
+       generated-sizing sign-off run). The poles give the start-up frequency only (sizing document).
+     - ``tests/test_poles.py``, ``tests/test_reference.py``, ``tests/test_sizing.py``;
+       ``predictor_razavi`` fault
    * - R4
      - Drawn width ratios misstate the strength ratio of narrow nfets.
      - serious
-     - The discharge device MD is six fingers at the clamp's own width and length (0.84/0.15 µm). Every
+     - The discharge device MD is six fingers at the clamp's own width and length (0.84/0.2 µm). Every
        pfet mirror of the reference (MPS, MPN, MPM, MRP) uses the reference's 2 µm finger width.
+       ``rimos size`` reads device tables at the finger widths it draws, at the five corners.
      - sizing file; device tables at the finger widths in use, each compared at one point with a
-       direct ngspice operating point (``tests/test_devices.py``); their use in the sizing comes with
-       the tool (``rimos:tool:sizing``)
+       direct ngspice operating point (``tests/test_devices.py``); ``tests/test_sizing.py``
    * - R5
      - A minimum clamp at k = 4 sticks in a mismatch sample at -40 °C.
      - serious
@@ -75,16 +79,22 @@ stage cascode and interface were resized for the frequency row (section Frequenc
        enough to raise the next node's low level and to leave an output short of full swing (section
        Interface trip margin). The interface input MRN is six fingers of the same 0.84/0.2 µm. All 40
        samples meet the start-up row at tt (worst 48.5 ns) and at ss, -40 °C, 1.62 V (worst 75.3 ns),
-       the resized sign-off run.
+       the resized sign-off run. ``rimos size`` picks that length from the kit's matching constants:
+       0.15 µm keeps a 3-sigma loop-gain product of 9.7 (above 8), but its 3-sigma clamp offset
+       against MD is 78.8 mV, over the sizing's 60 mV rule from the runs above, and 0.2 µm gives 58.3 mV
+       and a product of 23.8 at least (sizing document). On the generated sizing the worst samples
+       are 47.8 ns at tt and 83.8 ns at ss, -40 °C, 1.62 V (the generated-sizing sign-off run).
      - ``startup_mc`` and ``startup_mc_cold`` rows; trip-window table (``tests/test_tripwindow.py``)
    * - R6
      - At a 0.7 V clamp level a 200 MHz stage needs about 23 µA, which breaks the current budget.
      - serious
      - The clamp level is taken as simulated (0.82 V at tt, 0.85 V at ss, -40 °C, trip-window table).
-       The stage runs at 11.6 µA at tt, and the supply current is judged at 1.98 V at every corner: at
-       most 121.3 µA, at ff, 125 °C (the resized sign-off run; 90.1 µA before the resizing and
-       112.6 µA before the interface change).
-     - ``supply_current`` row
+       The stage runs at 11.8 µA at tt, and the supply current is judged at 1.98 V at every corner: at
+       most 123.1 µA, at ff, 125 °C (the generated-sizing sign-off run; 121.3 µA in the resized
+       sign-off run, 90.1 µA before the resizing and 112.6 µA before the interface change). The
+       sizing's budget at that corner reads 111.25 µA and leaves out the output inverters' own and
+       crowbar current (sizing document).
+     - ``supply_current`` row; ``tests/test_sizing.py`` (refusal just past 150 µA)
    * - R7
      - Loop-wire capacitance that the sizing never sees pulls the extracted frequency 15 to 35 % low.
      - serious
@@ -97,9 +107,12 @@ stage cascode and interface were resized for the frequency row (section Frequenc
        141.2 MHz (the sign-off run). Resized for the frequency row, with 1.5 times the stage current,
        each loop node carries 6.16 to 6.17 fF (spread 0.28 %) and the block runs at 197.3 MHz (the
        resized sign-off run). The analysis and the attempts are in the section below, and the split of
-       the wiring in the loop-wiring document. The wire model in the sizing comes with the tool.
+       the wiring in the loop-wiring document. ``rimos size`` adds the estimated wiring of each loop
+       node, 6.135 fF (the pair cell extracted once and the loop wire from the floorplan and the tech
+       file), and the block rebuilt from its sizing runs at 200.31 MHz (the generated-sizing sign-off
+       run).
      - ``freq_typ`` row; ``cap_balance`` row and the project's ``loop_wiring`` row (caps bench);
-       ``rimos:tool:sizing``
+       ``tests/test_wire.py````
    * - R8
      - Sign-off of both kits, the faults and the study overrun the 60-minute CI limit.
      - moderate
@@ -194,9 +207,9 @@ stage cascode and interface were resized for the frequency row (section Frequenc
      - serious
      - The pair cell is redrawn as well. Each loop node carries 6.17 fF of wiring at most, loop wire and
        pair cell together (the resized sign-off run; 6.2 fF before the resizing and 5.5 to 5.6 fF before
-       MRN went to six fingers). The sizing does
-       not count it yet.
-     - caps bench; ``loop_wiring`` row (at most 8 fF); ``rimos:tool:sizing``
+       MRN went to six fingers). The sizing adds both to each loop node, 6.135 fF in its estimate
+       (loop-node wiring document, section Estimate before layout).
+     - caps bench; ``loop_wiring`` row (at most 8 fF); ``tests/test_wire.py``
    * - I5
      - A budget that leaves out the wiring on r and counts the output loads at 200 MHz understates the
        supply current of a block sized for 200 MHz.
@@ -206,8 +219,10 @@ stage cascode and interface were resized for the frequency row (section Frequenc
        before the interface change. The current split puts 17.8 µA of it in the interface loads,
        18.3 µA in the C·VDD·f of the output loads and 1.9 µA in the output inverters' crowbar current
        (supply current split document). The resizing was done on the extracted netlist, so the
-       wiring on r is counted as drawn.
-     - ``supply_current`` row; ``rimos:tool:sizing``
+       wiring on r is counted as drawn. ``rimos size`` counts every C·VDD·f term of the outputs at
+       the budget corner's own frequency (306.8 MHz predicted), and r's charge within the interface
+       load's current; its estimate of r's wiring is 1.635 fF.
+     - ``supply_current`` row; sizing budget (sizing document)
    * - I6
      - With input and output pins apart, a triangle of fixed proportions gives unequal loop wires.
      - minor
