@@ -21,12 +21,26 @@ GRID = "the device generator rounds a size to 0.01 um"
 PADS = "the top gate contacts of neighbouring fingers are closer than the contact spacing"
 NOT_DRAWN = "were not drawn yet"
 OUT_PIN = "the drop must join the out pin's via stack on the output bus or clear it by the metal1 spacing"
+BARE_COLUMNS = "its drain drop to the output bus and its source drop use columns 0 and 1 only"
+MOP_CLEAR = "MOP's source drop must clear r by the metal1 spacing"
+
+# Stage without its cascode, MPS driving out at one finger
+BARE = {"MPC": None, "MPS": {"d": "out", "fingers": 1, "l": 0.15}}
 
 
+def bare(changes):
+    merged = {**BARE, **changes}
+    merged["MPS"] = {**BARE["MPS"], **changes.get("MPS", {})}
+    return merged
+
+
+# Committed sizing with some sizes changed, and the devices given as None left out
 def variant(changes):
     sizing = json.loads(SIZING.read_text())
     for body in sizing["cells"].values():
-        for device in body.get("devices", []):
+        devices = body.get("devices", [])
+        devices[:] = [device for device in devices if changes.get(device["name"], {}) is not None]
+        for device in devices:
             device.update(changes.get(device["name"], {}))
     return sizing
 
@@ -62,10 +76,9 @@ def expect_refusal(tmp_path, changes, message, edit=None):
 
 REFUSED = [
     # fingers the wiring fixes
-    ({"MPS": {"fingers": 4}}, f"MPS has 4 fingers, the pair draws 3 because {STACK}"),
-    ({"MPS": {"fingers": 2}}, f"MPS has 2 fingers, the pair draws 3 because {STACK}"),
+    ({"MPS": {"fingers": 4}}, f"MPS has 4 fingers, the pair draws 3 with MPC because {STACK}"),
+    ({"MPS": {"fingers": 2}}, f"MPS has 2 fingers, the pair draws 3 with MPC because {STACK}"),
     ({"MPC": {"fingers": 4}}, f"MPC has 4 fingers, the pair draws 3 because {OWN_STACK}"),
-    ({"MCL": {"fingers": 2}}, "MCL has 2 fingers, the pair draws 1 because MCL is wired on columns 0 and 1 only"),
     ({"MRC": {"fingers": 2}}, "MRC has 2 fingers, the pair draws 1 because MRN's drain bus runs at the height of r"),
     ({"MRP": {"fingers": 2}}, "MRP has 2 fingers, the pair draws 1 because only MRP column 1 is wired to r"),
     ({"MON": {"fingers": 2}}, "MON has 2 fingers, the pair draws 1 because MON is wired on columns 0 and 1 only"),
@@ -73,16 +86,16 @@ REFUSED = [
 
     # just past each numeric limit
     ({"MD": {"fingers": 9}}, "MD has 9 fingers, the pair draws 8 or fewer because more fingers were not drawn yet"),
+    ({"MCL": {"fingers": 9}}, "MCL has 9 fingers, the pair draws 8 or fewer because more fingers were not drawn yet"),
     ({"MD": {"w": 0.41}}, "MD is 0.41 um wide, the pair draws 0.42 um or wider because 0.42 um is the kit's minimum width"),
     ({"MON": {"w": 4.01}}, f"MON is 4.01 um wide, the pair draws 4 um or narrower because wider devices {NOT_DRAWN}"),
     ({"MRN": {"l": 0.14}}, "MRN is 0.14 um long, the pair draws 0.15 um or longer because 0.15 um is the kit's minimum length"),
     ({"MCL": {"l": 2.01}}, f"MCL is 2.01 um long, the pair draws 2 um or shorter because longer devices {NOT_DRAWN}"),
-    ({"MPS": {"l": 0.29}}, f"MPS is 0.29 um long, the pair draws 0.3 um or longer because {PADS}"),
+    ({"MPS": {"l": 0.29}}, f"MPS is 0.29 um long, the pair draws 0.3 um or longer with MPC because {PADS}"),
     ({"MPC": {"l": 0.29}}, f"MPC is 0.29 um long, the pair draws 0.3 um or longer because {PADS}"),
     ({"MPS": {"l": 4.01}}, f"MPS is 4.01 um long, the pair draws 4 um or shorter because longer devices {NOT_DRAWN}"),
     ({"MRP": {"l": 0.74}}, "MRP is 0.74 um long, the pair draws 0.75 um or longer because a shorter MRP brings"),
     ({"MRP": {"l": 4.01}}, f"MRP is 4.01 um long, the pair draws 4 um or shorter because longer devices {NOT_DRAWN}"),
-    ({"MRP": {"w": 2.01}}, "MRP is 2.01 um wide and MPS is 2.0 um wide, the pair draws them equal because"),
     ({"MD": {"w": 0.843}}, f"MD is 0.843 um wide, the pair draws multiples of 0.01 um because {GRID}"),
     ({"MD": {"l": 0.185}}, f"MD is 0.185 um long, the pair draws multiples of 0.01 um because {GRID}"),
 
@@ -102,6 +115,9 @@ REFUSED = [
      "MOP 1.08 um long over MON 0.15 um long puts its source drop 0.375 um right of MRP's drain drop, which MPS "
      "pushes 0.000 um right of MRC's drain, the pair draws 0.38 um or more because "
      "MOP's source drop must clear r by the metal1 spacing"),
+    ({"MPS": {"l": 1.06}, "MPC": {"l": 0.5}, "MRP": {"l": 4.0}, "MOP": {"l": 0.5}},
+     "MOP 0.5 um long over MON 0.15 um long puts its source drop 0.375 um right of MRP's drain drop, which MPS "
+     f"pushes 0.290 um right of MRC's drain, the pair draws 0.38 um or more because {MOP_CLEAR}"),
     ({"MRC": {"l": 1.61}},
      "MRC 1.61 um long puts MRP's vbp via stack -0.460 um from the VDD bar's, after a push of 0.000 um by MPS, "
      "the pair draws 0.47 um or more either side because the two via stacks must clear each other by the metal2 spacing"),
@@ -111,6 +127,31 @@ REFUSED = [
 @pytest.mark.parametrize("changes, message", REFUSED, ids=[str(case[0]) for case in REFUSED])
 def test_refused(tmp_path, changes, message):
     expect_refusal(tmp_path, changes, message)
+
+
+# Just past each limit of a stage without MPC
+BARE_REFUSED = [
+    ({"MPS": {"fingers": 2}}, f"MPS has 2 fingers, the pair draws 1 without MPC because {BARE_COLUMNS}"),
+    ({"MPS": {"fingers": 3}}, f"MPS has 3 fingers, the pair draws 1 without MPC because {BARE_COLUMNS}"),
+    ({"MPS": {"l": 0.14}}, "MPS is 0.14 um long, the pair draws 0.15 um or longer because 0.15 um is the kit's minimum length"),
+    ({"MPS": {"l": 4.01}}, f"MPS is 4.01 um long, the pair draws 4 um or shorter because longer devices {NOT_DRAWN}"),
+    ({"MPS": {"w": 0.41}}, "MPS is 0.41 um wide, the pair draws 0.42 um or wider because 0.42 um is the kit's minimum width"),
+    ({"MPS": {"w": 4.01}}, f"MPS is 4.01 um wide, the pair draws 4 um or narrower because wider devices {NOT_DRAWN}"),
+    ({"MPS": {"d": "x"}}, "pair cell: MPS d is on x, the pair needs out"),
+    ({"MPS": {"l": 4.0}, "MRP": {"l": 3.51}},
+     "MOP 0.35 um long over MON 0.15 um long puts its source drop 0.370 um right of MRP's drain drop, which MPS "
+     f"pushes 0.370 um right of MRC's drain, the pair draws 0.38 um or more because {MOP_CLEAR}"),
+]
+
+
+@pytest.mark.parametrize("changes, message", BARE_REFUSED, ids=[str(case[0]) for case in BARE_REFUSED])
+def test_bare_stage_refused(tmp_path, changes, message):
+    expect_refusal(tmp_path, bare(changes), message)
+
+
+# Only MPC can be left out
+def test_missing_clamp_refused(tmp_path):
+    expect_refusal(tmp_path, {"MCL": None}, "pair cell: MCL is missing from the pair's devices")
 
 
 # Garbled and missing sizes in the Tcl sizing file
@@ -136,11 +177,18 @@ DRAWN = {
         "MRP": {"w": 0.42, "l": 0.75}, "MON": {"w": 0.42, "l": 0.15}, "MOP": {"w": 0.42, "l": 0.15}},
     "upper": {
         "MPS": {"w": 4.0, "l": 4.0}, "MPC": {"w": 4.0, "l": 2.0}, "MD": {"fingers": 8, "w": 4.0, "l": 2.0},
-        "MCL": {"w": 4.0, "l": 2.0}, "MRN": {"fingers": 8, "w": 4.0, "l": 2.0}, "MRC": {"w": 4.0, "l": 1.6},
+        "MCL": {"fingers": 8, "w": 4.0, "l": 2.0}, "MRN": {"fingers": 8, "w": 4.0, "l": 2.0}, "MRC": {"w": 4.0, "l": 1.6},
         "MRP": {"w": 4.0, "l": 4.0}, "MON": {"w": 4.0, "l": 2.0}, "MOP": {"w": 4.0, "l": 2.0}},
     "stack": {"MD": {"fingers": 3, "l": 0.33}, "MPC": {"l": 0.41}, "MPS": {"l": 0.3}, "MOP": {"l": 1.07}},
     "well": {"MD": {"fingers": 3, "l": 0.19}, "MPS": {"l": 1.06}},
     "merge": {"MD": {"fingers": 2, "l": 0.19}},
+    "clamp": {"MCL": {"fingers": 6}},
+    "clamp pair": {"MCL": {"fingers": 2}},
+    "clamp push": {"MPS": {"l": 1.06}, "MPC": {"l": 0.5}, "MRP": {"l": 4.0}, "MOP": {"l": 0.5}, "MCL": {"fingers": 2}},
+    "widths apart": {"MPS": {"w": 0.42}, "MRP": {"w": 4.0}},
+    "bare narrow": bare({"MPS": {"w": 0.42}}),
+    "bare wide": bare({"MPS": {"w": 4.0, "l": 4.0}}),
+    "bare push": bare({"MPS": {"l": 4.0}, "MRP": {"l": 3.5}}),
 }
 
 
@@ -168,13 +216,18 @@ def sweep_module():
 def test_sweep_reads_the_size_table():
     sweep = sweep_module()
     rules = sweep.read_rules()
-    assert ("MRP", "w", "same", "MPS") in rules
+    bare_names = sweep.ALL_DEVICES - {"MPC"}
+    assert ("MPS", "fingers", "is", "1", ("without", "MPC")) in rules
     assert sweep.bounds(rules, "MPS", "l") == (0.3, 4.0)
+    assert sweep.bounds(rules, "MPS", "l", bare_names) == (0.15, 4.0)
+    assert sweep.bounds(rules, "MPS", "fingers", bare_names) == (1.0, 1.0)
     assert sweep.bounds(rules, "MD", "fingers") == (1.0, 8.0)
+    assert sweep.bounds(rules, "MCL", "fingers") == (1.0, 8.0)
 
 
 @pytest.mark.parametrize("table, message", [
     ("set pair_sizes {\n    MPS fingers is 3 {reason}\n    MPS l maximum 4 {reason}\n}\n", "rule line not readable"),
+    ("set pair_sizes {\n    MPS unless MPC fingers is 1 {reason}\n}\n", "rule line not readable"),
     ("set pair_sizes {\n    MPS fingers is 3 {reason}\n", "no closing brace"),
     ("set pair_topology {\n    MPS {d x}\n}\n", "no pair_sizes table"),
 ])
@@ -190,3 +243,16 @@ def test_sweep_refuses_a_garbled_variant():
     sweep = sweep_module()
     with pytest.raises(sweep.SweepError, match="not DEVICE.SIZE=VALUE"):
         sweep.given_variant(json.loads(SIZING.read_text()), "MPS.l=0.5,MXX.w=1")
+
+
+# Dropping MPC puts MPS's drain on out, and a device between two ports cannot be dropped
+def test_sweep_drops_the_cascode():
+    sweep = sweep_module()
+    sizing = sweep.given_variant(json.loads(SIZING.read_text()), "MPC=none,MPS.fingers=1,MPS.l=0.15")
+    devices = sweep.pair_devices(sizing, complete=False)
+    assert "MPC" not in devices
+    assert (devices["MPS"]["d"], devices["MPS"]["fingers"], devices["MPS"]["l"]) == ("out", 1, 0.15)
+    with pytest.raises(sweep.SweepError, match="would join out and VSS"):
+        sweep.given_variant(json.loads(SIZING.read_text()), "MCL=none")
+    with pytest.raises(sweep.SweepError, match="does not name a pair device"):
+        sweep.given_variant(json.loads(SIZING.read_text()), "MXX=none")

@@ -13,6 +13,9 @@ set pair_topology {
     MOP {d iface_out g iface_r s VDD b VDD}
 }
 
+# Nets that change in a stage without the cascode MPC, where MPS drives out itself
+set bare_topology {MPS {d out}}
+
 # Contact sides and gate pads: facing is where a device's drain mcons sit
 set pair_options {
     MPS {facing down pads top}
@@ -27,29 +30,29 @@ set pair_options {
 }
 
 # Sizes the pair cell draws. Each row is a device (* for every device without a row of its
-# own for that size and relation), a size, a relation, a value in um or fingers, and the
-# reason. The sweep script reads this table too, so keep one row to a line.
+# own for that size and relation), an optional condition on another device being drawn,
+# a size, a relation, a value in um or fingers, and the reason. The sweep script reads this
+# table too, so keep one row to a line.
 set pair_sizes {
-    *   w       grid 0.01  {the device generator rounds a size to 0.01 um, so the drawn device would differ from the schematic}
-    *   l       grid 0.01  {the device generator rounds a size to 0.01 um, so the drawn device would differ from the schematic}
-    *   w       min  0.42  {0.42 um is the kit's minimum width}
-    *   w       max  4     {wider devices were not drawn yet}
-    *   l       min  0.15  {0.15 um is the kit's minimum length}
-    *   l       max  2     {longer devices were not drawn yet}
-    *   fingers max  8     {more fingers were not drawn yet}
-    MPS fingers is   3     {its stack node joins MPS columns 0 and 2 to MPC columns 1 and 3, and its source drops use columns 1 and 3}
-    MPS l       min  0.3   {the top gate contacts of neighbouring fingers are closer than the contact spacing below 0.3 um}
-    MPS l       max  4     {longer devices were not drawn yet}
-    MPC fingers is   3     {its stack node joins MPC columns 1 and 3 to MPS columns 0 and 2, and its drains drop to the output bus from columns 0 and 2}
-    MPC l       min  0.3   {the top gate contacts of neighbouring fingers are closer than the contact spacing below 0.3 um}
-    MCL fingers is   1     {MCL is wired on columns 0 and 1 only}
-    MRC fingers is   1     {MRN's drain bus runs at the height of r, so only MRC column 1 can reach r}
-    MRP fingers is   1     {only MRP column 1 is wired to r}
-    MRP w       same MPS   {MRP's top gate pads join MPS's on one vbp strap at the height of MPS's pads}
-    MRP l       min  0.75  {a shorter MRP brings its source drop at column 0 within the metal1 spacing of the vbp via stack}
-    MRP l       max  4     {longer devices were not drawn yet}
-    MON fingers is   1     {MON is wired on columns 0 and 1 only}
-    MOP fingers is   1     {MOP is wired on columns 0 and 1 only}
+    *               w       grid 0.01  {the device generator rounds a size to 0.01 um, so the drawn device would differ from the schematic}
+    *               l       grid 0.01  {the device generator rounds a size to 0.01 um, so the drawn device would differ from the schematic}
+    *               w       min  0.42  {0.42 um is the kit's minimum width}
+    *               w       max  4     {wider devices were not drawn yet}
+    *               l       min  0.15  {0.15 um is the kit's minimum length}
+    *               l       max  2     {longer devices were not drawn yet}
+    *               fingers max  8     {more fingers were not drawn yet}
+    MPS with MPC    fingers is   3     {its stack node joins MPS columns 0 and 2 to MPC columns 1 and 3, and its source drops use columns 1 and 3}
+    MPS with MPC    l       min  0.3   {the top gate contacts of neighbouring fingers are closer than the contact spacing below 0.3 um}
+    MPS without MPC fingers is   1     {its drain drop to the output bus and its source drop use columns 0 and 1 only}
+    MPS             l       max  4     {longer devices were not drawn yet}
+    MPC             fingers is   3     {its stack node joins MPC columns 1 and 3 to MPS columns 0 and 2, and its drains drop to the output bus from columns 0 and 2}
+    MPC             l       min  0.3   {the top gate contacts of neighbouring fingers are closer than the contact spacing below 0.3 um}
+    MRC             fingers is   1     {MRN's drain bus runs at the height of r, so only MRC column 1 can reach r}
+    MRP             fingers is   1     {only MRP column 1 is wired to r}
+    MRP             l       min  0.75  {a shorter MRP brings its source drop at column 0 within the metal1 spacing of the vbp via stack}
+    MRP             l       max  4     {longer devices were not drawn yet}
+    MON             fingers is   1     {MON is wired on columns 0 and 1 only}
+    MOP             fingers is   1     {MOP is wired on columns 0 and 1 only}
 }
 
 # Words for a size in the refusal messages
@@ -67,9 +70,36 @@ proc pair_refuse {text reason} {
     error "pair cell: $text because $reason"
 }
 
+# Rows of the size table as lists of device, condition, size, relation, value and reason
+proc size_rows {} {
+    global pair_sizes
+    set rows {}
+    foreach line [split $pair_sizes "\n"] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] == 5} {
+            lassign $line name size relation value reason
+            set condition {}
+        } elseif {[llength $line] == 7 && [lindex $line 1] in {with without}} {
+            lassign $line name word other size relation value reason
+            set condition [list $word $other]
+        } else {
+            error "pair cell: size table row not readable: [string trim $line]"
+        }
+        lappend rows [list $name $condition $size $relation $value $reason]
+    }
+    return $rows
+}
+
+# Check a row's condition against the devices drawn
+proc row_holds {condition sizes} {
+    if {$condition eq ""} {return 1}
+    lassign $condition word other
+    return [expr {[dict exists $sizes $other] == ($word eq "with")}]
+}
+
 # Refuse every size the pair cell does not draw, before any device is generated
 proc pair_check_sizes {specs} {
-    global pair_topology pair_sizes size_words
+    global pair_topology size_words
     set sizes [dict create]
     foreach spec $specs {
         set device [dict get $spec name]
@@ -89,18 +119,26 @@ proc pair_check_sizes {specs} {
         }
     }
     foreach device [dict keys $pair_topology] {
-        if {![dict exists $sizes $device]} {
+        if {![dict exists $sizes $device] && $device ne "MPC"} {
             error "pair cell: $device is missing from the pair's devices"
         }
+    }
+
+    # Keep the rows whose condition holds
+    set rows {}
+    foreach row [size_rows] {
+        if {[row_holds [lindex $row 1] $sizes]} {lappend rows $row}
     }
 
     # Per-device limits, in grid units for w and l
     dict for {device values} $sizes {
         set own [dict create]
-        foreach {name size relation value reason} $pair_sizes {
+        foreach row $rows {
+            lassign $row name condition size relation
             if {$name eq $device} {dict set own "$size $relation" 1}
         }
-        foreach {name size relation limit reason} $pair_sizes {
+        foreach row $rows {
+            lassign $row name condition size relation limit reason
             if {$name ne $device && ($name ne "*" || [dict exists $own "$size $relation"])} continue
             set value [dict get $values $size]
             lassign [dict get $size_words $size] phrase unit more fewer
@@ -109,13 +147,6 @@ proc pair_check_sizes {specs} {
             if {$relation eq "grid"} {
                 if {abs($value / $limit - round($value / $limit)) > 1e-6} {
                     pair_refuse "$have, the pair draws multiples of $limit um" $reason
-                }
-                continue
-            }
-            if {$relation eq "same"} {
-                set other [dict get $sizes $limit $size]
-                if {[to_internal $value] != [to_internal $other]} {
-                    pair_refuse "$have and $limit [format $phrase $other], the pair draws them equal" $reason
                 }
                 continue
             }
@@ -133,7 +164,7 @@ proc pair_check_sizes {specs} {
                 default {error "pair cell: size table has relation '$relation'"}
             }
             if {$refused} {
-                pair_refuse "$have, the pair draws $draws" $reason
+                pair_refuse [string trimright "$have, the pair draws $draws [join $condition]"] $reason
             }
         }
     }
@@ -145,36 +176,45 @@ proc pair_check_sizes {specs} {
         set pitch($device) [expr {[to_internal [dict get $values l]] + 58}]
     }
     set md_fingers [dict get $sizes MD fingers]
+    set mcl_fingers [dict get $sizes MCL fingers]
+    set mrn_fingers [dict get $sizes MRN fingers]
 
-    # MPC's drain drop at column 2 against the out pin's via stack over MCL's drain
-    set offset [expr {($md_fingers - 1) * $pitch(MD) + 112 - 2 * $pitch(MPC)}]
-    if {$offset < -49 || ($offset > 49 && $offset < 77)} {
-        pair_refuse "MD with [fingers_text $md_fingers] of [dict get $sizes MD l] um and MPC\
-            [dict get $sizes MPC l] um long put MPC's drain drop at column 2 [to_microns $offset] um\
-            left of the out pin, the pair draws offsets of -0.245 to 0.245 um, or of 0.385 um or more" \
-            "the drop must join the out pin's via stack on the output bus or clear it by the metal1 spacing"
-    }
+    # Without MPC, MPS's drain drops onto the output bus at MD column 1, at least 0.56 um left of
+    # the out pin, and MPS's n-well stays inside the cell
+    if {[dict exists $sizes MPC]} {
 
-    # MPS's stack node bar against MPC's column 1
-    if {$pitch(MPC) - $pitch(MPS) > 23} {
-        pair_refuse "MPS is [dict get $sizes MPS l] um long and MPC [dict get $sizes MPC l] um long,\
-            the pair draws MPS at most 0.115 um shorter than MPC" \
-            "the stack node bar from MPS column 0 to MPC column 3 must reach MPC column 1"
-    }
+        # MPC's drain drop at column 2 against the out pin's via stack over MCL's drain
+        set offset [expr {($md_fingers - 1) * $pitch(MD) + 112 - 2 * $pitch(MPC)}]
+        if {$offset < -49 || ($offset > 49 && $offset < 77)} {
+            pair_refuse "MD with [fingers_text $md_fingers] of [dict get $sizes MD l] um and MPC\
+                [dict get $sizes MPC l] um long put MPC's drain drop at column 2 [to_microns $offset] um\
+                left of the out pin, the pair draws offsets of -0.245 to 0.245 um, or of 0.385 um or more" \
+                "the drop must join the out pin's via stack on the output bus or clear it by the metal1 spacing"
+        }
 
-    # MPS's n-well against the left edge of the cell
-    set room [expr {61 + $pitch(MD) + 3 * $pitch(MPC) - 2 * $pitch(MPS)}]
-    if {$room < 0} {
-        pair_refuse "MPS is [dict get $sizes MPS l] um long with MD at [dict get $sizes MD l] um and MPC at\
-            [dict get $sizes MPC l] um, the pair draws MPS up to\
-            [to_microns [expr {((61 + $pitch(MD) + 3 * $pitch(MPC)) / 2 - 58) / 2 * 2}]] um long" \
-            "MPS's n-well would reach past the left edge of the cell"
+        # MPS's stack node bar against MPC's column 1
+        if {$pitch(MPC) - $pitch(MPS) > 23} {
+            pair_refuse "MPS is [dict get $sizes MPS l] um long and MPC [dict get $sizes MPC l] um long,\
+                the pair draws MPS at most 0.115 um shorter than MPC" \
+                "the stack node bar from MPS column 0 to MPC column 3 must reach MPC column 1"
+        }
+
+        # MPS's n-well against the left edge of the cell
+        set room [expr {61 + $pitch(MD) + 3 * $pitch(MPC) - 2 * $pitch(MPS)}]
+        if {$room < 0} {
+            pair_refuse "MPS is [dict get $sizes MPS l] um long with MD at [dict get $sizes MD l] um and MPC at\
+                [dict get $sizes MPC l] um, the pair draws MPS up to\
+                [to_microns [expr {((61 + $pitch(MD) + 3 * $pitch(MPC)) / 2 - 58) / 2 * 2}]] um long" \
+                "MPS's n-well would reach past the left edge of the cell"
+        }
+        set stage_span [expr {3 * $pitch(MPC) + $pitch(MPS)}]
+    } else {
+        set stage_span $pitch(MPS)
     }
 
     # MRP's drain column lines up with MRC's unless MPS pushes MRP further right
-    set mrn_fingers [dict get $sizes MRN fingers]
-    set shift [expr {max(0, 3 * $pitch(MPC) + $pitch(MPS) + $pitch(MRP) + 112 - (($md_fingers - 1) * $pitch(MD) \
-        + $pitch(MCL) + $mrn_fingers * $pitch(MRN) + $pitch(MRC) + 392))}]
+    set shift [expr {max(0, $stage_span + $pitch(MRP) + 112 - (($md_fingers - 1) * $pitch(MD) \
+        + $mcl_fingers * $pitch(MCL) + $mrn_fingers * $pitch(MRN) + $pitch(MRC) + 392))}]
 
     # MOP's source drop against MRP's drain drop to r
     set clear [expr {168 + ($pitch(MON) - $pitch(MOP)) / 2 - $shift}]
@@ -244,15 +284,29 @@ proc pp_tap {x1 x2 yc polarity} {
 
 # Generate the pair devices and check their nets against the fixed topology
 proc pair_devices {name specs} {
-    global pair_topology pair_options
+    global pair_topology pair_options bare_topology
     pair_check_sizes $specs
+    set names {}
+    foreach spec $specs {
+        lappend names [dict get $spec name]
+    }
+
+    # Take the stage's nets without MPC
+    set topology $pair_topology
+    if {"MPC" ni $names} {
+        set topology [dict remove $topology MPC]
+        dict for {device nets} $bare_topology {
+            dict set topology $device [dict merge [dict get $topology $device] $nets]
+        }
+    }
+
     set found [dict create]
     foreach spec $specs {
         set device [dict get $spec name]
-        if {![dict exists $pair_topology $device]} {
+        if {![dict exists $topology $device]} {
             error "pair cell: device $device has no place in the pair"
         }
-        dict for {terminal net} [dict get $pair_topology $device] {
+        dict for {terminal net} [dict get $topology $device] {
             if {[dict get $spec $terminal] ne $net} {
                 error "pair cell: $device $terminal is on [dict get $spec $terminal], the pair needs $net"
             }
@@ -261,8 +315,8 @@ proc pair_devices {name specs} {
         dict set found $device [dict merge [device_cell ${name}_$device $spec] \
             [dict create cell ${name}_$device spec $spec]]
     }
-    if {[dict size $found] != [dict size $pair_topology]} {
-        error "pair cell: expected [dict size $pair_topology] devices, found [dict size $found]"
+    if {[dict size $found] != [dict size $topology]} {
+        error "pair cell: expected [dict size $topology] devices, found [dict size $found]"
     }
     return $found
 }
@@ -332,6 +386,7 @@ proc pair_build {name specs ports} {
     global pair_rule pair_dx pair_dy
     dict with pair_rule {}
     set devs [pair_devices $name $specs]
+    set cascode [dict exists $devs MPC]
     set pair_dx 0
     set pair_dy 0
 
@@ -345,8 +400,8 @@ proc pair_build {name specs ports} {
     dict set devs MCL x [expr {[lindex [dev_diff [dict get $devs MD]] 2] + $diff_space - $mx1}]
 
     # MRN sits right of its gate link, which passes beside MCL
-    set mcl_source [lindex [dev_contact [dict get $devs MCL] 1] 2]
-    set link_x1 [expr {$mcl_source + 16 + $li_space}]
+    set mcl_right [lindex [dev_contact [dict get $devs MCL] end] 2]
+    set link_x1 [expr {$mcl_right + 16 + $li_space}]
     set link_x2 [expr {$link_x1 + 2 * $li_half}]
     lassign [lindex [dict get $devs MRN contacts] 0] cx1
     dict set devs MRN x [expr {$link_x2 + $li_space + 16 - $cx1}]
@@ -364,25 +419,45 @@ proc pair_build {name specs ports} {
     # enclosure) must clear MD's gate pads.
     set md_pad [lindex [dev_pads [dict get $devs MD] top] 0 3]
     set lower [expr {max($well_ndiff + 64, $md_pad + $poly_pad + $poly_space + 32)}]
-    foreach device {MPC MOP} {
+    foreach device [expr {$cascode ? {MPC MOP} : {MOP}}] {
         dict set devs $device y [expr {$lower - [lindex [dict get $devs $device diffusion] 1]}]
     }
-    dict set devs MPC x [expr {[dev_x [dict get $devs MD] 1] - [dev_x [dict merge [dict get $devs MPC] {x 0}] 0]}]
+    if {$cascode} {
+        dict set devs MPC x [expr {[dev_x [dict get $devs MD] 1] - [dev_x [dict merge [dict get $devs MPC] {x 0}] 0]}]
+    }
     dict set devs MOP x [dict get $devs MON x]
 
     # Upper pfet level: MPS over MPC, x contacts lined up, MRP to its right with its drain
     # no further left than MRC's, so that r clears MRN's drain bus. MPS's gate end clears
-    # MPC's gate pads as above, with 0.02 um to spare.
-    set pad_top [lindex [dev_pads [dict get $devs MPC] top] 0 3]
-    set upper [expr {$pad_top + $poly_pad + $poly_space + 36}]
+    # MPC's gate pads as above, with 0.02 um to spare. Without MPC, the upper level starts
+    # where MPC would.
+    if {$cascode} {
+        set pad_top [lindex [dev_pads [dict get $devs MPC] top] 0 3]
+        set upper [expr {$pad_top + $poly_pad + $poly_space + 36}]
+    } else {
+        set upper $lower
+    }
 
     # Lift the upper level over a wide MOP too, its gate end 0.13 um above its diffusion
     # and the poly spacing to the upper gates' ends
     set upper [expr {max($upper, [lindex [dev_diff [dict get $devs MOP]] 3] + 26 + $poly_space + 26)}]
+
+    # Line up the top gate pads of MPS and MRP on one vbp strap. The narrower device is
+    # lifted off the level's bottom.
+    set lowest {}
     foreach device {MPS MRP} {
-        dict set devs $device y [expr {$upper - [lindex [dict get $devs $device diffusion] 1]}]
+        set dev [dict get $devs $device]
+        lappend lowest [expr {$upper - [lindex [dict get $dev diffusion] 1] + [lindex [dict get $dev top] 0 1]}]
     }
-    dict set devs MPS x [expr {[dev_x [dict get $devs MPC] 3] - [dev_x [dict merge [dict get $devs MPS] {x 0}] 2]}]
+    set pad_y [tcl::mathfunc::max {*}$lowest]
+    foreach device {MPS MRP} {
+        dict set devs $device y [expr {$pad_y - [lindex [dict get $devs $device top] 0 1]}]
+    }
+    if {$cascode} {
+        dict set devs MPS x [expr {[dev_x [dict get $devs MPC] 3] - [dev_x [dict merge [dict get $devs MPS] {x 0}] 2]}]
+    } else {
+        dict set devs MPS x [expr {[dev_x [dict get $devs MD] 1] - [dev_x [dict merge [dict get $devs MPS] {x 0}] 0]}]
+    }
     lassign [dict get $devs MRP diffusion] px1
     set mrp_x [expr {[lindex [dev_diff [dict get $devs MPS]] 2] + $diff_space - $px1}]
     set mrn_last [expr {[llength [dict get $devs MRN contacts]] - 1}]
@@ -443,8 +518,8 @@ proc pair_build {name specs ports} {
 
     # Source drops to the rails
     set drops [dict create $vss_y {} $vdd_y {}]
-    foreach {device contacts side rail} [list MD [even_contacts $MD] bottom $vss_y MCL {1} bottom $vss_y \
-        MRN [even_contacts $MRN] bottom $vss_y MON {0} bottom $vss_y MPS {1 3} top $vdd_y \
+    foreach {device contacts side rail} [list MD [even_contacts $MD] bottom $vss_y MCL [odd_contacts $MCL] bottom $vss_y \
+        MRN [even_contacts $MRN] bottom $vss_y MON {0} bottom $vss_y MPS [odd_contacts $MPS] top $vdd_y \
         MRP [even_contacts $MRP] top $vdd_y MOP {0} top $vdd_y] {
         foreach index $contacts {
             lassign [contact_end [set $device] $index $side] x y
@@ -457,7 +532,7 @@ proc pair_build {name specs ports} {
     # are too close for a bus at mcon height.
     set drains {}
     foreach index [odd_contacts $MD] {lappend drains [contact_end $MD $index top]}
-    lappend drains [contact_end $MCL 0 top]
+    foreach index [even_contacts $MCL] {lappend drains [contact_end $MCL $index top]}
     lassign [lindex [dev_pads $MD top] 0] px1 py1 px2 py2
     set bus_y [expr {($py1 + $py2) / 2}]
     pp_m1 [lindex $drains 0 0] $bus_y [lindex $drains end 0] $bus_y
@@ -465,8 +540,11 @@ proc pair_build {name specs ports} {
         lassign $drain x y
         pp_m1 $x $y $x $bus_y
     }
-    foreach index {0 2} {
-        lassign [contact_end $MPC $index bottom] x y
+
+    # Drop the pfet drains onto the bus
+    set pfet_drains [expr {$cascode ? [list MPC 0 MPC 2] : [list MPS 0]}]
+    foreach {device index} $pfet_drains {
+        lassign [contact_end [set $device] $index bottom] x y
         pp_m1 $x $bus_y $x $y
     }
 
@@ -476,9 +554,15 @@ proc pair_build {name specs ports} {
     pp li [expr {$cx1 - 16}] $cy2 [expr {$cx2 + 16}] $gy2
     pp li [expr {$cx1 - 16}] $gy1 [expr {$gx2 + 16}] $gy2
 
-    # Strap MRN's gate to MCL's pad, round its left side
+    # Strap MRN's gate to MCL's pads, round its left side
     lassign [pad_strap $MRN top [expr {$gx1 - 16}] $link_x2] ty1 ty2
     lassign [pad_strap $MRN bottom $link_x1 $link_x2] by1 by2
+
+    # Join MCL's bottom pads, which short fingers have on every other finger, to MRN's link
+    if {[llength [dict get $MCL bottom]]} {
+        lassign [pad_strap $MCL bottom $link_x2 $link_x2] cy1 cy2
+        set by1 [expr {min($by1, $cy1)}]
+    }
     pp li $link_x1 $by1 $link_x2 $ty2
 
     # Strap MD's gate round its left side and take the input pin there
@@ -490,20 +574,22 @@ proc pair_build {name specs ports} {
     pp_mcon $in_x $in_y
     pp_stack $in_x $in_y
 
-    # Output pin on the bus end over MCL
-    set out_x [lindex $drains end 0]
+    # Output pin over MCL's first drain
+    set out_x [lindex [contact_end $MCL 0 top] 0]
     pp_stack $out_x $bus_y
 
     # Join the stack node x between MPC and MPS
-    set x_low [lindex [contact_end $MPC 1 top] 1]
-    set x_high [lindex [contact_end $MPS 0 bottom] 1]
-    set x_mid [expr {($x_low + $x_high) / 2}]
-    foreach point [list [contact_end $MPC 1 top] [contact_end $MPC 3 top] \
-        [contact_end $MPS 0 bottom] [contact_end $MPS 2 bottom]] {
-        lassign $point x y
-        pp_m1 $x $y $x $x_mid
+    if {$cascode} {
+        set x_low [lindex [contact_end $MPC 1 top] 1]
+        set x_high [lindex [contact_end $MPS 0 bottom] 1]
+        set x_mid [expr {($x_low + $x_high) / 2}]
+        foreach point [list [contact_end $MPC 1 top] [contact_end $MPC 3 top] \
+            [contact_end $MPS 0 bottom] [contact_end $MPS 2 bottom]] {
+            lassign $point x y
+            pp_m1 $x $y $x $x_mid
+        }
+        pp_m1 [lindex [contact_end $MPS 0 bottom] 0] $x_mid [lindex [contact_end $MPC 3 top] 0] $x_mid
     }
-    pp_m1 [lindex [contact_end $MPS 0 bottom] 0] $x_mid [lindex [contact_end $MPC 3 top] 0] $x_mid
 
     # Join MRN's drains over its top gate pads, as for the output bus, and drop onto
     # MRC's source past MRN's last source column
@@ -557,17 +643,21 @@ proc pair_build {name specs ports} {
         incr index
     }
     set vbp_pad [lindex [dev_pads $MRP top] end]
-    set vbc_pad [lindex [dev_pads $MPC top] end]
     lassign [pad_strap $MPS top [lindex [dev_pads $MPS top] 0 0] [lindex $vbp_pad 2]] py1 py2
     pad_strap $MRP top [lindex [dev_pads $MPS top] 0 0] [lindex $vbp_pad 2]
     set vbp_at [list [expr {[lindex $vbp_pad 2] - 60}] [expr {($py1 + $py2) / 2}]]
-    set vbc_x [expr {[dev_x $MPC 3] + 80}]
-    lassign [pad_strap $MPC top [lindex [dev_pads $MPC top] 0 0] [expr {$vbc_x + 17}]] cy1 cy2
-    set vbc_at [list $vbc_x [expr {($cy1 + $cy2) / 2}]]
-    foreach {net at contact} [list vbp $vbp_at 1 vbc $vbc_at 1 \
-        VSS [list [dict get $bar_x VSS] $vss_y] 0 VDD [list [dict get $bar_x VDD] $vdd_y] 0 \
+    set taps [list vbp $vbp_at 1]
+
+    # Take vbc from MPC's strap. Without MPC, the vbc bar only passes through.
+    if {$cascode} {
+        set vbc_x [expr {[dev_x $MPC 3] + 80}]
+        lassign [pad_strap $MPC top [lindex [dev_pads $MPC top] 0 0] [expr {$vbc_x + 17}]] cy1 cy2
+        lappend taps vbc [list $vbc_x [expr {($cy1 + $cy2) / 2}]] 1
+    }
+    lappend taps VSS [list [dict get $bar_x VSS] $vss_y] 0 VDD [list [dict get $bar_x VDD] $vdd_y] 0 \
         iface_vcn [list [expr {($vcn_x1 + $vcn_x2) / 2}] $vcn_y] 0 \
-        iface_out [list $ix [expr {($iy + $jy) / 2}]] 0] {
+        iface_out [list $ix [expr {($iy + $jy) / 2}]] 0
+    foreach {net at contact} $taps {
         lassign $at x y
         if {$contact} {pp_mcon $x $y}
         pp_stack $x $y m2

@@ -22,6 +22,7 @@ SIGNOFF = ["signoff", "run", "signoff/ring3_sky130.toml", "--only", "drc,lvs"]
 
 PAIR_CELLS = {"ring3_stage": ("MPS", "MPC", "MD", "MCL"),
               "ring3_iface": ("MRN", "MRC", "MRP", "MON", "MOP")}
+ALL_DEVICES = frozenset(name for names in PAIR_CELLS.values() for name in names)
 SOURCES = ("MPS", "MRP")
 
 # Swept values
@@ -30,7 +31,8 @@ WIDTHS = (0.42, 0.5, 0.63, 0.84, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 LENGTHS = (0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
 SOURCE_LENGTHS = LENGTHS + (3.0, 4.0)
 
-RULE_LINE = re.compile(r"^\s*(\*|M[A-Z]+)\s+(fingers|w|l)\s+(is|min|max|same|grid)\s+(\S+)\s+\{.*\}\s*$")
+RULE_LINE = re.compile(r"^\s*(\*|M[A-Z]+)(?:\s+(with|without)\s+(M[A-Z]+))?\s+(fingers|w|l)\s+(is|min|max|grid)"
+                       r"\s+(\S+)\s+\{.*\}\s*$")
 VERDICT_LINE = re.compile(r"^(PASS|FAIL)\s+(drc|lvs)\b.*$")
 REFUSAL = re.compile(r"(pair cell: .*)$")
 SCRIPT_ERROR = re.compile(r"^Error parsing \"[^\"]*\": (.*)$")
@@ -40,14 +42,14 @@ class SweepError(RuntimeError):
     pass
 
 
-def pair_devices(sizing):
+def pair_devices(sizing, complete=True):
     devices = {}
     for cell, names in PAIR_CELLS.items():
         for device in sizing["cells"][cell]["devices"]:
             if device["name"] in names:
                 devices[device["name"]] = device
-    missing = set(name for names in PAIR_CELLS.values() for name in names) - set(devices)
-    if missing:
+    missing = ALL_DEVICES - set(devices)
+    if missing and complete:
         raise SweepError("sizing file lacks pair devices " + ", ".join(sorted(missing)))
     return devices
 
@@ -66,14 +68,15 @@ def read_rules(path=PAIR_TCL):
         match = RULE_LINE.match(line)
         if not match:
             raise SweepError(f"{path.name}: rule line not readable: {line.strip()}")
-        rules.append(match.groups())
+        device, word, other, size, relation, value = match.groups()
+        rules.append((device, size, relation, value, (word, other) if word else None))
     raise SweepError(f"{path.name}: pair_sizes has no closing brace")
 
 
-def apply_ties(devices, rules):
-    for device, size, relation, other in rules:
-        if relation == "same":
-            devices[device][size] = devices[other][size]
+# Check a rule's condition against the pair devices drawn
+def holds(rule, names):
+    condition = rule[4]
+    return condition is None or (condition[1] in names) == (condition[0] == "with")
 
 
 def describe(devices):
@@ -91,19 +94,18 @@ def single_variants(sizing, rules):
                 if value == device[size]:
                     continue
                 variant = copy.deepcopy(sizing)
-                devices = pair_devices(variant)
-                devices[name][size] = value
-                apply_ties(devices, [rule for rule in rules if rule[0] != name])
+                pair_devices(variant)[name][size] = value
                 variants.append((name, size, value, variant))
     return variants
 
 
 # Random sizings inside the size table, every pair device at once. The joint limits are
 # left to the pair cell, which refuses a sizing that breaks one.
-def bounds(rules, name, size):
+def bounds(rules, name, size, names=ALL_DEVICES):
     found = {}
-    for device, rule_size, relation, value in rules:
-        if relation in ("same", "grid"):
+    for rule in rules:
+        device, rule_size, relation, value = rule[:4]
+        if relation == "grid" or not holds(rule, names):
             continue
         if rule_size == size and (device == name or (device == "*" and (relation, "own") not in found)):
             found[relation] = float(value)
@@ -126,21 +128,46 @@ def sample_variant(sizing, rules, generator):
         for size in ("w", "l"):
             low, high = bounds(rules, name, size)
             device[size] = round(generator.uniform(low, high), 2)
-    apply_ties(devices, rules)
     return variant
 
 
-# Sizings given on the command line as DEVICE.SIZE=VALUE lists
+# Drop a device from its cell and join its source net to its drain net, keeping whichever
+# of the two is a port of the cell
+def drop_device(sizing, name):
+    for cell in PAIR_CELLS:
+        body = sizing["cells"][cell]
+        device = next((item for item in body["devices"] if item["name"] == name), None)
+        if device is None:
+            continue
+        ports = [net for net in (device["d"], device["s"]) if net in body["ports"]]
+        if len(ports) != 1:
+            raise SweepError(f"{name}=none would join {device['d']} and {device['s']}, and only a device with "
+                             f"exactly one of its drain and source on a port of {cell} can be dropped")
+        kept = ports[0]
+        gone = device["s"] if kept == device["d"] else device["d"]
+        body["devices"].remove(device)
+        for item in body["devices"]:
+            for terminal in ("d", "g", "s", "b"):
+                if item[terminal] == gone:
+                    item[terminal] = kept
+        return
+    raise SweepError(f"variant item '{name}=none' does not name a pair device")
+
+
+# Sizings given on the command line as lists of DEVICE.SIZE=VALUE and DEVICE=none
 def given_variant(sizing, text):
     variant = copy.deepcopy(sizing)
-    devices = pair_devices(variant)
     for item in text.split(","):
+        if item.endswith("=none") and "." not in item:
+            drop_device(variant, item[:-len("=none")])
+            continue
         try:
             key, value = item.split("=")
             name, size = key.split(".")
-            devices[name][size] = int(value) if size == "fingers" else float(value)
+            pair_devices(variant, complete=False)[name][size] = int(value) if size == "fingers" else float(value)
         except (KeyError, ValueError) as error:
-            raise SweepError(f"variant item '{item}' is not DEVICE.SIZE=VALUE for a pair device") from error
+            raise SweepError(f"variant item '{item}' is not DEVICE.SIZE=VALUE or DEVICE=none "
+                             f"for a pair device") from error
     return variant
 
 
@@ -195,7 +222,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="CSV table to write")
     parser.add_argument("--sample", type=int, default=0, help="drawn random sizings wanted instead of the sweep")
     parser.add_argument("--seed", type=int, default=19)
-    parser.add_argument("--variant", action="append", default=[], help="DEVICE.SIZE=VALUE,... instead of the sweep")
+    parser.add_argument("--variant", action="append", default=[],
+                        help="DEVICE.SIZE=VALUE,... or DEVICE=none,... instead of the sweep")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--scratch", default=str(ROOT / "build" / "pairsweep"))
     args = parser.parse_args(argv)
@@ -232,7 +260,7 @@ def main(argv=None):
                 result, detail = future.result()
                 print(f"sweep: {start + offset + 1}/{len(variants)} {device} {size} {value}: {result}, {detail}",
                       flush=True)
-                rows.append([device, size, value, describe(pair_devices(variant)), result, detail])
+                rows.append([device, size, value, describe(pair_devices(variant, complete=False)), result, detail])
             if args.sample and sum(row[4] != "refused" for row in rows) >= args.sample:
                 break
 
