@@ -92,7 +92,7 @@ sizing that ``rimos size`` writes (sizing document).
        The stage runs at 11.8 µA at tt, and the supply current is judged at 1.98 V at every corner: at
        most 123.1 µA, at ff, 125 °C (the generated-sizing sign-off run; 121.3 µA in the resized
        sign-off run, 90.1 µA before the resizing and 112.6 µA before the interface change). The
-       sizing's budget at that corner reads 111.25 µA and leaves out the output inverters' own and
+       sizing's budget at that corner reads 112.0 µA and leaves out the output inverters' own and
        crowbar current (sizing document).
      - ``supply_current`` row; ``tests/test_sizing.py`` (refusal just past 150 µA)
    * - R7
@@ -220,7 +220,7 @@ sizing that ``rimos size`` writes (sizing document).
        18.3 µA in the C·VDD·f of the output loads and 1.9 µA in the output inverters' crowbar current
        (supply current split document). The resizing was done on the extracted netlist, so the
        wiring on r is counted as drawn. ``rimos size`` counts every C·VDD·f term of the outputs at
-       the budget corner's own frequency (306.8 MHz predicted), and r's charge within the interface
+       the budget corner's own frequency (312.5 MHz predicted), and r's charge within the interface
        load's current; its estimate of r's wiring is 1.635 fF.
      - ``supply_current`` row; sizing budget (sizing document)
    * - I6

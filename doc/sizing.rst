@@ -75,12 +75,25 @@ The model is trimmed once, by the extracted run of the trim record: its frequenc
 frequency for the same stage current and wiring gives the frequency trim, and its stage current over
 the bias model's current for the same converter gives the current trim. The sizing then solves for the
 stage current that gives the target with the wiring estimate, and for the converter finger width that
-gives that current at VCTRL 0.75 V. The trim holds only for the stage it was run on, so the sizing
+gives that current at VCTRL 0.75 V.
+
+On the committed sizing the untrimmed model reads 166.4 MHz where the trim run gave 197.3 MHz, so the
+frequency trim is 1.20. The model charges each node up to the clamp level before the next stage
+switches, which overstates the delay. Charging only to the switching point (the node voltage at which
+the next discharge device sinks the stage current, 0.699 V at tt) and discharging from the clamp level
+to it reads 216 MHz instead, so the two bracket the simulated frequency. The plan's form is kept, and
+the trim carries the difference. The trim holds only for the stage it was run on, so the sizing
 refuses a clamp ratio or length that differs from the trim run's, until that run is made again.
 
-The start-up frequency comes from the closed-loop poles at the equilibrium, √3 gm / (2 Co), with gm
-the discharge device's and go the clamp's gm and every drain conductance (Ring Oscillator note,
-section 2). It is printed, and it does not set any size.
+The start-up frequency comes from the closed-loop poles at the equilibrium, √3 gm / (2 (Co + 3 Cm)),
+with gm the discharge device's, go the clamp's gm and every drain conductance, and Cm the discharge
+device's gate-drain overlap, which joins each node to the next and loads the oscillating mode three
+times (Ring Oscillator note, section 2, with that coupling added). It is printed, and it does not set
+any size.
+
+The sizing tables give each finger the drain and source diffusion that the schematic netlist gives it
+(0.29 µm times the finger width), so the node capacitance holds the junctions as simulated. Without
+them Co read 25.0 fF at tt instead of 28.3 fF, and the start-up frequency 965 MHz instead of 754 MHz.
 
 Bias model
 ~~~~~~~~~~
@@ -172,19 +185,19 @@ Run on the committed sizing
       0.20 um          58.3 mV          123.5    23.8 at ss_cold   chosen
       0.25 um          47.1 mV          148.8    38.4 at ss_cold
       0.30 um          40.1 mV          153.7    52.9 at ss_cold
-     trim from the resized sign-off run of 2026-12-25 (signoff run signoff/ring3_sky130.toml, tran at tt on the extracted netlist): frequency x1.0437, converter current x1.0135
-     stage current 11.775 uA at tt, converter 3 x 2.03/3.5 um
-     tt: clamp level 0.829 V, equilibrium 0.691 V, gm/go 4.89, Co 24.98 fF
-     tt: start-up 965.3 MHz (poles), settled 191.6 MHz (charge time), 200.0 MHz trimmed
-     current budget at ff_hot, 1.98 V, 306.8 MHz (r's charge is the load's current; crowbar not modelled):
+     trim from the resized sign-off run of 2026-12-25 (signoff run signoff/ring3_sky130.toml, tran at tt on the extracted netlist): frequency x1.2021, converter current x1.0135
+     stage current 11.777 uA at tt, converter 3 x 2.03/3.5 um
+     tt: clamp level 0.829 V, equilibrium 0.691 V, gm/go 4.89, Co 28.25 fF, gate-drain 1.24 fF
+     tt: start-up 754.2 MHz (poles), settled 166.4 MHz (charge time), 200.0 MHz trimmed
+     current budget at ff_hot, 1.98 V, 312.5 MHz (r's charge is the load's current; crowbar not modelled):
        stage sources        53.05 uA
        interface loads      17.68 uA
-       outputs, C VDD f     18.67 uA
+       outputs, C VDD f     19.42 uA
        bias reference       11.79 uA
        bias vcn              5.89 uA
        bias vbc              2.95 uA
        bias start-up         1.22 uA
-       total               111.25 uA (limit 150)
+       total               112.00 uA (limit 150)
 
 Against the hand-sized file that it replaced, the generated sizing differs in one size: the converter
 fingers went from 2.0 to 2.03 µm. The trim run ran at 197.3 MHz, below the 200 MHz target, so the
@@ -234,10 +247,10 @@ signoff/ring3_sky130.toml`` on 2026-12-26 (the generated-sizing sign-off run). E
      - 1760.8 µm²
      -
 
-The frequency lies 0.16 % above the trimmed prediction of 200.0 MHz. The supply current lies 10.6 %
-above the budget's 111.25 µA. Against the supply current split of the hand-sized block at ff_hot and
+The frequency lies 0.16 % above the trimmed prediction of 200.0 MHz. The supply current lies 9.9 %
+above the budget's 112.0 µA. Against the supply current split of the hand-sized block at ff_hot and
 1.98 V (supply current split document, converter at 2.0 µm fingers), the budget's stage sources
-(53.05 against 51.43 µA), interface loads (17.68 against 17.76 µA) and output loads (18.67 against
-18.25 µA) agree within 3.2 %. The budget leaves out the output inverters' own current and crowbar
+(53.05 against 51.43 µA), interface loads (17.68 against 17.76 µA) and output loads (19.42 against
+18.25 µA) agree within 6.4 %. The budget leaves out the output inverters' own current and crowbar
 current (7.2 and 1.9 µA there), and its bias branches read 12 % low (21.85 against 24.78 µA). The
 stretch row duty_cycle is still missed (60.5 to 72.7 %).

@@ -46,11 +46,11 @@ ELEMENTS = {"sky130A": "m", "ihp-sg13g2": "n"}
 QUANTITIES = {
     "sky130A": {
         "id": ("id",), "gm": ("gm",), "gds": ("gds",), "cgg": ("cgg",), "cdd": ("cdd",),
-        "cgg_total": ("cgg", "cgso", "cgdo", "cgbo"), "cdd_total": ("cdd", "cgdo", "capbd"),
+        "cgg_total": ("cgg", "cgso", "cgdo", "cgbo"), "cdd_total": ("cdd", "cgdo", "capbd"), "cgd_overlap": ("cgdo",),
     },
     "ihp-sg13g2": {
         "id": ("ids",), "gm": ("gm",), "gds": ("gds",), "cgg": ("cgg",), "cdd": ("cdd",),
-        "cgg_total": ("cgg", "cgsol", "cgdol"), "cdd_total": ("cdd", "cgdol", "cjd"),
+        "cgg_total": ("cgg", "cgsol", "cgdol"), "cdd_total": ("cdd", "cgdol", "cjd"), "cgd_overlap": ("cgdol",),
     },
 }
 
@@ -59,7 +59,7 @@ GRID = ("l_um", "vgs_v", "vds_v")
 COLUMNS = {
     "id": ("id_ua", 1e6), "gm": ("gm_us", 1e6), "gds": ("gds_us", 1e6),
     "cgg": ("cgg_ff", 1e15), "cdd": ("cdd_ff", 1e15),
-    "cgg_total": ("cgg_total_ff", 1e15), "cdd_total": ("cdd_total_ff", 1e15),
+    "cgg_total": ("cgg_total_ff", 1e15), "cdd_total": ("cdd_total_ff", 1e15), "cgd_overlap": ("cgdo_ff", 1e15),
 }
 VALUES = tuple(column for column, _ in COLUMNS.values())
 
@@ -78,9 +78,10 @@ def sizing_table_name(kit_name, device, w, corner, temperature):
     return f"{kit_name}_{device}_w{w:g}_{corner}_{temperature:g}c.csv"
 
 
-def command(kit_name, device, w, lengths, corner, temperature):
+def command(kit_name, device, w, lengths, corner, temperature, junctions=False):
     return (f"python3 -m rimos.devices --kit {kit_name} --type {device} --w {w:g}"
-            f" --lengths {' '.join(f'{l:g}' for l in lengths)} --corner {corner} --temp {temperature:g}")
+            f" --lengths {' '.join(f'{l:g}' for l in lengths)} --corner {corner} --temp {temperature:g}"
+            + (" --junctions" if junctions else ""))
 
 
 def grid_values(start, stop):
@@ -120,7 +121,7 @@ def columns(kit, probes, values):
 
 
 # Decks
-def circuit(kit, device, w, lengths, corner, temperature, vgs, vds):
+def circuit(kit, device, w, lengths, corner, temperature, vgs, vds, junctions=False):
     # Refer a pfet to a source at VDD, so both sources hold magnitudes
     gate, drain = ("g s", "d s") if device == "nfet" else ("s g", "s d")
     source = 0 if device == "nfet" else kit.vdd
@@ -134,7 +135,7 @@ def circuit(kit, device, w, lengths, corner, temperature, vgs, vds):
         f"Egs gs 0 {gate} 1",
         f"Eds ds 0 {drain} 1",
     ]
-    lines += [kit.instance(f"m{index}", device, "d", "g", "s", "s", w, l) for index, l in enumerate(lengths)]
+    lines += [kit.instance(f"m{index}", device, "d", "g", "s", "s", w, l, junctions) for index, l in enumerate(lengths)]
     return lines
 
 
@@ -149,7 +150,7 @@ def run_deck(kit, folder, name, lines, output):
 
 
 # Sweep
-def sweep(kit_name, device, w, folder, lengths=None, corner="tt", temperature=27):
+def sweep(kit_name, device, w, folder, lengths=None, corner="tt", temperature=27, junctions=False):
     kit = find_kit(kit_name)
     model_values(kit, device)
     lengths = tuple(lengths or LENGTHS[kit.name])
@@ -157,7 +158,7 @@ def sweep(kit_name, device, w, folder, lengths=None, corner="tt", temperature=27
     names = ["v(gs)", "v(ds)"] + [name for found in probes for name in found.values()]
 
     # Sweep Vds inside Vgs, every length at once
-    lines = circuit(kit, device, w, lengths, corner, temperature, VGS_START, VDS_START)
+    lines = circuit(kit, device, w, lengths, corner, temperature, VGS_START, VDS_START, junctions)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     lines += [f"save {name}" for name in names]
     lines += [f"dc Vds {VDS_START:g} {kit.vdd:g} {STEP:g} Vgs {VGS_START:g} {kit.vdd:g} {STEP:g}",
@@ -247,7 +248,7 @@ def sizing_table(kit_name, device, w, corner, temperature):
     path = SIZING / sizing_table_name(kit.name, device, w, corner, temperature)
     if not path.is_file():
         raise TableError(f"no sizing table {path.name}: write it with "
-                         f"{command(kit.name, device, w, entry, corner, temperature)} --out {path.relative_to(SIZING.parents[2])}")
+                         f"{command(kit.name, device, w, entry, corner, temperature, True)} --out {path.relative_to(SIZING.parents[2])}")
     return read(path)
 
 
@@ -290,17 +291,17 @@ def compare(committed, fresh):
 
 
 # Command line
-def build(kit_name, device, w, lengths, corner, temperature, folder, check, out):
+def build(kit_name, device, w, lengths, corner, temperature, junctions, folder, check, out):
     kit = find_kit(kit_name)
     lengths = tuple(lengths or LENGTHS[kit.name])
     path = Path(out) if out else TABLES / table_name(kit.name, device, w, corner, temperature)
     print(f"sweeping {kit.name} {device} W={w:g} um, L {' '.join(f'{l:g}' for l in lengths)} um,"
           f" {corner} {temperature:g} C", flush=True)
     started = time.monotonic()
-    fresh = sweep(kit.name, device, w, folder, lengths, corner, temperature)
+    fresh = sweep(kit.name, device, w, folder, lengths, corner, temperature, junctions)
     print(f"  {len(fresh)} points in {time.monotonic() - started:.1f} s", flush=True)
     if not check:
-        text = command(kit.name, device, w, lengths, corner, temperature)
+        text = command(kit.name, device, w, lengths, corner, temperature, junctions)
         if out:
             shown = path.resolve().relative_to(SIZING.parents[2]) if SIZING.parents[2] in path.resolve().parents else path
             text += f" --out {shown}"
@@ -326,21 +327,22 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--out", help="table file (default: rimos/tables/ and the usual name)")
+    parser.add_argument("--junctions", action="store_true", help="give each finger the drain and source diffusion of the schematic")
     parser.add_argument("--check", action="store_true", help="compare the table with a fresh run")
     parser.add_argument("--all", action="store_true", help="every table the block uses, at tt and 27 C")
     parser.add_argument("--sizing", action="store_true", help="every table the sizing uses, at each corner")
     args = parser.parse_args(argv)
     if args.all or args.sizing:
-        if args.kit or args.device or args.w or args.lengths or args.out or (args.all and args.sizing):
-            parser.error("--all and --sizing take no kit, type, width, lengths or output, and not each other")
-        jobs = [(kit_name, device, w, None, "tt", 27.0, None) for kit_name, device, w in BLOCK_TABLES]
+        if args.kit or args.device or args.w or args.lengths or args.out or args.junctions or (args.all and args.sizing):
+            parser.error("--all and --sizing take no kit, type, width, lengths, junctions or output, and not each other")
+        jobs = [(kit_name, device, w, None, "tt", 27.0, False, None) for kit_name, device, w in BLOCK_TABLES]
         if args.sizing:
-            jobs = [(kit_name, device, w, lengths, corner, float(temperature),
+            jobs = [(kit_name, device, w, lengths, corner, float(temperature), True,
                      str(SIZING / sizing_table_name(kit_name, device, w, corner, temperature)))
                     for kit_name, entries in SIZING_TABLES.items() for device, w, lengths in entries
                     for corner, temperature in SIZING_CORNERS]
     elif args.kit and args.device and args.w:
-        jobs = [(args.kit, args.device, args.w, args.lengths, args.corner, args.temp, args.out)]
+        jobs = [(args.kit, args.device, args.w, args.lengths, args.corner, args.temp, args.junctions, args.out)]
     else:
         parser.error("give --kit, --type and --w, or --all")
 

@@ -19,6 +19,7 @@ class Kit:
     wmin: float             # least drawn width of one finger, um
     sizes: str = "W={w} L={l} nf=1"   # instance parameters of one finger, w and l in um
     osdi: tuple = ()        # compiled device models ngspice must load first, below PDK_ROOT
+    junctions: str = ""     # drain and source diffusion of one finger, as the schematic netlist gives it
 
     def root(self):
         root = os.environ.get("PDK_ROOT")
@@ -50,10 +51,14 @@ class Kit:
         return self.devices[name]
 
     # Instance line of one finger of a kit device
-    def instance(self, name, device, drain, gate, source, body, w, l):
+    def instance(self, name, device, drain, gate, source, body, w, l, junctions=False):
         if w < self.wmin or l < self.lmin:
             raise KitError(f"{self.name}: {device} of {w}/{l} um is below the least size {self.wmin}/{self.lmin} um")
         sizes = self.sizes.format(w=w, l=l)
+        if junctions:
+            if not self.junctions:
+                raise KitError(f"{self.name}: no diffusion sizes are known for its devices")
+            sizes += " " + self.junctions.format(area=w * 0.29, perimeter=2 * (w + 0.29))
         return f"X{name} {drain} {gate} {source} {body} {self.device(device)} {sizes}"
 
     # Lines that load the models of one corner into an ngspice deck
@@ -72,7 +77,8 @@ KITS = {
         sections={corner: corner for corner in ("tt", "ss", "ff", "sf", "fs")},
         devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
                  "nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"},
-        vdd=1.8, lmin=0.15, wmin=0.42),
+        vdd=1.8, lmin=0.15, wmin=0.42,
+        junctions="ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"),
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2",
         library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",

@@ -11,7 +11,7 @@ from . import devices
 from .kits import KitError, kit as find_kit
 
 LOG_COLUMNS = ("id_ua", "gm_us", "gds_us")
-LINEAR_COLUMNS = ("cgg_total_ff", "cdd_total_ff")
+LINEAR_COLUMNS = ("cgg_total_ff", "cdd_total_ff", "cgdo_ff")
 
 
 class ModelError(ValueError):
@@ -59,6 +59,9 @@ class Finger:
 
     def drain_cap(self, vgs, vds):
         return self.value("cdd_total_ff", vgs, vds) * 1e-15
+
+    def overlap_cap(self, vgs, vds):
+        return self.value("cgdo_ff", vgs, vds) * 1e-15
 
     # |Vgs| at which the finger carries a current, at a fixed |Vds| or as a diode
     def vgs_at(self, current, vds=None):

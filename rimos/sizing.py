@@ -129,16 +129,19 @@ class Stage:
         cascode = self.cascode_count * self.cascode.drain_cap(cascode_vgs, max(self.vdd - 0.3 - v, 0.1))
         return drain + clamp + next_gate + interface + cascode + self.wiring
 
-    # Small-signal stage at the symmetric equilibrium
+    # Small-signal stage at the symmetric equilibrium, with the discharge device's gate-drain
+    # overlap from each node to the next
     def small_signal(self):
         v, k, nfet = self.equilibrium, self.ratio, self.nfet
         gm = k * nfet.gm(v, v)
         go = nfet.gm(v, v) + nfet.gds(v, v) + k * nfet.gds(v, v)
-        return gm, go, self.node_cap(v, v, v)
+        return gm, go, self.node_cap(v, v, v), k * nfet.overlap_cap(v, v)
 
     def startup_mhz(self):
-        gm, go, co = self.small_signal()
-        return poles.startup_frequency(STAGES, gm, go, co) / (2 * math.pi) / 1e6
+        return poles.startup_frequency(STAGES, *self.small_signal()) / (2 * math.pi) / 1e6
+
+    def growth_per_us(self):
+        return poles.growth_rate(STAGES, *self.small_signal()) / 1e6
 
     # Charge to the clamp level, then discharge by the next stage's device with its gate at the clamp level
     def charge_times(self, points=41):
@@ -355,11 +358,11 @@ def size(kit_name="sky130A", target_mhz=None, clamp_ratio=6, wiring=None):
     current = brentq(miss, low, high, xtol=1e-10)
     width = snap(converter_width(rules, current / current_trim, table["tt"]))
     stage = Stage(rules, table["tt"], current, ratio, chosen, loop_f, rules.vdd)
-    gm, go, co = stage.small_signal()
+    gm, go, co, cm = stage.small_signal()
     lines += [f"  trim from {trim['run']}: frequency x{frequency_trim:.4f}, converter current x{current_trim:.4f}",
               f"  stage current {current * 1e6:.3f} uA at tt, converter {rules.bias['MNV'][2]} x {width:g}/{rules.bias['MNV'][1]:g} um",
               f"  tt: clamp level {stage.clamp_level:.3f} V, equilibrium {stage.equilibrium:.3f} V, gm/go {gm / go:.2f},"
-              f" Co {co * 1e15:.2f} fF",
+              f" Co {co * 1e15:.2f} fF, gate-drain {cm * 1e15:.2f} fF",
               f"  tt: start-up {stage.startup_mhz():.1f} MHz (poles), settled {stage.settled_mhz():.1f} MHz"
               f" (charge time), {frequency_trim * stage.settled_mhz():.1f} MHz trimmed"]
 
@@ -388,6 +391,7 @@ def size(kit_name="sky130A", target_mhz=None, clamp_ratio=6, wiring=None):
         "stage_current_ua": round(current * 1e6, 3),
         "clamp_level_v": round(stage.clamp_level, 4),
         "startup_mhz": round(stage.startup_mhz(), 2),
+        "growth_per_us": round(stage.growth_per_us(), 1),
         "settled_mhz": round(stage.settled_mhz(), 2),
         "settled_trimmed_mhz": round(frequency_trim * stage.settled_mhz(), 2),
         "budget_ua": round(total * 1e6, 2),

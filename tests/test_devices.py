@@ -201,7 +201,7 @@ SIZING_ENTRIES = [(kit_name, device, w, lengths, corner, temperature)
 def test_sizing_table_covers_its_lengths(kit_name, device, w, lengths, corner, temperature):
     table = devices.sizing_table(kit_name, device, w, corner, temperature)
     assert sorted(set(table["l_um"])) == pytest.approx(lengths)
-    assert f"--corner {corner} --temp {temperature:g}" in table.attrs["command"]
+    assert f"--corner {corner} --temp {temperature:g} --junctions" in table.attrs["command"]
     assert (table["id_ua"] > 0).all()
 
 
@@ -213,3 +213,12 @@ def test_sizing_table_of_another_width_is_refused():
 def test_sizing_table_of_an_unknown_kit_is_refused():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         devices.sizing_table("nokit", "nfet", 0.84, "tt", 27)
+
+
+def test_sizing_table_holds_the_drain_junction():
+    # 0.84 um finger at 0.2 um, Vgs 0.7 V, Vds 0.7 V: the schematic's drain diffusion adds about
+    # 0.3 fF to the bare finger's 0.13 fF junction (ngspice operating point, capbd 0.427 and 0.130 fF)
+    bare = devices.lookup(devices.table("sky130A", "nfet", 0.84), 0.7, 0.7, 0.15)
+    sized = devices.lookup(devices.sizing_table("sky130A", "nfet", 0.84, "tt", 27), 0.7, 0.7, 0.15)
+    assert sized["cdd_total_ff"] - bare["cdd_total_ff"] > 0.2
+    assert sized["cgdo_ff"] == pytest.approx(bare["cgdo_ff"], rel=1e-3)

@@ -51,3 +51,13 @@ def test_missing_library_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kits.KitError, match="model library not found"):
         kits.kit("sky130A").library_path()
+
+
+def test_finger_with_the_schematic_diffusion():
+    line = kits.kit("sky130A").instance("m1", "nfet", "d", "g", "s", "b", 0.84, 0.2, junctions=True)
+    assert line.endswith("ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+
+
+def test_kit_without_diffusion_sizes_refuses_them():
+    with pytest.raises(kits.KitError, match="no diffusion sizes"):
+        kits.kit("ihp-sg13g2").instance("m1", "nfet", "d", "g", "s", "b", 1.0, 0.13, junctions=True)

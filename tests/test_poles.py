@@ -56,3 +56,19 @@ def test_three_stage_boundary(ratio, expected):
 def test_bad_input_refused(n, gm, go, co):
     with pytest.raises(poles.PoleError):
         poles.ring_poles(n, gm, go, co)
+
+
+def test_coupling_capacitance_loads_the_oscillating_mode_three_times():
+    # Three stages, node phases 120 degrees apart: cm (2 - 2 cos 120) = 3 cm
+    cm = 0.2 * CO
+    assert poles.startup_frequency(3, GM, GO, CO, cm) == pytest.approx(math.sqrt(3) * GM / (2 * (CO + 3 * cm)), rel=1e-12)
+    assert poles.growth_rate(3, GM, GO, CO, cm) == pytest.approx((GM - 2 * GO) / (2 * (CO + 3 * cm)), rel=1e-12)
+
+    # The in-phase mode does not see it
+    real = [pole for pole in poles.ring_poles(3, GM, GO, CO, cm) if abs(pole.imag) < 1]
+    assert real[0] == pytest.approx(-(GO + GM) / CO, rel=1e-12)
+
+
+def test_negative_coupling_capacitance_fails():
+    with pytest.raises(poles.PoleError, match="coupling capacitance"):
+        poles.ring_poles(3, GM, GO, CO, -1e-15)
