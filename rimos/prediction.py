@@ -717,7 +717,7 @@ def print_startup(block, own):
     print(f"\nstart-up at {TYPICAL}: {startup.lobes} lobes over {startup.periods:.1f} periods below "
           f"{SMALL_SWING * block.predicted['clamp_level_v'] * 1e3:.3g} mV, periods within {startup.spread * 100:.2f} %")
     print("  loop node at the equilibrium, sizing against AC runs with every loop node held there")
-    print(f"  {'':34s} {'sizing':>9s} {'simulated':>10s}")
+    print(f"  {'':38s} {'sizing':>9s} {'simulated':>10s}")
     for label, model, simulated in (
             ("equilibrium, V", block.stage.equilibrium, own.level),
             ("gm at 1 MHz, uS", gm * 1e6, small.conductance("forward", "low") * 1e6),
@@ -730,7 +730,7 @@ def print_startup(block, own):
              megahertz(math.sqrt(3) * small.conductance("forward", "low") / (2 * mode))),
             ("pole, imaginary part, MHz", megahertz(predicted.imag), megahertz(found.imag)),
             ("pole, real part, 1/us", predicted.real * 1e-6, found.real * 1e-6)):
-        print(f"  {label:34s} {model:9.4g} {simulated:10.4g}")
+        print(f"  {label:38s} {model:9.4g} {simulated:10.4g}")
     print(f"  coupling of n1 to the next loop node {-small.capacitance('forward') * 1e15:.3g} fF, to the previous "
           f"{-small.capacitance('back') * 1e15:.3g} fF")
 
