@@ -189,3 +189,231 @@ Run on the committed sizing
 Against the hand-sized file that it replaced, the generated sizing differs in one size: the converter
 fingers went from 2.0 to 2.03 µm. The trim run ran at 197.3 MHz, below the 200 MHz target, so the
 sizing raises the stage current by 1.4 %, from the trim run's 11.616 µA to 11.775 µA.
+
+Predicted against simulated
+---------------------------
+
+``python3 -m rimos.prediction signoff/ring3_sky130.toml`` compares the figures that ``rimos size``
+wrote into the sizing file (its ``predicted`` entry) with simulations of the block. Run ``make views``
+first, because the command simulates ``build/ring3_sky130/ring3_sky130.spice`` and refuses a netlist
+that differs from the sizing file. The command takes about 40 s on two cores. ``--csv FILE`` writes the
+table as well, and ``--sizing FILE`` compares another sizing file with the same netlist.
+
+Every simulation must run and be read. When one fails, hangs or leaves an output that cannot be read,
+the command prints the reason and exits with code 2, and no table is printed or written.
+
+Runs
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Run
+     - Simulates
+     - Read
+   * - kick deck
+     - the schematic netlist at tt, with the sizing's wiring estimate as a lumped capacitor on each loop
+       node and on each r, and 10 fF on each output. The transient starts from the operating point,
+       the symmetric equilibrium, and one predicted start-up period later a charge of 0.02 aC is drawn
+       from n1.
+     - period and growth rate of n1 about its equilibrium
+   * - settled deck
+     - the same lumped ring, started with n1 at 0 V, 300 ns in 20 ps steps
+     - frequency at n1's own mid-level over the whole periods from 100 ns, as the tran bench reads it,
+       and n1's peak
+   * - small-signal decks
+     - the same lumped ring with all three loop nodes held at the equilibrium, AC at 1 MHz and at the
+       simulated start-up frequency, once as drawn and once with every drain and source area set to
+       zero
+     - current drawn from each loop node per volt on n1
+   * - ``signoff sim signoff/ring3_sky130.toml tran --corner tt --schematic``
+     - the tran bench on the bare schematic
+     - ``freq_typ``
+   * - ``signoff sim signoff/ring3_sky130.toml tran --corner tt``
+     - the tran bench on the extracted netlist
+     - ``freq_typ``
+   * - ``signoff sim signoff/ring3_sky130.toml tran --corner ff_hot --at vdd=1.98``
+     - the tran bench on the extracted netlist
+     - ``supply_current`` (the bench's ``idd_ua``)
+
+The start-up figures are read from the crossings of n1 minus its equilibrium voltage, from half a
+predicted period after the kick until the swing first passes 2 % of the clamp level (16.6 mV). The
+stage nfets sit near weak inversion at the equilibrium, so lobes of 20 to 50 mV are already 3 to 4 %
+longer than the small ones, and a limit of 10 % of the clamp level would time part of the large-signal
+swing. The kick starts the oscillation at a few µV, which leaves about four whole periods below the
+limit. The reader needs at least two whole periods, takes each whole period from every second
+crossing, and refuses periods more than 5 % from their mean. The growth rate is the slope of a line
+fitted to the logarithms of the lobe heights, and every rate from one lobe to the next must lie within
+10 % of it (or of 1 % of the angular frequency, if that is larger). The deck is refused when the three
+loop nodes do not sit within 1 mV of each other or when n1 moves by more than 1 µV before the kick.
+
+Results
+~~~~~~~
+
+``python3 -m rimos.prediction signoff/ring3_sky130.toml`` made every figure below on 2026-12-26. It ran on
+the sizing file that ``rimos size --kit sky130A`` generated in commit 1ec268e (converter fingers of
+2.03 µm, stage current 11.775 µA, wiring estimate of 6.135 fF on each loop node and 1.635 fF on each r).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 12 10 34
+
+   * - Figure
+     - Predicted
+     - Simulated
+     - Difference
+     - Run, 2026-12-26
+   * - start-up frequency at tt
+     - 965.3 MHz
+     - 774.1 MHz
+     - -19.8 %
+     - kick deck
+   * - growth rate at tt
+     - 2068 /µs
+     - 1639 /µs
+     - -20.8 %
+     - kick deck
+   * - settled frequency at tt, untrimmed
+     - 191.6 MHz
+     - 190.2 MHz
+     - -0.7 %
+     - settled deck
+   * - settled frequency at tt, untrimmed
+     - 191.6 MHz
+     - 245.9 MHz
+     - +28.3 %
+     - ``signoff sim ... tran --corner tt --schematic``
+   * - settled frequency at tt, untrimmed
+     - 191.6 MHz
+     - 200.3 MHz
+     - +4.5 %
+     - ``signoff sim ... tran --corner tt``
+   * - settled frequency at tt, trimmed
+     - 200.0 MHz
+     - 190.2 MHz
+     - -4.9 %
+     - settled deck
+   * - settled frequency at tt, trimmed
+     - 200.0 MHz
+     - 245.9 MHz
+     - +22.9 %
+     - ``signoff sim ... tran --corner tt --schematic``
+   * - settled frequency at tt, trimmed
+     - 200.0 MHz
+     - 200.3 MHz
+     - +0.2 %
+     - ``signoff sim ... tran --corner tt``
+   * - supply current at ff, 125 °C, 1.98 V
+     - 111.25 µA
+     - 123.08 µA
+     - +10.6 %
+     - ``signoff sim ... tran --corner ff_hot --at vdd=1.98``
+   * - clamp level at tt (peak of n1)
+     - 0.8288 V
+     - 0.8283 V
+     - -0.1 %
+     - settled deck
+
+The settled frequency of the charge-time model lies within 0.7 % of the lumped schematic, which carries
+the same wiring estimate, and after the trim within 0.2 % of the extracted netlist. The bare schematic
+has no wiring, so it runs 28 % faster than the untrimmed prediction. It is listed to show what the
+wiring costs, not to judge the model.
+
+Start-up frequency
+~~~~~~~~~~~~~~~~~~
+
+The poles predict a start-up frequency 19.8 % above the simulated one, and the pole formula's period is
+24.7 % shorter than the kick deck's (1.036 against 1.292 ns). The kick-deck test in
+``tests/test_prediction.py`` holds the period within 20 % of the poles, so it fails on this sizing. Its
+tolerance is left at 20 %, and the cause is below.
+
+The command prints the stage at the equilibrium, from the sizing's models and from the small-signal
+decks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - At the equilibrium
+     - Sizing
+     - Simulated
+   * - loop-node voltage
+     - 0.6913 V
+     - 0.6907 V
+   * - gm, at 1 MHz
+     - 175.0 µS
+     - 175.0 µS
+   * - go, at 1 MHz
+     - 35.81 µS
+     - 35.88 µS
+   * - go, at 774 MHz
+     - 35.81 µS
+     - 44.69 µS
+   * - Co of n1 with its neighbours held
+     - 24.98 fF
+     - 29.44 fF
+   * - the same with no drain or source areas
+     - 24.98 fF
+     - 26.55 fF
+   * - Co of the three-phase mode
+     - 24.98 fF
+     - 31.29 fF
+   * - √3 gm / (2 Co)
+     - 965.3 MHz
+     - 771.0 MHz
+
+The equilibrium and both conductances agree at low frequency, so the difference lies in the node
+capacitance, which is 25 % larger than the sizing's Co:
+
+- The drain junctions add 2.9 fF. The schematic's devices carry xschem's drain and source areas and
+  perimeters, while the device tables are swept on fingers without them (device tables document). An
+  operating-point run of the same lumped ring that printed each device's capacitances, made on
+  2026-12-26 outside the command, puts MD's drain at 3.8 fF against the sizing's 2.0 fF and the cascode
+  MPC's drain at 2.1 fF against 1.0 fF.
+- The coupling between loop nodes adds 1.85 fF. MD's gate-drain capacitance joins each loop node to the
+  next (2.54 fF from n1 to n2, and 1.16 fF from n3 to n1 in the held run). In the growing mode the
+  nodes move 120° apart, so a coupling capacitor carries 1.5 times the current of a grounded one. The
+  pole formula has one capacitor to ground per node and leaves this out.
+- The remaining 1.6 fF was not split. Part of it is MRN, whose drain sits at 36 mV at the equilibrium.
+  Its gate capacitance is therefore that of the linear region, 0.65 fF more in the same operating point
+  than the sizing takes in saturation.
+
+With the simulated gm and the mode's 31.29 fF, √3 gm / (2 Co) gives 771.0 MHz against the kick deck's
+774.1 MHz, and (gm − 2 go) / (2 Co) with the 1 MHz conductances gives 1650 /µs against 1639 /µs. The
+pole formula therefore holds once Co counts the junctions and the coupling, and the fix belongs in the
+sizing's Co. Why the settled model lies within 0.7 % of the lumped schematic with the same smaller
+capacitances was not examined.
+
+Supply current
+~~~~~~~~~~~~~~
+
+The budget reads 10.6 % low. ``signoff sim signoff/ring3_sky130.toml split --corner ff_hot --at vdd=1.98``
+split the extracted block's current on 2026-12-26 (supply current split document):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - Budget, µA
+     - Split, µA
+   * - stage sources
+     - 53.05
+     - 52.25
+   * - interface loads
+     - 17.68
+     - 18.04
+   * - output inverters
+     - 18.67
+     - 27.66 (18.50 loads, 1.86 crowbar, 7.30 own)
+   * - bias
+     - 21.85
+     - 25.14
+   * - block
+     - 111.25
+     - 123.08
+
+The output inverters' own charge and crowbar (9.0 µA) and the bias branches (3.3 µA) make up the
+difference. The budget counts the 10 fF loads and the inverters' drains at the corner's frequency
+only, and the bias branches at the model's currents.
