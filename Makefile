@@ -15,9 +15,9 @@ SCHEMATICS := $(DESIGN)/xschem/ring3_stage.sch $(DESIGN)/xschem/ring3_iface.sch 
 	$(DESIGN)/xschem/ring3_bias.sch $(DESIGN)/xschem/$(BLOCK).sch
 LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
-.PHONY: all size views schematic netlist layout lef check-layout saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
+.PHONY: all size predict views schematic netlist layout lef check-layout saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
 
-all: size views check-layout saturation summary
+all: size views check-layout saturation summary predict
 
 # Sizing from the models, which must equal the committed sizing file
 SIZING_INPUTS := rimos/sizing.py rimos/models.py rimos/wire.py $(DESIGN)/trim.json $(DESIGN)/layout/pair_wiring.csv \
@@ -80,6 +80,10 @@ tripwindow: $(BUILD)/$(BLOCK).spice
 # layout itself. A missed row is printed, and only a run that cannot be read fails.
 summary: views
 	$(PYTHON) -m rimos.summary $(CONFIG)
+
+# The sizing's predictions against the kick, settled and tran runs of the block
+predict: views
+	$(PYTHON) -m rimos.prediction $(CONFIG) --csv build/prediction.csv
 
 # Own start-up and tuning checks (slow; not part of CI)
 own: $(BUILD)/$(BLOCK).spice

@@ -247,13 +247,9 @@ signoff/ring3_sky130.toml`` on 2026-12-26 (the generated-sizing sign-off run). E
      - 1760.8 µm²
      -
 
-The frequency lies 0.16 % above the trimmed prediction of 200.0 MHz. The supply current lies 9.9 %
-above the budget's 112.0 µA. Against the supply current split of the hand-sized block at ff_hot and
-1.98 V (supply current split document, converter at 2.0 µm fingers), the budget's stage sources
-(53.05 against 51.43 µA), interface loads (17.68 against 17.76 µA) and output loads (19.42 against
-18.25 µA) agree within 6.4 %. The budget leaves out the output inverters' own current and crowbar
-current (7.2 and 1.9 µA there), and its bias branches read 12 % low (21.85 against 24.78 µA). The
-stretch row duty_cycle is still missed (60.5 to 72.7 %).
+The frequency lies 0.16 % above the trimmed prediction of 200.0 MHz, and the supply current 9.9 % above
+the budget (section Supply current below). The stretch row duty_cycle is still missed (60.5 to
+72.7 %).
 
 Predicted against simulated
 ---------------------------
@@ -316,9 +312,10 @@ loop nodes do not sit within 1 mV of each other or when n1 moves by more than 1 
 Results
 ~~~~~~~
 
-``python3 -m rimos.prediction signoff/ring3_sky130.toml`` made every figure below on 2026-12-26. It ran on
-the sizing file that ``rimos size --kit sky130A`` generated in commit 1ec268e (converter fingers of
-2.03 µm, stage current 11.775 µA, wiring estimate of 6.135 fF on each loop node and 1.635 fF on each r).
+``python3 -m rimos.prediction signoff/ring3_sky130.toml`` made every figure below on 2026-12-26, on the
+committed sizing file (converter fingers of 2.03 µm, stage current 11.777 µA, wiring estimate of
+6.135 fF on each loop node and 1.635 fF on each r). The difference is the simulated figure against the
+predicted one.
 
 .. list-table::
    :header-rows: 1
@@ -330,29 +327,29 @@ the sizing file that ``rimos size --kit sky130A`` generated in commit 1ec268e (c
      - Difference
      - Run, 2026-12-26
    * - start-up frequency at tt
-     - 965.3 MHz
+     - 754.2 MHz
      - 774.1 MHz
-     - -19.8 %
+     - +2.6 %
      - kick deck
    * - growth rate at tt
-     - 2068 /µs
+     - 1616 /µs
      - 1639 /µs
-     - -20.8 %
+     - +1.4 %
      - kick deck
    * - settled frequency at tt, untrimmed
-     - 191.6 MHz
+     - 166.4 MHz
      - 190.2 MHz
-     - -0.7 %
+     - +14.3 %
      - settled deck
    * - settled frequency at tt, untrimmed
-     - 191.6 MHz
+     - 166.4 MHz
      - 245.9 MHz
-     - +28.3 %
+     - +47.8 %
      - ``signoff sim ... tran --corner tt --schematic``
    * - settled frequency at tt, untrimmed
-     - 191.6 MHz
+     - 166.4 MHz
      - 200.3 MHz
-     - +4.5 %
+     - +20.4 %
      - ``signoff sim ... tran --corner tt``
    * - settled frequency at tt, trimmed
      - 200.0 MHz
@@ -370,9 +367,9 @@ the sizing file that ``rimos size --kit sky130A`` generated in commit 1ec268e (c
      - +0.2 %
      - ``signoff sim ... tran --corner tt``
    * - supply current at ff, 125 °C, 1.98 V
-     - 111.25 µA
-     - 123.08 µA
-     - +10.6 %
+     - 112.0 µA
+     - 123.1 µA
+     - +9.9 %
      - ``signoff sim ... tran --corner ff_hot --at vdd=1.98``
    * - clamp level at tt (peak of n1)
      - 0.8288 V
@@ -380,18 +377,13 @@ the sizing file that ``rimos size --kit sky130A`` generated in commit 1ec268e (c
      - -0.1 %
      - settled deck
 
-The settled frequency of the charge-time model lies within 0.7 % of the lumped schematic, which carries
-the same wiring estimate, and after the trim within 0.2 % of the extracted netlist. The bare schematic
-has no wiring, so it runs 28 % faster than the untrimmed prediction. It is listed to show what the
-wiring costs, not to judge the model.
+The trimmed settled frequency lies within 0.2 % of the extracted netlist, whose run set the trim. The
+untrimmed charge-time model reads 14.3 % below the lumped schematic, which carries the same wiring
+estimate (section Stage current). The bare schematic has no wiring, so it runs far faster than either
+prediction. It is listed to show what the wiring costs, not to judge the model.
 
 Start-up frequency
 ~~~~~~~~~~~~~~~~~~
-
-The poles predict a start-up frequency 19.8 % above the simulated one, and the pole formula's period is
-24.7 % shorter than the kick deck's (1.036 against 1.292 ns). The kick-deck test in
-``tests/test_prediction.py`` holds the period within 20 % of the poles, so it fails on this sizing. Its
-tolerance is left at 20 %, and the cause is below.
 
 The command prints the stage at the equilibrium, from the sizing's models and from the small-signal
 decks:
@@ -416,45 +408,32 @@ decks:
      - 35.81 µS
      - 44.69 µS
    * - Co of n1 with its neighbours held
-     - 24.98 fF
+     - 28.25 fF
      - 29.44 fF
-   * - the same with no drain or source areas
-     - 24.98 fF
-     - 26.55 fF
-   * - Co of the three-phase mode
-     - 24.98 fF
+   * - Co of the three-phase mode (Co + 3 Cm in the sizing)
+     - 31.98 fF
      - 31.29 fF
    * - √3 gm / (2 Co)
-     - 965.3 MHz
+     - 754.2 MHz
      - 771.0 MHz
 
-The equilibrium and both conductances agree at low frequency, so the difference lies in the node
-capacitance, which is 25 % larger than the sizing's Co:
-
-- The drain junctions add 2.9 fF. The schematic's devices carry xschem's drain and source areas and
-  perimeters, while the device tables are swept on fingers without them (device tables document). An
-  operating-point run of the same lumped ring that printed each device's capacitances, made on
-  2026-12-26 outside the command, puts MD's drain at 3.8 fF against the sizing's 2.0 fF and the cascode
-  MPC's drain at 2.1 fF against 1.0 fF.
-- The coupling between loop nodes adds 1.85 fF. MD's gate-drain capacitance joins each loop node to the
-  next (2.54 fF from n1 to n2, and 1.16 fF from n3 to n1 in the held run). In the growing mode the
-  nodes move 120° apart, so a coupling capacitor carries 1.5 times the current of a grounded one. The
-  pole formula has one capacitor to ground per node and leaves this out.
-- The remaining 1.6 fF was not split. Part of it is MRN, whose drain sits at 36 mV at the equilibrium.
-  Its gate capacitance is therefore that of the linear region, 0.65 fF more in the same operating point
-  than the sizing takes in saturation.
-
-With the simulated gm and the mode's 31.29 fF, √3 gm / (2 Co) gives 771.0 MHz against the kick deck's
-774.1 MHz, and (gm − 2 go) / (2 Co) with the 1 MHz conductances gives 1650 /µs against 1639 /µs. The
-pole formula therefore holds once Co counts the junctions and the coupling, and the fix belongs in the
-sizing's Co. Why the settled model lies within 0.7 % of the lumped schematic with the same smaller
-capacitances was not examined.
+A first version of the sizing swept its tables on fingers without drain and source diffusion and left
+out the coupling between loop nodes. It put Co at 24.98 fF and the start-up frequency at 965.3 MHz,
+19.8 % above the kick deck's 774.1 MHz, and the kick-deck test failed. The small-signal decks located
+the difference. The drain junctions added 2.9 fF (26.55 fF with every drain and source area set to
+zero, 29.44 fF as drawn), and MD's gate-drain capacitance joins each loop node to the next (2.54 fF
+from n1 to n2 in the held run), which a mode with 120° between nodes loads three times. The sizing
+tables now carry the schematic's diffusion, the pole formula takes the overlap Cm as a coupling, and
+the prediction lies within 2.6 %. The remaining 0.7 fF of the held node is not split. Part of it is
+MRN, whose drain sits at 36 mV at the equilibrium, so its gate capacitance is that of the linear
+region.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-The budget reads 10.6 % low. ``signoff sim signoff/ring3_sky130.toml split --corner ff_hot --at vdd=1.98``
-split the extracted block's current on 2026-12-26 (supply current split document):
+The budget reads 9.9 % low. ``signoff sim signoff/ring3_sky130.toml split --corner ff_hot --at vdd=1.98``
+split the extracted block's current on 2026-12-26, on the block with the converter at 2.03 µm (supply
+current split document):
 
 .. list-table::
    :header-rows: 1
@@ -470,15 +449,15 @@ split the extracted block's current on 2026-12-26 (supply current split document
      - 17.68
      - 18.04
    * - output inverters
-     - 18.67
+     - 19.42
      - 27.66 (18.50 loads, 1.86 crowbar, 7.30 own)
    * - bias
      - 21.85
      - 25.14
    * - block
-     - 111.25
+     - 112.00
      - 123.08
 
-The output inverters' own charge and crowbar (9.0 µA) and the bias branches (3.3 µA) make up the
-difference. The budget counts the 10 fF loads and the inverters' drains at the corner's frequency
-only, and the bias branches at the model's currents.
+The output inverters' own charge and crowbar (9.2 µA) and the bias branches (3.3 µA) make up the
+difference. The budget counts the 10 fF loads and the inverters' drains at the corner's frequency,
+and the bias branches at the model's currents.

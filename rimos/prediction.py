@@ -187,8 +187,7 @@ def read_block(config, sizing_path=None):
 
 
 def pole(block):
-    gm, go, co = block.stage.small_signal()
-    return complex(poles.dominant_pole(sizer.STAGES, gm, go, co))
+    return complex(poles.dominant_pole(sizer.STAGES, *block.stage.small_signal()))
 
 
 # Readers
@@ -710,7 +709,7 @@ def megahertz(omega):
 
 
 def print_startup(block, own):
-    gm, go, co = block.stage.small_signal()
+    gm, go, co, cm = block.stage.small_signal()
     small, startup = own.small, own.startup
     predicted, found = pole(block), small.pole()
     mode = small.mode_capacitance().real
@@ -725,8 +724,8 @@ def print_startup(block, own):
             (f"go at {small.frequency / 1e6:.0f} MHz, uS", go * 1e6, small.conductance("self") * 1e6),
             ("Co of the node alone, fF", co * 1e15, small.capacitance("self") * 1e15),
             ("Co of the node without junctions, fF", co * 1e15, own.bare.capacitance("self") * 1e15),
-            ("Co of the three-phase mode, fF", co * 1e15, mode * 1e15),
-            ("sqrt(3) gm / (2 Co), MHz", megahertz(math.sqrt(3) * gm / (2 * co)),
+            ("Co of the three-phase mode, fF", (co + 3 * cm) * 1e15, mode * 1e15),
+            ("sqrt(3) gm / (2 Co), MHz", megahertz(math.sqrt(3) * gm / (2 * (co + 3 * cm))),
              megahertz(math.sqrt(3) * small.conductance("forward", "low") / (2 * mode))),
             ("pole, imaginary part, MHz", megahertz(predicted.imag), megahertz(found.imag)),
             ("pole, real part, 1/us", predicted.real * 1e-6, found.real * 1e-6)):
