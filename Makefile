@@ -29,7 +29,7 @@ size: $(BUILD)/sizing.json
 	@echo "sizing: $(DESIGN)/sizing.json equals the one rimos size just wrote"
 
 $(BUILD)/sizing.json: $(SIZING_INPUTS)
-	$(PYTHON) -m rimos size --kit $(KIT) --out $@
+	$(PYTHON) -m rimos size --kit $(KIT) --out $@ --saturation $(BUILD)/saturation.txt
 
 views: schematic netlist layout lef
 

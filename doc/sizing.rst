@@ -5,7 +5,9 @@ Sizing
 layout and the LEF of ``ring3_sky130`` are made. The sizing file says that it is generated, and ``make``
 runs the command again into ``build/ring3_sky130/sizing.json`` and stops when the two differ. Sign-off
 holds the same comparison as a ``[[rebuilt]]`` entry. You never edit the sizing file by hand. To change
-the block, you change the sizing's rules or inputs and run the command again.
+the block, you change the sizing's rules or inputs and run the command again::
+
+   python3 -m rimos size --kit sky130A --saturation build/ring3_sky130/saturation.txt
 
 The sizing computes the stage nfets' length, the stage current and the converter width from models,
 and checks the start-up margin and the current budget. The other devices follow rules of the topology,
@@ -113,6 +115,18 @@ each), the bias branches, and C VDD f of each output (10 fF and the output inver
 corner's frequency. The charge of r is drawn from the interface load, whose current is already counted.
 The output inverters' crowbar current is not modelled, so the budget reads low by that much (1.9 µA at
 that corner in the supply current split document).
+
+Saturation table
+~~~~~~~~~~~~~~~~
+
+With ``--saturation FILE`` the command also writes a SPICE netlist of the sizing beside that file (each
+device one kit instance with the schematic's diffusion and its fingers as the kit's ``mult`` and ``m``)
+and runs the saturation table on it: every bias device, the stage source pair and the interface load at
+ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V with the loop node at the clamp level, each 50 mV above
+Vds,sat, and the currents over VDD (saturation table document). It exits 1 when a device is below
+50 mV. ``make size`` writes ``build/ring3_sky130/saturation.txt`` this way. The netlist gives the same
+currents as xschem's netlist of the committed schematics within 0.2 % (``tests/test_sizing.py``), and
+on 2026-12-26 both printed the same table to the last digit.
 
 Rules
 -----

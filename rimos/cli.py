@@ -31,6 +31,16 @@ def cmd_size(args):
     print("\n".join(result.lines))
     path = sizing.write(result, args.out or sizing.ROOT / "designs" / result.sizing["block"] / "sizing.json")
     print(f"rimos: wrote {path}")
+    if args.saturation:
+        from .saturation import SimulationError
+        try:
+            table, lines, failures = sizing.saturation_table(path, args.saturation)
+        except SimulationError as error:
+            print(f"rimos size: {error}", file=sys.stderr)
+            return 2
+        print("\n".join(lines))
+        print(f"rimos: wrote {table}")
+        return 1 if failures else 0
 
 
 def cmd_reference(args):
@@ -71,6 +81,7 @@ def main(argv=None):
     size.add_argument("--target-mhz", type=float, help="frequency at tt after extraction (default: the kit's)")
     size.add_argument("--clamp-ratio", type=int, default=6, help="discharge fingers a clamp finger, 4 to 8 (default 6)")
     size.add_argument("--out", help="sizing file (default: the block's in designs/)")
+    size.add_argument("--saturation", help="also write the saturation table of the sizing to this file")
     size.set_defaults(run=cmd_size)
 
     schematic = commands.add_parser("schematic", help="write the xschem schematics and symbols")

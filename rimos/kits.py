@@ -58,7 +58,7 @@ class Kit:
         if junctions:
             if not self.junctions:
                 raise KitError(f"{self.name}: no diffusion sizes are known for its devices")
-            sizes += " " + self.junctions.format(area=w * 0.29, perimeter=2 * (w + 0.29))
+            sizes += " " + self.junctions.format(area=w * 0.29, perimeter=2 * (w + 0.29), squares=0.29 / w)
         return f"X{name} {drain} {gate} {source} {body} {self.device(device)} {sizes}"
 
     # Lines that load the models of one corner into an ngspice deck
@@ -78,7 +78,7 @@ KITS = {
         devices={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
                  "nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"},
         vdd=1.8, lmin=0.15, wmin=0.42,
-        junctions="ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"),
+        junctions="ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} nrd={squares:.6g} nrs={squares:.6g}"),
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2",
         library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",

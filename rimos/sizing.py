@@ -481,3 +481,42 @@ def write(result, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(dump(result.sizing))
     return out
+
+
+# SPICE netlist of a sizing, each device one kit instance with the schematic's diffusion,
+# its fingers as the kit subcircuit's mult and m, as xschem writes them
+def netlist(sizing_data):
+    from .kits import kit as find_kit
+    process = find_kit(sizing_data["kit"])
+    lines = [f"* {sizing_data['block']}, written by rimos size from its sizing"]
+    for name, body in sizing_data["cells"].items():
+        lines.append(f".subckt {name} {' '.join(body['ports'])}")
+        for entry in body.get("devices", []):
+            line = process.instance(entry["name"], entry["type"], entry["d"], entry["g"], entry["s"], entry["b"],
+                                    entry["w"], entry["l"], junctions=True)
+            lines.append(f"{line} mult={entry['fingers']} m={entry['fingers']}")
+        for entry in body.get("instances", []):
+            lines.append(f"{entry['name']} {' '.join(entry['pins'])} {entry['cell']}")
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+# Saturation table of the written sizing at the two headroom corners
+def saturation_table(sizing_path, out):
+    import contextlib
+    import io
+    import tempfile
+    from . import saturation
+    data = json.loads(Path(sizing_path).read_text())
+    out = Path(out)
+    spice = out.with_suffix(".spice")
+    spice.write_text(netlist(data))
+    printed = io.StringIO()
+    with tempfile.TemporaryDirectory(prefix="size-saturation-") as folder, contextlib.redirect_stdout(printed):
+        failures = saturation.run(sizing_path, str(spice.resolve()), folder)
+    lines = printed.getvalue().splitlines()
+    lines.append("saturation: FAIL, " + "; ".join(failures) if failures
+                 else "saturation: every checked device at least 50 mV above Vds,sat")
+    out.write_text(f"saturation table of {sizing_path}, on the netlist {spice.name} that rimos size wrote\n"
+                   + "\n".join(lines) + "\n")
+    return out, lines, failures

@@ -55,7 +55,7 @@ def test_missing_library_fails(monkeypatch, tmp_path):
 
 def test_finger_with_the_schematic_diffusion():
     line = kits.kit("sky130A").instance("m1", "nfet", "d", "g", "s", "b", 0.84, 0.2, junctions=True)
-    assert line.endswith("ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+    assert line.endswith("ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238")
 
 
 def test_kit_without_diffusion_sizes_refuses_them():

@@ -216,3 +216,42 @@ def test_missing_limits_file_fails(monkeypatch):
 def test_length_outside_the_tables_fails():
     with pytest.raises(models.ModelError, match="no nfet table at L = 0.5 um"):
         models.finger("sky130A", "nfet", 0.84, 0.5, "tt", 27)
+
+
+# Netlist and saturation table of the sizing
+def test_netlist_gives_each_device_its_fingers_and_diffusion():
+    text = sizing.netlist(json.loads(COMMITTED.read_text()))
+    line = next(line for line in text.splitlines() if line.startswith("XMD "))
+    assert line == ("XMD out in VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 "
+                    "ps=2.26 nrd=0.345238 nrs=0.345238 mult=6 m=6")
+    assert "xs1 VDD VSS vbp vbc n3 n1 ring3_stage" in text
+    assert text.count(".subckt") == text.count(".ends") == 4
+
+
+@pytest.mark.ngspice
+def test_saturation_table_matches_the_schematic_netlist(tmp_path):
+    from rimos import saturation
+    netlist = ROOT / "build" / "ring3_sky130" / "ring3_sky130.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make views first")
+    data = json.loads(COMMITTED.read_text())
+    own = tmp_path / "own.spice"
+    own.write_text(sizing.netlist(data))
+    probes = saturation.current_probes(data)
+    currents = []
+    for path in (own, netlist):
+        folder = tmp_path / path.stem
+        folder.mkdir()
+        values = saturation.simulate(data, str(path.resolve()), "ss", -40, 1.62, probes, folder)
+        currents.append([abs(values[probe]) for probe in probes])
+    print(f"\nreference, stage and vbc currents at ss, -40 C, 1.62 V, uA: sizing's netlist "
+          f"{[round(value * 1e6, 4) for value in currents[0]]}, xschem's {[round(value * 1e6, 4) for value in currents[1]]}")
+    for mine, theirs in zip(*currents):
+        assert mine == pytest.approx(theirs, rel=2e-3)
+
+
+def test_saturation_table_refuses_a_failed_simulation(tmp_path, monkeypatch):
+    from rimos import saturation
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(saturation.SimulationError, match="ngspice not found"):
+        sizing.saturation_table(COMMITTED, tmp_path / "saturation.txt")
