@@ -17,7 +17,7 @@ LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
 .PHONY: all size predict views schematic netlist layout lef check-layout saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
 
-all: size views check-layout saturation summary predict
+all: size views check-layout summary predict
 
 # Sizing from the models, which must equal the committed sizing file
 SIZING_INPUTS := rimos/sizing.py rimos/models.py rimos/wire.py $(DESIGN)/trim.json $(DESIGN)/layout/pair_wiring.csv \

@@ -9,9 +9,9 @@ from VCTRL.
 ## Fresh machine
 
 Run the whole flow on sky130A (the sizing from the models, which must equal the committed sizing file,
-then schematic, netlist, layout and LEF, the guard-ring check, the saturation table, the block's figures
-at tt on its extracted netlist beside those of its schematic, and the sizing's predictions against
-simulations):
+and its saturation table, then schematic, netlist, layout and LEF, the guard-ring check, the block's
+figures at tt on its extracted netlist beside those of its schematic, and the sizing's predictions
+against simulations):
 
     pip install -e . && make
 
@@ -53,13 +53,13 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 
 | Target | Does |
 |---|---|
-| `make` | sizing, views, guard-ring check, saturation table, summary at tt, predicted against simulated |
-| `make size` | `rimos size` into `build/ring3_sky130/sizing.json`, compared with the committed sizing file |
+| `make` | sizing and its saturation table, views, guard-ring check, summary at tt, predicted against simulated |
+| `make size` | `rimos size` into `build/ring3_sky130/sizing.json`, compared with the committed sizing file, and its saturation table in `build/ring3_sky130/saturation.txt` |
 | `make predict` | the sizing's predicted start-up and settled frequency, clamp level and supply current against simulations of the block (`doc/sizing.rst`); it exits 2 when a run fails or cannot be read |
 | `make summary` | tran, push and startup benches at tt through `signoff sim`, on the schematic and on the extracted layout, with the change between them. It exits 0 when every run was read, missed rows included, and 1 when a run fails or cannot be read |
 | `make views` | schematic, netlist, layout, LEF |
 | `make check-layout` | the guard-ring check on the GDS: a closed p+ tap ring must hold every device of the bias in its hole (KLayout) |
-| `make saturation` | the saturation table at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V |
+| `make saturation` | the saturation table at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V, on xschem's netlist |
 | `make tripwindow` | the interface trip window (clamp level, trip point, low level in oscillation) at every corner, 1.62 and 1.98 V |
 | `make own` | the own start-up and VCTRL tuning checks at every corner (slow) |
 | `make ifpush` | the interface's own pushing with an ideal stage current at every corner (slow) |
