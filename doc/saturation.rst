@@ -8,7 +8,9 @@ VDD 1.98 V, where the converter carries the most current. The table below was pr
    python3 -m rimos.saturation designs/ring3_sky130/sizing.json build/ring3_sky130/ring3_sky130.spice
 
 on the xschem netlist of the committed sizing on 2026-12-25, after the bias, stage cascode and interface
-were resized for the frequency row (``make saturation`` runs the same command). Each point is
+were resized for the frequency row (``make saturation`` runs the same command). ``rimos size
+--saturation`` prints the same table on a netlist of its own as it writes the sizing (``make size``,
+sizing document). Each point is
 an ngspice operating point of the bias cell, one stage and one interface stage. The stage input is held
 at VSS, so the clamp carries the whole source current and the loop node sits at the clamp level, which
 is the state in which the source pair has the least headroom. The start-up devices (MSP, MSN, MSK, MSC)
