@@ -1,10 +1,12 @@
 # Charge source and bias model
 import json
 
+import numpy as np
 import pytest
 
 from rimos import saturation, source
 from rimos.design import ROOT, load_sizing
+from rimos.measure import MeasureError
 
 SIZING = ROOT / "designs" / "ring3_sky130" / "sizing.json"
 NETLIST = ROOT / "build" / "ring3_sky130" / "ring3_sky130.spice"
@@ -139,7 +141,8 @@ def test_length_just_past_the_tables_is_refused(tmp_path, length, passes):
 
 
 def test_width_between_tables_is_read_from_the_nearest(typical):
-    assert typical["MPC"].table_w == 2.0 and typical["MPC"].scale == pytest.approx(3 * 1.5 / 2)
+    assert typical["MNC"].table_w == 2.0 and typical["MNC"].scale == pytest.approx(4 * 4 / 2)
+    assert typical["MRC"].table_w == 0.84 and typical["MRC"].scale == pytest.approx(1.2 / 0.84)
     assert typical["MNN"].table_w == 0.63 and typical["MPB"].table_w == 0.84
 
 
@@ -317,3 +320,29 @@ def test_ring_runs_on_the_schematic(capsys, tmp_path):
     row = (tmp_path / "ring.csv").read_text().splitlines()[1].split(",")
     assert row[:3] == ["tt", "fixed_bare", "schematic"]
     assert 1.0 < float(row[6]) < 4.0
+
+
+# Ring frequency
+def drifting_waves(drift):
+    # 40 periods at 200 MHz, the second half faster by the drift
+    time = np.linspace(0, 200e-9, 400001)
+    frequency = np.where(time < 100e-9, 200e6, 200e6 * (1 + drift))
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(frequency[1:] * np.diff(time))))
+    return {"time": time, "v(vdd)": np.full_like(time, 1.8), "v(x1.n1)": 0.45 + 0.4 * np.sin(phase - np.pi / 2)}
+
+
+@pytest.mark.parametrize("drift, passes", [(15e-6, True), (-15e-6, True), (25e-6, False), (-25e-6, False)])
+def test_ring_window_either_side_of_its_drift_limit(drift, passes):
+    waves = drifting_waves(drift)
+    if passes:
+        assert source.ring_frequency(waves) == pytest.approx(200e6, rel=2e-5)
+    else:
+        with pytest.raises(MeasureError, match="ppm across the window"):
+            source.ring_frequency(waves)
+
+
+def test_ring_that_does_not_swing_fails():
+    waves = drifting_waves(0.0)
+    waves["v(x1.n1)"] = 0.45 + 0.01 * (waves["v(x1.n1)"] - 0.45)
+    with pytest.raises(MeasureError, match="not oscillating"):
+        source.ring_frequency(waves)
