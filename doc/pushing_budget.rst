@@ -22,7 +22,7 @@ own line, and two contributors of opposite sign are not left to cancel each othe
      - ``rimos.pushbudget``
    * - stage pair's charge on the loop node over VDD
      - 1.5 %/V
-     - no bench yet
+     - ring runs of ``rimos.source`` (section Where the rest comes from)
    * - interface's charge on the loop node over VDD, with an ideal stage current
      - 0.5 %/V
      - ``rimos.ifpush`` (interface pushing document)
@@ -211,3 +211,287 @@ interface is missing.
 ``tests/test_pushbudget.py`` holds the design test
 ``test_design_stage_copy_within_its_line_at_ss_cold``, which measures the stage copy at ss_cold on the
 built netlist and fails at 1.44 %/V. It is listed as a miss in ``signoff/pending``.
+
+Predicted beside measured
+-------------------------
+
+``python3 -m rimos.source --pushing`` prints the model of the charge source and bias document beside
+each measured figure and beside the block. You run it as::
+
+   taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --pushing \
+      --values build/signoff/ring3_sky130/spec/values.csv --interface build/ifpush_committed_sizing.csv \
+      --netlist build/ring3_sky130/ring3_sky130.spice \
+      --ring-table build/ring_extracted_tt.csv build/ring_extracted_ss_cold.csv build/ring_extracted_ff_hot.csv
+
+With ``--netlist`` it measures the reference and the stage copy with the operating points of
+``rimos.pushbudget`` (about 60 s). The stage pair's charge is measured as the ``fixed`` ring of the
+next section less the interface. Each input may be left out, and its column then reads ``missing``.
+A missing or garbled file makes the command exit 2 after the table is printed.
+
+It was run on 2026-12-26 with a values file that holds the five pushing rows of the sign-off run
+above, and with ``build/ifpush_committed_sizing.csv``, the ring table that ifpush printed above,
+written out by hand in the columns of ``--csv`` because ifpush wrote none. ``make ifpush`` writes
+``build/ifpush.csv`` instead once its second method settles. It took
+65 s and printed, in %/V and for the half of larger magnitude:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11 11
+
+   * - Corner
+     - reference, model
+     - measured
+     - stage copy, model
+     - measured
+     - pair charge, model
+     - measured
+     - interface, model
+     - measured
+     - block, measured
+   * - tt
+     - 0.253
+     - 0.396
+     - 0.897
+     - 0.984
+     - 1.675
+     - 1.856
+     - 0.022
+     - 0.179
+     - 2.703
+   * - ss_cold
+     - 0.428
+     - 0.328
+     - 1.785
+     - 1.436
+     - 1.702
+     - 1.876
+     - 0.057
+     - 0.188
+     - 2.921
+   * - ss_hot
+     - 0.339
+     - 0.436
+     - 0.686
+     - 0.833
+     - 1.890
+     - missing
+     - 0.005
+     - 0.194
+     - 2.717
+   * - ff_cold
+     - 0.523
+     - 0.434
+     - 0.668
+     - 1.205
+     - 1.526
+     - missing
+     - 0.038
+     - 0.240
+     - 2.858
+   * - ff_hot
+     - 0.673
+     - 0.835
+     - 1.039
+     - 1.117
+     - 1.712
+     - 1.837
+     - 0.008
+     - 0.299
+     - 3.283
+
+The sum of the model's four lines is 2.85, 3.97, 2.92, 2.76 and 3.43 %/V. The model follows the
+reference, the stage copy and the pair's charge in sign and size, and it puts the pair's charge above
+its 1.5 %/V line at every corner, as the ring runs measure it. It misses the interface almost
+entirely, because MRC holds MRN's drain, so the DC gate charge that it models does not follow VDD.
+The interface's 0.18 to 0.30 %/V comes from the transient, which the model does not hold.
+
+Where the rest comes from
+-------------------------
+
+The lines measured in the sections above leave about 1 %/V of the block unexplained, for example
+2.70 - 1.38 - 0.18 = 1.15 %/V at tt (block, stage current and interface). The rest was traced with
+ring runs of the whole block, in which parts of the bias or of the ring are replaced one at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Case
+     - Ring
+   * - ``block``
+     - the netlist as it is
+   * - ``track``
+     - vbp and vbc held by ideal sources referred to VDD, at the bias's own DC values at each supply, so the bias keeps its DC tracking and loses its dynamics
+   * - ``fixed``
+     - the same sources held at their offsets from VDD at the nominal supply, so neither the reference nor vbc follows VDD
+   * - ``bare``
+     - the block without its three interfaces and their output loads
+   * - ``fixed_bare``
+     - ``fixed`` without the interfaces
+   * - ``fixed_bare_nojunction``
+     - ``fixed_bare`` with MPC drawn without drain and source area and perimeter (schematic only)
+   * - ``fixed_more``
+     - ``fixed`` with vbp 1 mV further below VDD, for the ring's frequency over its stage current
+
+The bias keeps running in the ideal cases, on outputs of its own, so that vcn still reaches the
+interfaces. The DC values come from an operating point of the same netlist. Each case runs at 1.62,
+1.8 and 1.98 V, two runs at a time on one ngspice thread each, with a 4 ps step, ``reltol`` of 1e-4,
+10 fF on every output and, on the schematic, 6.22 fF on every loop node. The frequency of n1 is taken
+over whole periods from 100 to 300 ns, and the two halves of that window must agree within 20 ppm
+(0.011 %/V over a half-range). On the extracted netlist the stage current is not printed, because
+its fingers carry no hierarchical names.
+
+The extracted netlist is the one that the sign-off push bench leaves. These runs were made on
+2026-12-26::
+
+   EXTRACTED=build/signoff/ring3_sky130.sim.push/netlists/ring3_sky130.spice
+   taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --ring block track fixed bare fixed_bare \
+      --netlist $EXTRACTED --corner tt --csv build/ring_extracted_tt.csv
+   taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --ring block track fixed bare fixed_bare \
+      --netlist $EXTRACTED --corner ss_cold --csv build/ring_extracted_ss_cold.csv
+   taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --ring block track fixed bare fixed_bare \
+      --netlist $EXTRACTED --corner ff_hot --csv build/ring_extracted_ff_hot.csv
+   taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --ring block track fixed bare fixed_bare \
+      fixed_bare_nojunction fixed_more --csv build/ring_schematic_tt.csv
+
+They took 228, 252, 326 and 172 s. The runs at ss_cold and ff_hot use the kit's ss and ff sections,
+without the sign-off corners' resistor and capacitor corners. Slopes of the extracted block, low and
+high half, %/V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - block
+     - track
+     - fixed
+     - bare
+     - fixed_bare
+   * - tt
+     - 2.692, 1.982
+     - 3.006, 2.168
+     - 2.036, 1.605
+     - 3.217, 2.501
+     - 2.243, 1.938
+   * - ss_cold
+     - 2.982, 2.528
+     - 3.303, 2.722
+     - 2.065, 1.806
+     - 3.503, 2.937
+     - 2.266, 2.017
+   * - ff_hot
+     - 3.372, 1.993
+     - 3.478, 2.050
+     - 2.137, 1.578
+     - 3.835, 2.458
+     - 2.502, 1.988
+
+The ``block`` case lands within 0.09 %/V of the sign-off push bench at each corner (2.703, 2.921 and
+3.283 %/V). On the schematic at tt, in %/V, with the stage current as the mean current of MPS over
+the window:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - frequency, MHz at 1.8 V
+     - frequency slopes
+     - stage current slopes
+   * - ``block``
+     - 186.829
+     - 3.245, 2.453
+     - 1.299, 0.748
+   * - ``track``
+     - 186.427
+     - 3.134, 2.418
+     - 1.308, 0.792
+   * - ``fixed``
+     - 186.427
+     - 2.157, 1.860
+     - 0.175, 0.155
+   * - ``bare``
+     - 238.036
+     - 3.434, 2.675
+     - 1.301, 0.791
+   * - ``fixed_bare``
+     - 237.983
+     - 2.445, 2.129
+     - 0.171, 0.151
+   * - ``fixed_bare_nojunction``
+     - 251.020
+     - 1.633, 1.399
+     - 0.171, 0.152
+
+``fixed_more`` gave d ln f / d ln I = 0.881 at 1.8 V.
+
+The low half of the extracted block splits exactly into three parts, each the difference of two
+cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Part, low half, %/V
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``fixed``: pair's node charge, interface, pair's own output resistance
+     - 2.036
+     - 2.065
+     - 2.137
+   * - ``track`` - ``fixed``: DC tracking of vbp and vbc
+     - 0.971
+     - 1.238
+     - 1.342
+   * - ``block`` - ``track``: dynamics of the bias
+     - -0.315
+     - -0.321
+     - -0.107
+   * - block
+     - 2.692
+     - 2.982
+     - 3.372
+
+The runs show three things.
+
+- The stage pair's charge on the loop node is the largest single contributor. With vbp and vbc held
+  at fixed offsets from VDD, the stage current moves only 0.17 %/V (the pair's own output resistance,
+  which the model puts at 0.20 %/V), yet the block still pushes 2.04 to 2.14 %/V. Less the interface,
+  that leaves 1.84 to 1.88 %/V, of which about 0.15 %/V is the pair's output resistance
+  (0.17 %/V times the 0.881 below). The charge that MPS delivers in a period, its mean current over
+  the frequency, falls by 1.98 %/V in the ``fixed`` case on the schematic. Drawing MPC without drain
+  area and perimeter takes 0.81 of the 2.45 %/V of ``fixed_bare``. The rest stays without them, so
+  it is the junction along MPC's gate edge and MPC's overlap and channel charge, which the runs do
+  not split. This line is therefore over its 1.5 %/V at tt, ss_cold and ff_hot, by about 0.2 %/V,
+  and the model puts it over at every corner (1.53 to 1.89 %/V).
+- The DC slope of the stage current overstates what reaches the frequency. The DC tracking of the
+  bias adds 0.97 %/V at tt, 1.24 at ss_cold and 1.34 at ff_hot, against DC stage-current slopes of
+  1.38, 1.76 and 1.95 %/V. One part is the pair's own resistance, which is already in ``fixed``. The
+  other is that the ring turns a change of stage current into only 0.881 of that change of
+  frequency (``fixed_more``), which fits a discharge part of the period that does not scale with
+  the current.
+- The bias's dynamics take 0.31 %/V off at tt, 0.32 at ss_cold and 0.11 at ff_hot, and only when the
+  interfaces are present. Without them, ``bare`` equals ``fixed_bare`` plus the DC tracking within
+  0.01 %/V at all three corners. The interfaces therefore move the stage current through the bias,
+  a path that ``rimos.ifpush`` cannot see because its stage current is ideal.
+
+The unattributed part is then the pair's node charge of about 1.85 %/V, less two terms that no line
+holds: 0.4 to 0.6 %/V by which the DC stage slope overstates its share, and 0.1 to 0.3 %/V from the
+interfaces acting on the bias. At tt this is 1.86 - 0.41 - 0.31 = 1.14 %/V against the 1.15 %/V
+above. At ss_cold and ff_hot the same sum gives 1.03 and 1.12 %/V against 0.97 and 1.03 %/V from the
+sign-off figures, and the 0.06 to 0.09 %/V between them is the difference between these runs and the
+sign-off corners. Note that the block meets its 6 %/V with the node-charge line over budget only
+because the two negative terms cancel part of it, which the budget rules out.
+
+What remains unexplained:
+
+- Which interface pin carries the interfaces' effect on the bias, MRP's gate on vbp or MRC's gate
+  on vcn through the reference cascode MNC, was not separated by a run.
+- The 0.881 was measured at tt on the schematic only. The discharge time that would explain it was
+  not measured.
+- ss_hot and ff_cold were not run, so their split is not known.
+- The model's node charge is within 10 % of the ring's figure, but the model counts the whole swing
+  from 0 V to the clamp level and all of the period as charge time. How well those two errors cancel
+  at other sizings is not known.

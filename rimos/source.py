@@ -742,6 +742,45 @@ def measure_lines(sizing_path, netlist, folder, problems):
     return measured
 
 
+def read_ring_tables(paths, problems):
+    """Slopes (low, high) of each ring case by corner, from tables of --ring --csv."""
+    import csv
+    found = {}
+    for path in paths:
+        path = Path(path)
+        try:
+            with path.open(newline="") as handle:
+                rows = list(csv.reader(handle, strict=True))
+        except (OSError, csv.Error, UnicodeDecodeError) as error:
+            problems.append(f"{path}: cannot read ({error})")
+            continue
+        if not rows or tuple(rows[0]) != RING_FIELDS:
+            problems.append(f"{path}: the first line is not {','.join(RING_FIELDS)}")
+            continue
+        for line, row in enumerate(rows[1:], start=2):
+            if len(row) != len(RING_FIELDS):
+                problems.append(f"{path}, line {line}: {len(row)} fields where the header has {len(RING_FIELDS)}")
+                continue
+            try:
+                slopes = tuple(float(value) for value in row[6:8])
+            except ValueError:
+                problems.append(f"{path}, line {line}: a slope is not a number")
+                continue
+            if not all(math.isfinite(value) for value in slopes):
+                problems.append(f"{path}, line {line}: a slope is not a finite number")
+                continue
+            found.setdefault(row[0], {})[row[1]] = slopes
+    return found
+
+
+def pair_charge_measured(rings, measured):
+    """The fixed ring's slopes less the interface's own, where both were measured."""
+    for corner, cases in rings.items():
+        interface = measured.get(corner, {}).get("interface")
+        if "fixed" in cases and interface is not None:
+            measured.setdefault(corner, {})["pair charge"] = tuple(f - i for f, i in zip(cases["fixed"], interface))
+
+
 def read_measured_files(values, interface, measured, problems):
     from .pushbudget import BudgetError, read_block, read_interface
     block = {}
@@ -1120,6 +1159,8 @@ def main(argv=None):
     parser.add_argument("--pushing", action="store_true", help="print each budget line predicted beside measured")
     parser.add_argument("--values", metavar="FILE", help="values file of the sign-off push bench, for the block")
     parser.add_argument("--interface", metavar="FILE", help="table of python3 -m rimos.ifpush --csv")
+    parser.add_argument("--ring-table", nargs="+", default=[], metavar="FILE",
+                        help="tables of --ring --csv; the fixed case less the interface gives the pair's node charge")
     parser.add_argument("--compare", action="store_true", help="print the model beside ngspice operating points "
                                                                  "on the netlist")
     parser.add_argument("--netlist", metavar="FILE", help="netlist for --compare, for the measured reference and "
@@ -1182,7 +1223,12 @@ def main(argv=None):
                 for name, entry in measure_lines(args.sizing, args.netlist, folder, problems).items():
                     measured.setdefault(name, {}).update(entry)
             sources.append(("reference and stage copy", f"DC operating points on {args.netlist} as rimos.pushbudget runs them"))
-        sources.append(("stage pair's node charge", "no bench; the ring runs of python3 -m rimos.source --ring hold it"))
+        if args.ring_table:
+            pair_charge_measured(read_ring_tables(args.ring_table, problems), measured)
+            sources.append(("stage pair's node charge", "fixed case of " + ", ".join(args.ring_table)
+                            + " less the interface"))
+        else:
+            sources.append(("stage pair's node charge", "no bench; give the ring runs with --ring-table"))
         print_pushing(results, measured, block, sources)
         for problem in problems:
             print(f"source: cannot read, {problem}", file=sys.stderr)

@@ -346,3 +346,28 @@ def test_ring_that_does_not_swing_fails():
     waves["v(x1.n1)"] = 0.45 + 0.01 * (waves["v(x1.n1)"] - 0.45)
     with pytest.raises(MeasureError, match="not oscillating"):
         source.ring_frequency(waves)
+
+
+# Ring tables for the pushing comparison
+def test_pair_charge_is_the_fixed_ring_less_the_interface(capsys):
+    code = source.main([str(SIZING), "--pushing", "--interface", str(PUSHBUDGET_CASES / "interface.csv"),
+                        "--ring-table", str(CASES / "ring.csv")])
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0
+    rows = {line.split()[0]: line.split() for line in output.splitlines() if line.startswith("  ")}
+    # tt: 2.037 - 0.1522 and 1.605 - 0.1376, the low half the larger
+    assert rows["tt"][6] == "1.885"
+    assert rows["ff_hot"][6] == f"{2.137 - 0.279:.3f}"
+    assert rows["ss_cold"][6] == "missing"
+
+
+def test_garbled_ring_table_fails(capsys):
+    code = source.main([str(SIZING), "--pushing", "--ring-table", str(CASES / "ring_garbled.csv"),
+                        str(CASES / "absent.csv")])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 2
+    assert "ring_garbled.csv, line 2: a slope is not a number" in error
+    assert "ring_garbled.csv, line 3: 7 fields where the header has 8" in error
+    assert "absent.csv: cannot read" in error
