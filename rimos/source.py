@@ -866,6 +866,8 @@ RING_CASES = {
     "fixed_bare": "fixed, without the interfaces",
     "fixed_bare_nojunction": "fixed_bare, with MPC drawn without drain and source area and perimeter",
     "fixed_more": "fixed, with vbp 1 mV further below VDD",
+    "iface_vbp": "the interfaces' vbp from an ideal source at the bias's DC value, the stages on the bias",
+    "iface_vcn": "the interfaces' vcn from an ideal source at the bias's DC value, the stages on the bias",
 }
 RING_STEP = 4e-12
 RING_RELTOL = 1e-4
@@ -932,9 +934,10 @@ def interface_nets(sizing):
 
 
 def ring_lines(netlist, case, offsets):
-    """Cards of the ring of one case; offsets are |VDD - vbp| and |VDD - vbc| of the ideal sources."""
+    """Cards of the ring of one case; offsets are VDD - vbp, VDD - vbc and vcn of the ideal sources."""
     ideal = case.startswith(("track", "fixed"))
     bare = "bare" in case
+    own = {"iface_vbp": "vbp", "iface_vcn": "vcn"}.get(case)
     lines = []
     stage_model = "ring3_stage"
     if case.endswith("nojunction"):
@@ -957,6 +960,8 @@ def ring_lines(netlist, case, offsets):
             nets = list(element.nets)
             if element.model == "ring3_iface" and bare:
                 continue
+            if element.model == "ring3_iface" and own:
+                nets = [f"{net}_iface" if net == own else net for net in nets]
             if element.model == "ring3_bias" and ideal:
                 nets = [BIAS_RENAMES.get(net, net) for net in nets]
             model = stage_model if element.model == "ring3_stage" else element.model
@@ -968,8 +973,14 @@ def ring_lines(netlist, case, offsets):
         for line in netlist.body_lines():
             words = line.split()
             nets = words[1:5] if words[0][0] in "Xx" else words[1:3]
-            if bare and any(net.lower().startswith(prefixes) or net in outputs for net in nets):
+            interface = any(net.lower().startswith(prefixes) or net in outputs for net in nets)
+            if bare and interface:
                 continue
+
+            # Move the interfaces' devices and their wiring to the bias net onto the ideal one
+            if own and interface:
+                count = 4 if words[0][0] in "Xx" else 2
+                words[1:1 + count] = [f"{net}_iface" if net == own else net for net in nets]
             if ideal and words[0][0] in "Xx" and not any(net.lower().startswith(("xs", "xi")) for net in nets):
                 words[1:5] = [BIAS_RENAMES.get(net, net) for net in nets]
             lines.append(" ".join(words))
@@ -977,6 +988,10 @@ def ring_lines(netlist, case, offsets):
         lines += [f"Cload_{net} {net} VSS {OUTPUT_LOAD_FF:g}f" for net in sorted(outputs)]
     if ideal:
         lines += [f"Videal_vbp vbp VDD {-offsets[0]:.6f}", f"Videal_vbc vbc VDD {-offsets[1]:.6f}"]
+    if own == "vbp":
+        lines.append(f"Videal_iface vbp_iface VDD {-offsets[0]:.6f}")
+    if own == "vcn":
+        lines.append(f"Videal_iface vcn_iface VSS {offsets[2]:.6f}")
     return lines
 
 
@@ -1006,7 +1021,7 @@ def ring_deck(kit, netlist, case, process, temperature, vdd, vctrl, offsets):
 
 def bias_deck(kit, netlist, process, temperature, vdd, vctrl):
     lines = ring_header(kit, netlist, process, temperature, vdd, vctrl) + ring_lines(netlist, "block", None)
-    lines += [".control", "set num_threads=1", "op", "print v(vbp) v(vbc)", ".endc", ".end", ""]
+    lines += [".control", "set num_threads=1", "op", "print v(vbp) v(vbc) v(vcn)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -1032,8 +1047,8 @@ def ring_offsets(kit, netlist, process, temperature, supplies, vctrl, folder, jo
     runs = run_decks(decks, folder, jobs)
     offsets = []
     for vdd in supplies:
-        values = parse((runs[f"bias_{vdd:g}"].folder / "ngspice.log").read_text(), ["v(vbp)", "v(vbc)"])
-        offsets.append((vdd - values["v(vbp)"], vdd - values["v(vbc)"]))
+        values = parse((runs[f"bias_{vdd:g}"].folder / "ngspice.log").read_text(), ["v(vbp)", "v(vbc)", "v(vcn)"])
+        offsets.append((vdd - values["v(vbp)"], vdd - values["v(vbc)"], values["v(vcn)"]))
     return offsets
 
 
@@ -1085,9 +1100,9 @@ def ring_runs(sizing_path, netlist_path, corner_name, cases, folder, jobs):
     decks, probes = [], None
     for case in cases:
         for index, supply in enumerate(supplies):
-            chosen = offsets[index] if case == "track" else offsets[1]
+            chosen = offsets[index] if case in ("track", "iface_vbp", "iface_vcn") else offsets[1]
             if case == "fixed_more":
-                chosen = (chosen[0] + MORE_VBP, chosen[1])
+                chosen = (chosen[0] + MORE_VBP, *chosen[1:])
             text, probes = ring_deck(kit, netlist, case, process, temperature, supply, vctrl, chosen)
             decks.append((f"{case}_{supply:g}", text, "ring.txt"))
     runs = run_decks(decks, folder, jobs)
@@ -1105,7 +1120,8 @@ def print_ring(netlist, corner_name, offsets, results, vdd):
     supplies = [round(vdd * scale, 2) for scale in SCALES]
     print(f"\nring runs at {corner_name} on the {netlist.kind} netlist {netlist.path}")
     print("  ideal sources, VDD - vbp and VDD - vbc: "
-          + ", ".join(f"{a:.4f} and {b:.4f} V at {s:.2f} V" for (a, b), s in zip(offsets, supplies)))
+          + ", ".join(f"{a:.4f} and {b:.4f} V at {s:.2f} V" for (a, b, _), s in zip(offsets, supplies)))
+    print("  vcn: " + ", ".join(f"{vcn:.4f} V at {s:.2f} V" for (_, _, vcn), s in zip(offsets, supplies)))
     print(f"  {'case':22s}" + "".join(f" {f'f {s:.2f} MHz':>13s}" for s in supplies)
           + f" {'low %/V':>8s} {'high %/V':>8s} {'I MPS uA':>9s} {'low %/V':>8s} {'high %/V':>8s}")
     for case, (frequencies, slopes, currents) in results.items():

@@ -244,7 +244,7 @@ def flat():
 
 
 def test_flat_ring_without_interfaces_drops_their_devices(flat):
-    lines = source.ring_lines(flat, "fixed_bare", (1.2, 1.47))
+    lines = source.ring_lines(flat, "fixed_bare", (1.2, 1.47, 0.98))
     text = "\n".join(lines)
     print(text)
     assert flat.kind == "flat"
@@ -254,7 +254,7 @@ def test_flat_ring_without_interfaces_drops_their_devices(flat):
 
 
 def test_flat_ring_with_ideal_sources_keeps_the_bias_on_its_own_outputs(flat):
-    lines = source.ring_lines(flat, "fixed", (1.2, 1.47))
+    lines = source.ring_lines(flat, "fixed", (1.2, 1.47, 0.98))
     assert "X25 vbp_bias vbp_bias VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.29 ps=2.29 w=2 l=1" in lines
     assert "X29 VDD vbc_bias vbc_bias VDD sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=4.5" in lines
     assert "X13 xs3_x vbp VDD VDD sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=1" in lines
@@ -264,7 +264,7 @@ def test_flat_ring_with_ideal_sources_keeps_the_bias_on_its_own_outputs(flat):
 
 def test_flat_ring_without_junctions_is_refused(flat):
     with pytest.raises(source.SourceError, match="needs the schematic netlist"):
-        source.ring_lines(flat, "fixed_bare_nojunction", (1.2, 1.47))
+        source.ring_lines(flat, "fixed_bare_nojunction", (1.2, 1.47, 0.98))
 
 
 def test_unknown_ring_case_or_corner_fails(tmp_path, capsys):
@@ -371,3 +371,17 @@ def test_garbled_ring_table_fails(capsys):
     assert "ring_garbled.csv, line 2: a slope is not a number" in error
     assert "ring_garbled.csv, line 3: 7 fields where the header has 8" in error
     assert "absent.csv: cannot read" in error
+
+
+@pytest.mark.parametrize("case, moved, kept", [
+    ("iface_vbp", ["X27 VDD vbp_iface xi2_r VDD", "Cw5 OUT1 vcn ", "Videal_iface vbp_iface VDD -1.200000"],
+     ["X13 xs3_x vbp VDD VDD", "X25 vbp vbp VDD VDD"]),
+    ("iface_vcn", ["X18 xi2_m vcn_iface xi2_r VSS", "Cw5 OUT1 vcn_iface", "Videal_iface vcn_iface VSS 0.980000"],
+     ["X30 vbp vcn xbias_a VSS"]),
+])
+def test_flat_ring_moves_only_the_interfaces_to_an_ideal_pin(flat, case, moved, kept):
+    text = "\n".join(source.ring_lines(flat, case, (1.2, 1.47, 0.98)))
+    print(text)
+    for part in moved + kept:
+        assert part in text
+    assert "Videal_vbp" not in text

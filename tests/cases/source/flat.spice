@@ -10,6 +10,7 @@ X18 xi2_m vcn xi2_r VSS sky130_fd_pr__nfet_01v8 ad=0.348 pd=2.98 as=0.348 ps=2.9
 X20 VSS n1 xi1_m VSS sky130_fd_pr__nfet_01v8 ad=0.2436 pd=2.26 as=0.1218 ps=1.13 w=0.84 l=0.2
 X25 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.29 ps=2.29 w=2 l=1
 X26 VDD vbp vbp VDD sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=1
+X27 VDD vbp xi2_r VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
 X29 VDD vbc vbc VDD sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=4.5
 X30 vbp vcn xbias_a VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1
 X37 OUT1 xi1_r VDD VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.35
