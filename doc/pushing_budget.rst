@@ -332,6 +332,10 @@ ring runs of the whole block, in which parts of the bias or of the ring are repl
      - ``fixed_bare`` with MPC drawn without drain and source area and perimeter (schematic only)
    * - ``fixed_more``
      - ``fixed`` with vbp 1 mV further below VDD, for the ring's frequency over its stage current
+   * - ``iface_vbp``
+     - the interfaces' vbp, with the wiring from their nets to vbp, from an ideal source at the bias's DC value at each supply, the stages on the bias
+   * - ``iface_vcn``
+     - the same for the interfaces' vcn
 
 The bias keeps running in the ideal cases, on outputs of its own, so that vcn still reaches the
 interfaces. The DC values come from an operating point of the same netlist. Each case runs at 1.62,
@@ -353,8 +357,10 @@ The extracted netlist is the one that the sign-off push bench leaves. These runs
       --netlist $EXTRACTED --corner ff_hot --csv build/ring_extracted_ff_hot.csv
    taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --ring block track fixed bare fixed_bare \
       fixed_bare_nojunction fixed_more --csv build/ring_schematic_tt.csv
+   taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --ring iface_vbp iface_vcn \
+      --netlist $EXTRACTED --corner tt --csv build/ring_extracted_tt_iface.csv
 
-They took 228, 252, 326 and 172 s. The runs at ss_cold and ff_hot use the kit's ss and ff sections,
+They took 228, 252, 326, 172 and 118 s. The runs at ss_cold and ff_hot use the kit's ss and ff sections,
 without the sign-off corners' resistor and capacitor corners. Slopes of the extracted block, low and
 high half, %/V:
 
@@ -387,7 +393,8 @@ high half, %/V:
      - 3.835, 2.458
      - 2.502, 1.988
 
-The ``block`` case lands within 0.09 %/V of the sign-off push bench at each corner (2.703, 2.921 and
+At tt the extracted block gave 2.993 and 2.105 %/V in ``iface_vbp`` and 2.797 and 2.051 %/V in
+``iface_vcn``. The ``block`` case lands within 0.09 %/V of the sign-off push bench at each corner (2.703, 2.921 and
 3.283 %/V). On the schematic at tt, in %/V, with the stage current as the mean current of MPS over
 the window:
 
@@ -475,7 +482,10 @@ The runs show three things.
 - The bias's dynamics take 0.31 %/V off at tt, 0.32 at ss_cold and 0.11 at ff_hot, and only when the
   interfaces are present. Without them, ``bare`` equals ``fixed_bare`` plus the DC tracking within
   0.01 %/V at all three corners. The interfaces therefore move the stage current through the bias,
-  a path that ``rimos.ifpush`` cannot see because its stage current is ideal.
+  a path that ``rimos.ifpush`` cannot see because its stage current is ideal. At tt the path is
+  mostly vbp: with the interfaces' vbp ideal the block returns to 2.99 %/V, within 0.02 %/V of
+  ``track``, while an ideal vcn for the interfaces gives back only 0.10 %/V. The kicks of r and of
+  the outputs reach vbp through MRP's gate and the wiring, and the runs do not split the two.
 
 The unattributed part is then the pair's node charge of about 1.85 %/V, less two terms that no line
 holds: 0.4 to 0.6 %/V by which the DC stage slope overstates its share, and 0.1 to 0.3 %/V from the
@@ -487,8 +497,8 @@ because the two negative terms cancel part of it, which the budget rules out.
 
 What remains unexplained:
 
-- Which interface pin carries the interfaces' effect on the bias, MRP's gate on vbp or MRC's gate
-  on vcn through the reference cascode MNC, was not separated by a run.
+- The interfaces' effect on the bias was split by pin at tt only, and not between MRP's gate and
+  the wiring to vbp.
 - The 0.881 was measured at tt on the schematic only. The discharge time that would explain it was
   not measured.
 - ss_hot and ff_cold were not run, so their split is not known.

@@ -41,8 +41,8 @@ NEEDED = {
 }
 
 # The tables stop at |Vds| = 0.1 V. A point down to half a grid step below is
-# still read from the spline's end piece, because the reference cascode MNC sits
-# at 0.098 V at ff_hot and 1.62 V; anything lower is refused.
+# still read, from the cubic of the first step, because the reference cascode
+# MNC sits at 0.098 V at ff_hot and 1.62 V. Anything lower is refused.
 VDS_ALLOWANCE = 0.05
 VSB_RANGE = (0.0, 0.8)
 
@@ -54,6 +54,7 @@ DRAIN_PERIMETER_EXTRA = 0.29
 LOOP_WIRING_FF = 6.22
 CHARGE_POINTS = 161
 SOLVE_TOLERANCE = 1e-12
+BALANCE_TOLERANCE = 1e-6
 
 
 class SourceError(ValueError):
@@ -117,8 +118,8 @@ def load(path):
     except SizingError as error:
         raise SourceError(str(error)) from None
     except TypeError:
-        # The sizing check compares sizes with numbers, so a size given as text
-        # fails there; read the devices again to name it
+        # A size given as text fails the sizing check with a bare TypeError, so
+        # the devices are read again to name it
         read_devices(json.loads(Path(path).read_text()))
         raise SourceError(f"{path}: a device size is not a number") from None
     for key, what in (("vdd", "supply"), ("vctrl", "control voltage")):
@@ -128,7 +129,6 @@ def load(path):
 
 # Body and junction table
 EXTRAS_FIELDS = ("kind", "w_um", "l_um", "corner", "temp_c", "quantity", "v_v", "value")
-BODY_STEPS = np.round(np.arange(VSB_RANGE[0], VSB_RANGE[1] + 0.05, 0.1), 3)
 JUNCTION_QUANTITIES = ("edge_ff", "drawn_ff")
 
 # Start the junction sweep above 0 V, where drain and source swap and the
@@ -424,7 +424,7 @@ class Corner:
 
 # Operating points
 def solve(function, low, high):
-    """Root of a monotonic function between two voltages; the nearer end when it has none there."""
+    """Root of a monotonic function between two voltages, or the end nearer to one when it has none there."""
     f_low, f_high = function(low), function(high)
     if f_low == 0:
         return low
@@ -516,6 +516,19 @@ def operating_point(corner, vdd, vctrl):
     stage = t["MPS"].current(vdd - vbp, vdd - x, strict=True)
     t["MPC"].check(x - vbc - t["MPC"].shift(vdd - x)[0], x - clamp, vdd - x)
     t["MCL"].check(clamp, clamp)
+
+    # Refuse a search that ended on a bracket instead of a root
+    pairs = ((reference, t["MNV"].current(vctrl, a), "MPD and MNV"),
+             (reference, t["MNC"].current(vcn - a, vbp - a, a), "MPD and MNC"),
+             (vcn_branch, t["MNN"].current(vcn, vcn), "MPN and MNN"),
+             (vns_branch, t["MNS"].current(vns, vns), "MPM and MNS"),
+             (vbc_current, t["MPB"].current(vdd - vbc, vdd - vbc), "MNK and MPB"),
+             (stage, t["MPC"].current(x - vbc, x - clamp, vdd - x), "MPS and MPC"),
+             (stage, t["MCL"].current(clamp, clamp), "MPS and MCL"))
+    for first, second, names in pairs:
+        if abs(first / second - 1) > BALANCE_TOLERANCE:
+            raise SourceError(f"no operating point at {corner.name}, {vdd:g} V: {names} carry "
+                              f"{first * 1e6:.4g} and {second * 1e6:.4g} uA")
     return Point(vdd, vbp, vcn, a, vns, vbc, x, clamp, reference, vcn_branch, vns_branch, vbc_current, stage)
 
 

@@ -385,3 +385,10 @@ def test_flat_ring_moves_only_the_interfaces_to_an_ideal_pin(flat, case, moved, 
     for part in moved + kept:
         assert part in text
     assert "Videal_vbp" not in text
+
+
+def test_search_that_ends_on_a_bracket_is_refused(typical, monkeypatch):
+    typical.vctrl = 0.75
+    monkeypatch.setattr(source, "solve", lambda function, low, high: (low + high) / 2)
+    with pytest.raises(source.SourceError, match="no operating point at tt, 1.8 V: MPD and MNV carry"):
+        source.operating_point(typical, 1.8, 0.75)
