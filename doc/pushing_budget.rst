@@ -62,8 +62,9 @@ at its nominal VDD of 1.8 V. A half-range slope of a current is formed as for th
 
 The reference, the stage copy and the interface are judged against their lines. The block figure and
 the remainder are printed as not attributed and are not judged. The remainder holds the pair's charge
-on the loop node and the margin, which no bench separates yet. Note that the block figure can come from
-the other half than the stage current's or the interface's figure, so the remainder is a rough guide.
+on the loop node and the margin, which the ring runs of section Where the rest comes from separate.
+Note that the block figure can come from the other half than the stage current's or the interface's
+figure, so the remainder is a rough guide.
 
 Running it
 ----------
@@ -229,10 +230,10 @@ next section less the interface. Each input may be left out, and its column then
 A missing or garbled file makes the command exit 2 after the table is printed.
 
 It was run on 2026-12-26 with a values file that holds the five pushing rows of the sign-off run
-above, and with ``build/ifpush_committed_sizing.csv``, the ring table that ifpush printed above,
-written out by hand in the columns of ``--csv`` because ifpush wrote none. ``make ifpush`` writes
-``build/ifpush.csv`` instead once its second method settles. It took
-65 s and printed, in %/V and for the half of larger magnitude:
+above. Because ifpush wrote no table, ``build/ifpush_committed_sizing.csv`` holds the ring table that
+it printed above, in the columns of ``--csv``. ``make ifpush`` writes ``build/ifpush.csv`` instead
+once its second method settles. The run took 65 s and printed, in %/V and for the half of larger
+magnitude:
 
 .. list-table::
    :header-rows: 1
@@ -360,9 +361,9 @@ The extracted netlist is the one that the sign-off push bench leaves. These runs
    taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --ring iface_vbp iface_vcn \
       --netlist $EXTRACTED --corner tt --csv build/ring_extracted_tt_iface.csv
 
-They took 228, 252, 326, 172 and 118 s. The runs at ss_cold and ff_hot use the kit's ss and ff sections,
-without the sign-off corners' resistor and capacitor corners. Slopes of the extracted block, low and
-high half, %/V:
+They took 228, 252, 326, 172 and 118 s. The runs at ss_cold and ff_hot use the kit's ss and ff
+sections without the resistor and capacitor corners that sign-off adds there. Slopes of the
+extracted block, low and high half, %/V:
 
 .. list-table::
    :header-rows: 1
