@@ -91,7 +91,7 @@ of MRP and r at VDD/2. Each is turned into pushing as minus its change over a ha
 the half-range and by the whole charge of the node over the same swing. That charge adds MPC, the
 stage's own MD and MCL, the next stage's MD gate, MRN's gate and 6.22 fF of wiring (the largest loop
 node of the caps bench, as in the interface pushing document). The clamp's gate and drain are added
-as two capacitances, which counts its gate-drain overlap twice, about 3 % of the node.
+as two capacitances, which counts its gate-drain overlap twice.
 
 Running it
 ----------
