@@ -80,9 +80,9 @@ sizing that ``rimos size`` writes (sizing document).
        Interface trip margin). The interface input MRN is six fingers of the same 0.84/0.2 µm. All 40
        samples meet the start-up row at tt (worst 48.5 ns) and at ss, -40 °C, 1.62 V (worst 75.3 ns),
        the resized sign-off run. ``rimos size`` picks that length from the kit's matching constants:
-       0.15 µm keeps a 3-sigma loop-gain product of 9.7 (above 8), but its 3-sigma clamp offset
+       0.15 µm keeps a 3-sigma loop-gain product of 9.8 (above 8), but its 3-sigma clamp offset
        against MD is 78.8 mV, over the sizing's 60 mV rule from the runs above, and 0.2 µm gives 58.3 mV
-       and a product of 23.8 at least (sizing document). On the generated sizing the worst samples
+       and a product of 23.9 at least (sizing document). On the generated sizing the worst samples
        are 47.8 ns at tt and 83.8 ns at ss, -40 °C, 1.62 V (the generated-sizing sign-off run).
      - ``startup_mc`` and ``startup_mc_cold`` rows; trip-window table (``tests/test_tripwindow.py``)
    * - R6
@@ -92,7 +92,7 @@ sizing that ``rimos size`` writes (sizing document).
        The stage runs at 11.8 µA at tt, and the supply current is judged at 1.98 V at every corner: at
        most 123.1 µA, at ff, 125 °C (the generated-sizing sign-off run; 121.3 µA in the resized
        sign-off run, 90.1 µA before the resizing and 112.6 µA before the interface change). The
-       sizing's budget at that corner reads 112.0 µA and leaves out the output inverters' own and
+       sizing's budget at that corner reads 111.9 µA and leaves out the output inverters' own and
        crowbar current (sizing document).
      - ``supply_current`` row; ``tests/test_sizing.py`` (refusal just past 150 µA)
    * - R7

@@ -79,8 +79,8 @@ the bias model's current for the same converter gives the current trim. The sizi
 stage current that gives the target with the wiring estimate, and for the converter finger width that
 gives that current at VCTRL 0.75 V.
 
-On the committed sizing the untrimmed model reads 166.4 MHz where the trim run gave 197.3 MHz, so the
-frequency trim is 1.20. The model charges each node up to the clamp level before the next stage
+On the committed sizing the untrimmed model reads 165.8 MHz where the trim run gave 197.3 MHz, so the
+frequency trim is 1.21. The model charges each node up to the clamp level before the next stage
 switches, which overstates the delay. Charging only to the switching point (the node voltage at which
 the next discharge device sinks the stage current, 0.699 V at tt) and discharging from the clamp level
 to it reads 216 MHz instead, so the two bracket the simulated frequency. The plan's form is kept, and
@@ -195,27 +195,36 @@ Run on the committed sizing
    rimos size --kit sky130A: target 200 MHz at tt after extraction, clamp ratio 6
      wiring estimate: 6.135 fF on each loop node, 1.635 fF on r
      clamp length      3-sigma offset   loop-gain product, nominal and 3-sigma, lowest corner
-      0.15 um          78.8 mV           80.7     9.7 at ff_cold
-      0.20 um          58.3 mV          123.5    23.8 at ss_cold   chosen
-      0.25 um          47.1 mV          148.8    38.4 at ss_cold
-      0.30 um          40.1 mV          153.7    52.9 at ss_cold
-     trim from the resized sign-off run of 2026-12-25 (signoff run signoff/ring3_sky130.toml, tran at tt on the extracted netlist): frequency x1.2021, converter current x1.0135
-     stage current 11.777 uA at tt, converter 3 x 2.03/3.5 um
-     tt: clamp level 0.829 V, equilibrium 0.691 V, gm/go 4.89, Co 28.25 fF, gate-drain 1.24 fF
-     tt: start-up 754.2 MHz (poles), settled 166.4 MHz (charge time), 200.0 MHz trimmed
-     current budget at ff_hot, 1.98 V, 312.5 MHz (r's charge is the load's current; crowbar not modelled):
-       stage sources        53.05 uA
-       interface loads      17.68 uA
-       outputs, C VDD f     19.42 uA
-       bias reference       11.79 uA
-       bias vcn              5.89 uA
-       bias vbc              2.95 uA
-       bias start-up         1.22 uA
-       total               112.00 uA (limit 150)
+      0.15 um          78.8 mV           80.7     9.8 at ff_cold
+      0.20 um          58.3 mV          123.5    23.9 at ss_cold   chosen
+      0.25 um          47.1 mV          148.8    38.5 at ss_cold
+      0.30 um          40.1 mV          153.7    53.1 at ss_cold
+     trim from the resized sign-off run of 2026-12-25 (signoff run signoff/ring3_sky130.toml, tran at tt on the extracted netlist): frequency x1.2062, converter current x1.0124
+     stage current 11.778 uA at tt, converter 3 x 2.03/3.5 um
+     tt: clamp level 0.830 V, equilibrium 0.692 V, gm/go 4.89, Co 28.29 fF, gate-drain 1.24 fF
+     tt: start-up 753.5 MHz (poles), settled 165.8 MHz (charge time), 200.0 MHz trimmed
+     current budget at ff_hot, 1.98 V, 311.8 MHz (r's charge is the load's current; crowbar not modelled):
+       stage sources        52.93 uA
+       interface loads      17.64 uA
+       outputs, C VDD f     19.39 uA
+       bias reference       11.76 uA
+       bias vcn              5.88 uA
+       bias vbc              2.94 uA
+       bias start-up         1.39 uA
+       total               111.94 uA (limit 150)
+     pushing by budget line, %/V, the half of larger magnitude (charge source and bias model):
+       corner      reference   stage copy  pair charge    interface      sum
+       line             1.50         1.00         1.50         0.50     6.00
+       tt              0.256        0.929        1.679        0.022    2.886
+       ss_cold         0.422        1.793        1.704        0.057    3.976
+       ss_hot          0.359        0.699        1.905        0.005    2.967
+       ff_cold         0.523        0.644        1.528        0.038    2.734
+       ff_hot          0.815        1.118        1.728        0.009    3.670
+       over its line: pair charge 1.68 at tt, stage copy 1.79 at ss_cold, pair charge 1.70 at ss_cold, pair charge 1.90 at ss_hot, pair charge 1.53 at ff_cold, stage copy 1.12 at ff_hot, pair charge 1.73 at ff_hot
 
 Against the hand-sized file that it replaced, the generated sizing differs in one size: the converter
 fingers went from 2.0 to 2.03 µm. The trim run ran at 197.3 MHz, below the 200 MHz target, so the
-sizing raises the stage current by 1.4 %, from the trim run's 11.616 µA to 11.775 µA.
+sizing raises the stage current by 1.4 %, from the trim run's 11.616 µA to 11.778 µA.
 
 The block rebuilt from the generated sizing was signed off with ``signoff run
 signoff/ring3_sky130.toml`` on 2026-12-26 (the generated-sizing sign-off run). Every binding row was met:
@@ -261,7 +270,7 @@ signoff/ring3_sky130.toml`` on 2026-12-26 (the generated-sizing sign-off run). E
      - 1760.8 µm²
      -
 
-The frequency lies 0.16 % above the trimmed prediction of 200.0 MHz, and the supply current 9.9 % above
+The frequency lies 0.16 % above the trimmed prediction of 200.0 MHz, and the supply current 10.0 % above
 the budget (section Supply current below). The stretch row duty_cycle is still missed (60.5 to
 72.7 %).
 
@@ -327,9 +336,9 @@ Results
 ~~~~~~~
 
 ``python3 -m rimos.prediction signoff/ring3_sky130.toml`` made every figure below on 2026-12-26, on the
-committed sizing file (converter fingers of 2.03 µm, stage current 11.777 µA, wiring estimate of
+committed sizing file (converter fingers of 2.03 µm, stage current 11.778 µA, wiring estimate of
 6.135 fF on each loop node and 1.635 fF on each r). The difference is the simulated figure against the
-predicted one.
+predicted one. The command took 64 s on four cores.
 
 .. list-table::
    :header-rows: 1
@@ -341,29 +350,29 @@ predicted one.
      - Difference
      - Run, 2026-12-26
    * - start-up frequency at tt
-     - 754.2 MHz
+     - 753.5 MHz
      - 774.1 MHz
-     - +2.6 %
+     - +2.7 %
      - kick deck
    * - growth rate at tt
-     - 1616 /µs
-     - 1639 /µs
-     - +1.4 %
+     - 1614 /µs
+     - 1638 /µs
+     - +1.5 %
      - kick deck
    * - settled frequency at tt, untrimmed
-     - 166.4 MHz
+     - 165.8 MHz
      - 190.2 MHz
-     - +14.3 %
+     - +14.7 %
      - settled deck
    * - settled frequency at tt, untrimmed
-     - 166.4 MHz
+     - 165.8 MHz
      - 245.9 MHz
-     - +47.8 %
+     - +48.3 %
      - ``signoff sim ... tran --corner tt --schematic``
    * - settled frequency at tt, untrimmed
-     - 166.4 MHz
+     - 165.8 MHz
      - 200.3 MHz
-     - +20.4 %
+     - +20.8 %
      - ``signoff sim ... tran --corner tt``
    * - settled frequency at tt, trimmed
      - 200.0 MHz
@@ -381,20 +390,43 @@ predicted one.
      - +0.2 %
      - ``signoff sim ... tran --corner tt``
    * - supply current at ff, 125 °C, 1.98 V
-     - 112.0 µA
+     - 111.9 µA
      - 123.1 µA
-     - +9.9 %
+     - +10.0 %
      - ``signoff sim ... tran --corner ff_hot --at vdd=1.98``
    * - clamp level at tt (peak of n1)
-     - 0.8288 V
+     - 0.8304 V
      - 0.8283 V
-     - -0.1 %
+     - -0.3 %
      - settled deck
+   * - pushing at tt, reference line
+     - 0.256 %/V
+     - 0.408 %/V
+     - +59.1 %
+     - operating points of the schematic netlist at 1.62, 1.8 and 1.98 V
+   * - pushing at tt, stage copy line
+     - 0.929 %/V
+     - 1.005 %/V
+     - +8.3 %
+     - the same operating points
+   * - pushing at tt, block (sum of the lines)
+     - 2.886 %/V
+     - 2.745 %/V
+     - -4.9 %
+     - ``signoff sim ... push --corner tt``
 
 The trimmed settled frequency lies within 0.2 % of the extracted netlist, whose run set the trim. The
-untrimmed charge-time model reads 14.3 % below the lumped schematic, which carries the same wiring
+untrimmed charge-time model reads 14.7 % below the lumped schematic, which carries the same wiring
 estimate (section Stage current). The bare schematic has no wiring, so it runs far faster than either
 prediction. It is listed to show what the wiring costs, not to judge the model.
+
+The pushing lines come from the charge source and bias model (source model document). The stage copy
+and the block lie within 8.3 % and 4.9 % of their simulations. The reference line reads 0.15 %/V low,
+1.6 times below its operating points, which the model's 0.1 V grid near the converter's saturation edge
+does not resolve (source model document). The pair's and the interface's node charge have no
+simulation in this command, because each needs ring runs of a minute or more a corner. The ring runs
+recorded in the pushing budget document (section Where the rest comes from) put the pair's charge at
+1.84 to 1.88 %/V against the model's 1.68 to 1.73 at tt, ss_cold and ff_hot.
 
 Start-up frequency
 ~~~~~~~~~~~~~~~~~~
@@ -410,25 +442,25 @@ decks:
      - Sizing
      - Simulated
    * - loop-node voltage
-     - 0.6913 V
+     - 0.6915 V
      - 0.6907 V
    * - gm, at 1 MHz
      - 175.0 µS
      - 175.0 µS
    * - go, at 1 MHz
-     - 35.81 µS
+     - 35.82 µS
      - 35.88 µS
    * - go, at 774 MHz
-     - 35.81 µS
+     - 35.82 µS
      - 44.69 µS
    * - Co of n1 with its neighbours held
-     - 28.25 fF
+     - 28.29 fF
      - 29.44 fF
    * - Co of the three-phase mode (Co + 3 Cm in the sizing)
-     - 31.98 fF
+     - 32.02 fF
      - 31.29 fF
    * - √3 gm / (2 Co)
-     - 754.2 MHz
+     - 753.5 MHz
      - 771.0 MHz
 
 A first version of the sizing swept its tables on fingers without drain and source diffusion and left
@@ -438,14 +470,14 @@ the difference. The drain junctions added 2.9 fF (26.55 fF with every drain and 
 zero, 29.44 fF as drawn), and MD's gate-drain capacitance joins each loop node to the next (2.54 fF
 from n1 to n2 in the held run), which a mode with 120° between nodes loads three times. The sizing
 tables now carry the schematic's diffusion, the pole formula takes the overlap Cm as a coupling, and
-the prediction lies within 2.6 %. The remaining 0.7 fF of the held node is not split. Part of it is
+the prediction lies within 2.7 %. The remaining 0.7 fF of the held node is not split. Part of it is
 MRN, whose drain sits at 36 mV at the equilibrium, so its gate capacitance is that of the linear
 region.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-The budget reads 9.9 % low. ``signoff sim signoff/ring3_sky130.toml split --corner ff_hot --at vdd=1.98``
+The budget reads 10.0 % low. ``signoff sim signoff/ring3_sky130.toml split --corner ff_hot --at vdd=1.98``
 split the extracted block's current on 2026-12-26, on the block with the converter at 2.03 µm (supply
 current split document):
 
@@ -469,7 +501,7 @@ current split document):
      - 21.85
      - 25.14
    * - block
-     - 112.00
+     - 111.94
      - 123.08
 
 The output inverters' own charge and crowbar (9.2 µA) and the bias branches (3.3 µA) make up the

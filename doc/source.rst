@@ -66,9 +66,10 @@ MNC (4 µm), MNS and MNK (8 µm) are scaled from the 2 µm nfet table, and MRC (
 0.84 µm one.
 
 The tables hold every device with its body on its source. MPC sits 0.22 to 0.47 V off its n-well and
-MNC 0.21 to 0.41 V off the substrate, which raises their thresholds by 45 to 105 mV. The tables also
-draw no drain area or perimeter, so their Cdd holds only the junction along the gate edge. Both are
-taken from a second table, ``rimos/tables/sizing/sky130A_body_junction.csv``, which you write with
+MNC 0.21 to 0.41 V off the substrate, which raises their thresholds by 45 to 105 mV. The tables draw
+each finger with xschem's drain area and perimeter, but their drain junction is reversed by Vds, since
+the body sits on the source, while MPC's is reversed by VDD less the loop node. The shift and the
+junction at its own reverse voltage are taken from a second table, ``rimos/tables/sizing/sky130A_body_junction.csv``, which you write with
 ``python3 -m rimos.source --extras`` (ngspice, about 3 minutes on one thread). It holds the threshold
 shift over a source-to-body voltage of 0 to 0.8 V for every table entry, and the drain junction over
 0.1 to 1.8 V of reverse voltage, once as the tables draw it and once with the area and perimeter that

@@ -73,6 +73,7 @@ SETTLED_DRIFT = 2e-3
 SIGNOFF_VALUES = "build/signoff/{name}.sim.{bench}/spec/values.csv"
 FREQUENCY_ROW = "freq_typ"
 CURRENT_ROW = "supply_current"
+PUSHING_ROW = "pushing"
 BUDGET_CORNER = "ff_hot"
 
 
@@ -623,10 +624,10 @@ class Context:
                                   read_small_signal(bare, 1 / startup.period), frequency, peak)
         return self.own_result
 
-    def signoff(self, row, corner, schematic=False, supply=None):
-        key = (corner, schematic, supply)
+    def signoff(self, row, corner, schematic=False, supply=None, bench="tran"):
+        key = (bench, corner, schematic, supply)
         if key not in self.signoff_runs:
-            label, path = signoff_sim(self.block, "tran", corner, schematic, supply, self.command, self.root)
+            label, path = signoff_sim(self.block, bench, corner, schematic, supply, self.command, self.root)
 
             # Keep a copy, since the next run of the bench overwrites the file
             self.folder.mkdir(parents=True, exist_ok=True)
@@ -676,7 +677,37 @@ def supply_rows(context):
                 f"settled deck at {TYPICAL}, schematic with {wiring_label(block)}")]
 
 
-ROWS = [startup_rows, settled_rows, supply_rows]
+# Pushing of the reference and stage copy lines against DC operating points, and of the block
+# against the push bench, at tt
+def pushing_rows(context):
+    from . import source
+    from .pushbudget import Budget, measure_currents
+    from .startcheck import CheckError, load_corners
+    block = context.block
+    try:
+        result = source.model(block.sizing_path, corners=[entry for entry in source.CORNERS if entry[0] == TYPICAL])[0]
+        corners = [corner for corner in load_corners() if corner.name == TYPICAL]
+    except (source.SourceError, CheckError) as error:
+        raise PredictionError(f"pushing model: {error}") from error
+    predicted = source.predictions(result)
+
+    problems = []
+    currents = measure_currents(block.sizing_path, str(Path(block.netlist).resolve()), corners, context.folder, problems)
+    if problems or TYPICAL not in currents:
+        raise PredictionError("pushing lines: " + ("; ".join(problems) or f"no currents at {TYPICAL}"))
+    entry = currents[TYPICAL]
+    measured = {"reference": entry["reference"],
+                "stage copy": Budget(TYPICAL, reference=entry["reference"], stage=entry["stage"]).copy()}
+    run = f"operating points of the schematic netlist at {TYPICAL}, 0.9, 1.0 and 1.1 times VDD"
+    rows = [Row(f"pushing at {TYPICAL}, {name} line", "%/V", source.larger(predicted[name]),
+                source.larger(measured[name]), run) for name in ("reference", "stage copy")]
+    label, value = context.signoff(PUSHING_ROW, TYPICAL, bench="push")
+    rows.append(Row(f"pushing at {TYPICAL}, block (sum of the lines)", "%/V", abs(source.larger(predicted["block"])),
+                    value, label))
+    return rows
+
+
+ROWS = [startup_rows, settled_rows, supply_rows, pushing_rows]
 
 
 def collect(context, rows=ROWS):

@@ -47,7 +47,7 @@ class Rules:
     budget_corner: str = "ff_hot"
     budget_vdd: float = 1.98
     width_range: tuple = (0.42, 4.0)
-    mirrors: dict = field(default_factory=dict)
+    pushing_lines: dict = field(default_factory=dict)   # line of the pushing budget, %/V
 
 
 def device(name, kind, d, g, s, b, w, l, fingers=1):
@@ -60,6 +60,7 @@ SKY130A = Rules(
     nfet="nfet_01v8", pfet="pfet_01v8", finger_w=0.84,
     stage_lengths=(0.15, 0.2, 0.25, 0.3),
     low_level_limit=0.060,
+    pushing_lines={"reference": 1.5, "stage copy": 1.0, "pair charge": 1.5, "interface": 0.5},
     source={"MPS": (2.0, 1.0, 3), "MPC": (1.5, 0.35, 3)},
     interface={"MRC": (1.2, 0.15, 1), "MRP": (2.0, 1.0, 1), "MON": (0.42, 0.15, 1), "MOP": (0.42, 0.35, 1)},
     bias={"MNV": (None, 3.5, 3), "MNC": (4.0, 1.0, 4), "MPD": (2.0, 1.0, 2), "MPN": (2.0, 1.0, 1),
@@ -100,9 +101,10 @@ def corners(rules):
     if "tt" not in table or rules.budget_corner not in table:
         raise SizingError(f"{path}: the corners tt and {rules.budget_corner} are needed")
     rows = {entry.get("name"): entry for entry in data.get("spec", [])}
-    if "supply_current" not in rows or "max" not in rows["supply_current"]:
-        raise SizingError(f"{path}: no supply_current row with a max")
-    return table, rows["supply_current"]["max"] * 1e-6
+    for name in ("supply_current", "pushing"):
+        if name not in rows or "max" not in rows[name]:
+            raise SizingError(f"{path}: no {name} row with a max")
+    return table, rows["supply_current"]["max"] * 1e-6, rows["pushing"]["max"]
 
 
 # Stage at one corner
@@ -307,7 +309,7 @@ def size(kit_name="sky130A", target_mhz=None, clamp_ratio=6, wiring=None):
     if not 4 <= clamp_ratio <= 8 or int(clamp_ratio) != clamp_ratio:
         raise Refused(f"startup: the clamp ratio must be a whole number from 4 to 8, not {clamp_ratio}")
     ratio = int(clamp_ratio)
-    table, current_cap = corners(rules)
+    table, current_cap, pushing_limit = corners(rules)
     trim = read_trim(rules)
     if wiring is None:
         from .wire import estimate
@@ -396,7 +398,40 @@ def size(kit_name="sky130A", target_mhz=None, clamp_ratio=6, wiring=None):
         "settled_trimmed_mhz": round(frequency_trim * stage.settled_mhz(), 2),
         "budget_ua": round(total * 1e6, 2),
     }
-    return Result(sizing_file(rules, target, ratio, chosen, width, wiring, predicted), lines)
+    sizing_data = sizing_file(rules, target, ratio, chosen, width, wiring, predicted)
+    predicted["pushing_pct_per_v"] = pushing(rules, sizing_data, pushing_limit, lines)
+    return Result(sizing_data, lines)
+
+
+# Pushing of each budget line from the charge source and bias model, at every corner
+def pushing(rules, sizing_data, limit, lines):
+    import tempfile
+    from . import source
+    with tempfile.TemporaryDirectory(prefix="size-") as folder:
+        path = Path(folder) / "sizing.json"
+        path.write_text(dump(sizing_data))
+        try:
+            results = source.model(path)
+        except source.SourceError as error:
+            raise ModelError(f"pushing model: {error}") from error
+    names = list(rules.pushing_lines)
+    lines.append("  pushing by budget line, %/V, the half of larger magnitude (charge source and bias model):")
+    lines.append(f"    {'corner':8s}" + "".join(f" {name:>12s}" for name in names) + f" {'sum':>8s}")
+    lines.append(f"    {'line':8s}" + "".join(f" {rules.pushing_lines[name]:12.2f}" for name in names)
+                 + f" {limit:8.2f}")
+    worst, over = (0.0, None), []
+    for result in results:
+        predicted = source.predictions(result)
+        values = [source.larger(predicted[name]) for name in names]
+        total = abs(source.larger(predicted["block"]))
+        lines.append(f"    {result.name:8s}" + "".join(f" {value:12.3f}" for value in values) + f" {total:8.3f}")
+        over += [f"{name} {abs(value):.2f} at {result.name}" for name, value in zip(names, values)
+                 if abs(value) > rules.pushing_lines[name]]
+        worst = max(worst, (total, result.name))
+    lines.append("    over its line: " + (", ".join(over) if over else "none"))
+    if worst[0] > limit:
+        raise Refused(f"pushing: {worst[0]:.2f} %/V predicted at {worst[1]} against {limit:g} %/V")
+    return round(worst[0], 3)
 
 
 def sizing_file(rules, target, ratio, length, width, wiring, predicted):

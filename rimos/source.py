@@ -351,7 +351,9 @@ class Transistor:
         curve = self.curves[0][1]
         vds = min(max(vds, curve.vds[0]), curve.vds[-1])
         table = self.value("cdd_total_ff", vgs, vds, vsb, strict=False)
-        return table - self.junction_ff("edge_ff", vds) + self.junction_ff("drawn_ff", reverse)
+
+        # The tables draw the same junction, reversed by Vds since their body is on the source
+        return table - self.junction_ff("drawn_ff", vds) + self.junction_ff("drawn_ff", reverse)
 
     def gate_ff(self, vgs, vds):
         curve = self.curves[0][1]

@@ -310,3 +310,30 @@ def test_kick_deck_period_lies_within_20_percent_of_the_poles(block, tmp_path):
     assert math.isfinite(startup.period)
     assert abs(deviation) <= 0.20, ("the loop node's capacitance at the equilibrium exceeds the sizing's Co "
                                     "(sizing document, section Predicted against simulated)")
+
+
+# Pushing rows
+def test_pushing_rows_stop_when_an_operating_point_fails(block, tmp_path, monkeypatch):
+    from rimos import pushbudget
+
+    def failed(sizing_path, netlist, corners, folder, problems):
+        problems.append("tt: ngspice failed")
+        return {}
+    monkeypatch.setattr(pushbudget, "measure_currents", failed)
+    with pytest.raises(PredictionError, match="pushing lines: tt: ngspice failed"):
+        prediction.pushing_rows(prediction.Context(block, tmp_path))
+
+
+def test_pushing_rows_read_the_push_bench(block, tmp_path, monkeypatch):
+    from rimos import pushbudget
+    monkeypatch.setattr(pushbudget, "measure_currents", lambda *args: {"tt": {"reference": (0.4, 0.2),
+                                                                             "stage": (1.4, 0.8)}})
+    values = "row,where,value,unit,netlist\npushing,tt,2.7446,%/V,layout\n"
+    script = tmp_path / "signoff"
+    folder = "build/signoff/ring3_sky130.sim.push/spec"
+    script.write_text("\n".join(["#!/bin/sh", f"mkdir -p {folder}", f"cat > {folder}/values.csv <<'END'",
+                                 values.rstrip("\n"), "END", "exit 0", ""]))
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    rows = prediction.pushing_rows(prediction.Context(block, tmp_path / "runs", command=str(script), root=tmp_path))
+    assert [row.simulated for row in rows] == pytest.approx([0.4, 1.0, 2.7446])
+    assert rows[2].run.endswith("push --corner tt")

@@ -138,12 +138,38 @@ def test_loop_gain_limit_refuses_a_short_clamp(monkeypatch):
 
 def test_supply_current_limit(generated, monkeypatch):
     budget = generated.sizing["predicted"]["budget_ua"] * 1e-6
-    table, _ = sizing.corners(sizing.rules_of("sky130A"))
-    monkeypatch.setattr(sizing, "corners", lambda rules: (table, budget - 0.02e-6))
+    table, _, pushing = sizing.corners(sizing.rules_of("sky130A"))
+    monkeypatch.setattr(sizing, "corners", lambda rules: (table, budget - 0.02e-6, pushing))
     with pytest.raises(sizing.Refused, match="supply_current: .* against"):
         sizing.size("sky130A")
-    monkeypatch.setattr(sizing, "corners", lambda rules: (table, budget + 0.02e-6))
+    monkeypatch.setattr(sizing, "corners", lambda rules: (table, budget + 0.02e-6, pushing))
     assert sizing.size("sky130A").sizing["predicted"]["budget_ua"] == pytest.approx(budget * 1e6)
+
+
+def test_pushing_limit(generated, monkeypatch):
+    worst = generated.sizing["predicted"]["pushing_pct_per_v"]
+    table, current, _ = sizing.corners(sizing.rules_of("sky130A"))
+    monkeypatch.setattr(sizing, "corners", lambda rules: (table, current, worst - 0.002))
+    with pytest.raises(sizing.Refused, match=r"pushing: .* %/V predicted at ss_cold against"):
+        sizing.size("sky130A")
+    monkeypatch.setattr(sizing, "corners", lambda rules: (table, current, worst + 0.002))
+    assert sizing.size("sky130A").sizing["predicted"]["pushing_pct_per_v"] == pytest.approx(worst)
+
+
+def test_pushing_lines_are_printed_against_the_budget(generated):
+    text = "\n".join(generated.lines)
+    assert "line             1.50         1.00         1.50         0.50     6.00" in text
+    assert "over its line: " in text
+
+
+# The stage pair's node charge held to its own line of the pushing budget
+def test_design_pair_charge_within_its_line(generated):
+    rows = [line.split() for line in generated.lines if line.strip().split()[:1] and
+            line.strip().split()[0] in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot") and len(line.split()) == 6]
+    charge = {row[0]: abs(float(row[3])) for row in rows}
+    print(f"\npair charge by corner, %/V: {charge}")
+    assert len(charge) == 5
+    assert max(charge.values()) <= sizing.rules_of("sky130A").pushing_lines["pair charge"]
 
 
 def test_target_beyond_the_converter_is_refused():
