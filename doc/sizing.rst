@@ -10,7 +10,7 @@ the block, you change the sizing's rules or inputs and run the command again::
    python3 -m rimos size --kit sky130A --saturation build/ring3_sky130/saturation.txt
 
 The sizing computes the stage nfets' length, the stage current and the converter width from models,
-and checks the start-up margin and the current budget. The other devices follow rules of the topology,
+and checks the start-up margin, the current budget and the pushing budget. The other devices follow rules of the topology,
 each with a reason below. The command prints each step, and a target that it cannot meet is refused
 with exit code 2 and a message that names the row of the specification which it would miss.
 
@@ -116,6 +116,21 @@ corner's frequency. The charge of r is drawn from the interface load, whose curr
 The output inverters' crowbar current is not modelled, so the budget reads low by that much (1.9 µA at
 that corner in the supply current split document).
 
+Pushing budget
+~~~~~~~~~~~~~~
+
+The charge source and bias model (source model document) solves the written sizing's operating points
+at 0.9, 1.0 and 1.1 times VDD at every corner and gives both half-range slopes of each line of the
+pushing budget (RIMOS architecture, section Pushing budget): the reference current, the stage source
+copy, the stage pair's charge on the loop node and the interface's charge on it. The sizing prints each
+line against its budget (1.5, 1.0, 1.5 and 0.5 %/V on sky130A) and lists every line over its budget.
+It refuses the sizing when the sum of the lines passes the specification's 6 %/V at any corner.
+
+On the committed sizing the sum reaches 3.98 %/V at ss_cold, and two lines exceed their budget: the
+pair's charge at every corner (1.53 to 1.90 %/V) and the stage copy at ss_cold and ff_hot (1.79 and
+1.12 %/V). Both stand as listed misses in the pending list. The block's pushing row is met at
+3.41 %/V at most in sign-off.
+
 Saturation table
 ~~~~~~~~~~~~~~~~
 
@@ -180,6 +195,8 @@ Refusals
        would need fingers outside 0.42 to 4 µm, or the trim run was made on another stage
    * - ``supply_current``
      - the budget exceeds the limit of the specification (150 µA)
+   * - ``pushing``
+     - the sum of the predicted pushing lines exceeds the limit of the specification (6 %/V) at a corner
 
 An unknown kit (a test uses nokit), a kit without rules (ihp-sg13g2 until its design is sized), a missing
 or garbled trim record or limits file, and a length outside the tables stop the command with exit code 2
