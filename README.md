@@ -47,7 +47,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `benches/` | ngspice benches run by sign-off, and `own/` for the project's own checks |
 | `signoff/` | sign-off configuration, locked specification and pending list |
 | `tests/` | pytest suites, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | sizing, design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, pair cell sizes, guard ring, VCTRL tuning check, reference ring, device tables |
+| `doc/` | sizing, charge source and bias model, design review table, saturation table, trip window, interface pushing, pushing budget, supply current split, loop-node wiring, pair cell sizes, guard ring, VCTRL tuning check, reference ring, device tables |
 
 ## Make targets
 
@@ -74,6 +74,8 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 |---|---|
 | `rimos size --kit sky130A` | sizes the block from the device tables, the wiring estimate and one trim run, and writes its sizing file (`doc/sizing.rst`) |
 | `python3 -m rimos.wire DESIGN` | prints the wiring estimate of each loop node and of r before layout |
+| `python3 -m rimos.source SIZING` | the charge source and bias model: branch currents over VDD, output resistances and node charge at every corner; `--pushing` prints each line of the pushing budget predicted beside measured (`doc/source.rst`) |
+| `python3 -m rimos.prediction CONFIG` | the sizing's predictions against simulations of the block (`make predict`) |
 | `rimos schematic SIZING` | writes the xschem schematics and symbols of a sizing file |
 | `rimos layout-params SIZING OUT` | writes the Tcl sizing file that the Magic script reads |
 | `rimos reference` | simulates the reference ring of the Ring Oscillator note and prints its period beside the pole formula's |
