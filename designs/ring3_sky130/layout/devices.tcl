@@ -284,3 +284,20 @@ proc row_draw {row x0 y0} {
             [expr {$x0 + $rx2 + 53}] [expr {$y0 + $ry2 + 53}]
     }
 }
+
+# List a cell's devices with renamed nets
+proc device_specs {cell {rename {}}} {
+    global devices device
+    set specs {}
+    foreach name $devices($cell) {
+        set spec [dict create name $name {*}$device($cell,$name)]
+        foreach terminal {d g s b} {
+            set net [dict get $spec $terminal]
+            if {[dict exists $rename $net]} {
+                dict set spec $terminal [dict get $rename $net]
+            }
+        }
+        lappend specs $spec
+    }
+    return $specs
+}

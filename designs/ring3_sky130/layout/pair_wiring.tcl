@@ -20,23 +20,6 @@ source $layout_dir/floorplan.tcl
 source $layout_dir/pair.tcl
 file mkdir $build_mag
 
-# List a cell's devices with renamed nets, as the block script does
-proc device_specs {cell {rename {}}} {
-    global devices device
-    set specs {}
-    foreach name $devices($cell) {
-        set spec [dict create name $name {*}$device($cell,$name)]
-        foreach terminal {d g s b} {
-            set net [dict get $spec $terminal]
-            if {[dict exists $rename $net]} {
-                dict set spec $terminal [dict get $rename $net]
-            }
-        }
-        lappend specs $spec
-    }
-    return $specs
-}
-
 # Draw the pair cell alone
 set pairs [pair_instances $block $stage_cell $iface_cell]
 lassign [pair_mapping [lindex $pairs 0] $stage_cell $iface_cell] rename pair_ports
