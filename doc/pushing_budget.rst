@@ -347,7 +347,8 @@ over whole periods from 100 to 300 ns, and the two halves of that window must ag
 its fingers carry no hierarchical names.
 
 The extracted netlist is the one that the sign-off push bench leaves. These runs were made on
-2026-12-26::
+2026-12-26, on the hand-sized block (converter fingers of 2.0 µm), whose sizing differs from the
+generated one in that width only (sizing document)::
 
    EXTRACTED=build/signoff/ring3_sky130.sim.push/netlists/ring3_sky130.spice
    taskset -c 1-2 python3 -m rimos.source designs/ring3_sky130/sizing.json --ring block track fixed bare fixed_bare \

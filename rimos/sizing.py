@@ -312,9 +312,9 @@ def size(kit_name="sky130A", target_mhz=None, clamp_ratio=6, wiring=None):
     table, current_cap, pushing_limit = corners(rules)
     trim = read_trim(rules)
     if wiring is None:
-        from .wire import estimate
+        from .wire import estimate, total
         parts = estimate(ROOT / "designs" / rules.block)
-        wiring = {"loop_ff": sum(part.ff for part in parts["loop"]), "r_ff": sum(part.ff for part in parts["r"])}
+        wiring = {"loop_ff": total(parts["loop"]), "r_ff": total(parts["r"])}
     loop_f, r_f = wiring["loop_ff"] * 1e-15, wiring["r_ff"] * 1e-15
     lines = [f"rimos size --kit {rules.kit}: target {target:g} MHz at tt after extraction, clamp ratio {ratio}",
              f"  wiring estimate: {wiring['loop_ff']:.3f} fF on each loop node, {wiring['r_ff']:.3f} fF on r"]
