@@ -20,7 +20,7 @@ LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 all: size views check-layout summary predict
 
 # Sizing from the models, which must equal the committed sizing file
-SIZING_INPUTS := rimos/sizing.py rimos/models.py rimos/wire.py $(DESIGN)/trim.json $(DESIGN)/layout/pair_wiring.csv \
+SIZING_INPUTS := rimos/sizing.py rimos/models.py rimos/wire.py rimos/source.py rimos/poles.py rimos/devices.py rimos/kits.py rimos/saturation.py $(DESIGN)/trim.json $(DESIGN)/layout/pair_wiring.csv \
 	signoff/$(BLOCK).limits.toml $(wildcard rimos/tables/sizing/*.csv)
 
 size: $(BUILD)/sizing.json
