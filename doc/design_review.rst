@@ -124,9 +124,13 @@ sizing that ``rimos size`` writes (sizing document).
        dead ring prints a 100 ns window that meets max = 100.
      - serious
      - The startup bench leaves 280 ns after the ramp and prints that length for any output without a
-       settled full-swing oscillation. Frequency is read on n1 at its own mid-level. The fault patches
-       come with the parts they guard.
-     - ``tests/test_measure.py``; the five ``rimos:fault:*`` rows
+       settled full-swing oscillation. Frequency is read on n1 at its own mid-level. The five faults
+       of the plan are planted, each with the part it guards. The clamp sized like the discharge
+       device leaves every start-up run without oscillation (280 ns at all ten points), and the
+       single source pfet at 0.15 µm keeps the nominal current as far as the kit's least width allows
+       (0.42 µm, about 1.6 times the current) and pushes 15.5 to 23.0 %/V (the faults check of
+       ``signoff run --only faults``, 2026-12-26).
+     - ``tests/test_measure.py``; the five ``[[fault]]`` entries of ``signoff/ring3_sky130.toml``
    * - R10
      - Fault and schematic items need keys on the locked pending list.
      - minor
