@@ -186,17 +186,23 @@ def loop_gain(stage, offsets):
     return total
 
 
-# Nominal and 3-sigma loop-gain products, the sample taken along the steepest descent
-def loop_gain_sample(stage):
+# Offsets in sigma along the steepest descent of the loop-gain product, and the slope there
+def descent(stage):
     zero = np.zeros(2 * STAGES)
-    nominal = loop_gain(stage, zero)
     gradient = np.zeros(2 * STAGES)
     for index in range(2 * STAGES):
         step = np.zeros(2 * STAGES)
         step[index] = 0.5
         gradient[index] = loop_gain(stage, zero + step) - loop_gain(stage, zero - step)
     norm = float(np.linalg.norm(gradient))
-    sample = loop_gain(stage, -SIGMA * gradient / norm) if norm > 0 else nominal
+    return (-SIGMA * gradient / norm if norm > 0 else zero), norm
+
+
+# Nominal and 3-sigma loop-gain products
+def loop_gain_sample(stage):
+    nominal = loop_gain(stage, np.zeros(2 * STAGES))
+    offsets, norm = descent(stage)
+    sample = loop_gain(stage, offsets)
     return math.exp(nominal), math.exp(min(sample, nominal - SIGMA * norm))
 
 

@@ -1,5 +1,6 @@
 # Block sizing
 import json
+import subprocess
 import math
 
 import pytest
@@ -281,3 +282,47 @@ def test_saturation_table_refuses_a_failed_simulation(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(saturation.SimulationError, match="ngspice not found"):
         sizing.saturation_table(COMMITTED, tmp_path / "saturation.txt")
+
+
+# The 3-sigma sample's loop-gain product against an ngspice operating point of three stages with
+# ideal stage currents, each threshold offset applied as a source in series with the gate
+@pytest.mark.ngspice
+def test_three_sigma_loop_gain_matches_an_operating_point(tmp_path):
+    from rimos import devices, saturation
+    from rimos.kits import kit
+    rules = sizing.rules_of("sky130A")
+    stage = sizing.Stage(rules, ("ss", -40), 6.6e-6, 6, 0.2, 6.135e-15, 1.62)
+    offsets, _ = sizing.descent(stage)
+    modelled = math.exp(sizing.loop_gain(stage, offsets))
+    sigma = models.threshold_sigma("sky130A", "nfet", 0.84, 0.2)
+    discharge = offsets[:3] * sigma / math.sqrt(6)
+    clamp = offsets[3:] * sigma
+
+    # Three stages in a ring, each node fed by its stage current
+    process = kit("sky130A")
+    lines = ["* three stages at the equilibrium", *process.include_lines("ss"), ".temp -40", "Vdd VDD 0 1.62"]
+    probes = []
+    for index in range(3):
+        node, previous = f"n{index}", f"n{(index - 1) % 3}"
+        lines += [f"I{index} VDD {node} {stage.current:.6e}",
+                  f"Vd{index} {previous} gd{index} {discharge[index]:.6e}",
+                  f"Vc{index} {node} gc{index} {clamp[index]:.6e}",
+                  process.instance(f"md{index}", "nfet", node, f"gd{index}", "0", "0", 0.84, 0.2, junctions=True)
+                  + " mult=6 m=6",
+                  process.instance(f"mc{index}", "nfet", node, f"gc{index}", "0", "0", 0.84, 0.2, junctions=True)
+                  + " mult=1 m=1"]
+        for name in (f"md{index}", f"mc{index}"):
+            probes += [devices.probe(process, "nfet", name, value) for value in ("gm", "gds")]
+    lines += [".control", "set num_threads=1", "op", *(f"print {probe}" for probe in probes), ".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = saturation.parse(done.stdout, probes)
+
+    # The probes give each instance's whole gm and gds, its m included
+    product = 1.0
+    for index in range(3):
+        gm_md, gds_md, gm_cl, gds_cl = (values[devices.probe(process, "nfet", name, value)]
+                                        for name in (f"md{index}", f"mc{index}") for value in ("gm", "gds"))
+        product *= gm_md / (gm_cl + gds_cl + gds_md)
+    print(f"\n3-sigma loop-gain product at ss, -40 C: model {modelled:.3f}, ngspice {product:.3f}")
+    assert modelled == pytest.approx(product, rel=0.05)
