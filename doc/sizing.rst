@@ -84,8 +84,9 @@ frequency trim is 1.21. The model charges each node up to the clamp level before
 switches, which overstates the delay. Charging only to the switching point (the node voltage at which
 the next discharge device sinks the stage current, 0.699 V at tt) and discharging from the clamp level
 to it reads 216 MHz instead, so the two bracket the simulated frequency. The plan's form is kept, and
-the trim carries the difference. The trim holds only for the stage it was run on, so the sizing
-refuses a clamp ratio or length that differs from the trim run's, until that run is made again.
+the trim carries the difference. The trim holds only for the block it was run on, so the trim record
+lists every size that a rule sets, and the sizing refuses a clamp ratio, a clamp length or a ruled size
+that differs from the trim run's, until that run is made again.
 
 The start-up frequency comes from the closed-loop poles at the equilibrium, √3 gm / (2 (Co + 3 Cm)),
 with gm the discharge device's, go the clamp's gm and every drain conductance, and Cm the discharge
@@ -192,7 +193,8 @@ Refusals
        product above 8 and the clamp offset within 60 mV
    * - ``freq_typ``
      - the target lies outside what 0.2 to 5 times the trim run's stage current reaches, the converter
-       would need fingers outside 0.42 to 4 µm, or the trim run was made on another stage
+       would need fingers outside 0.42 to 4 µm, or the trim run was made with another clamp or another
+       ruled size
    * - ``supply_current``
      - the budget exceeds the limit of the specification (150 µA)
    * - ``pushing``

@@ -279,6 +279,16 @@ def converter_width(rules, current, corner):
     return brentq(excess, low, high, xtol=1e-6)
 
 
+# Width, length and fingers of every device that a rule sizes, the converter's length and
+# fingers included
+def ruled_sizes(rules):
+    sizes = {}
+    for table in (rules.source, rules.interface, rules.bias):
+        for name, (w, l, fingers) in table.items():
+            sizes[name] = [w, l, fingers] if w is not None else [l, fingers]
+    return sizes
+
+
 # Trim record of one extracted run at tt
 def read_trim(rules):
     path = ROOT / rules.trim
@@ -288,7 +298,8 @@ def read_trim(rules):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise SizingError(f"{path}: not valid JSON ({error})") from error
-    for key in ("run", "freq_mhz", "stage_current_ua", "converter_w", "stage_l", "clamp_ratio", "loop_wiring_ff"):
+    for key in ("run", "freq_mhz", "stage_current_ua", "converter_w", "stage_l", "clamp_ratio", "loop_wiring_ff",
+                "ruled"):
         if key not in data:
             raise SizingError(f"{path}: no '{key}' entry")
     return data
@@ -354,6 +365,10 @@ def size(kit_name="sky130A", target_mhz=None, clamp_ratio=6, wiring=None):
     if abs(trim["stage_l"] - chosen) > 1e-9 or trim["clamp_ratio"] != ratio:
         raise Refused(f"freq_typ: the trim run ({trim['run']}) was made with clamp ratio {trim['clamp_ratio']} at "
                       f"{trim['stage_l']:g} um; run it again on this stage")
+    for name, size in ruled_sizes(rules).items():
+        if trim["ruled"].get(name) != size:
+            raise Refused(f"freq_typ: the trim run ({trim['run']}) was made with {name} at {trim['ruled'].get(name)}, "
+                          f"the rules give {size}; run it again on this sizing")
     trim_stage = Stage(rules, table["tt"], typical_current, ratio, chosen, trim["loop_wiring_ff"] * 1e-15, rules.vdd)
     frequency_trim = trim["freq_mhz"] / trim_stage.settled_mhz()
     current_trim = typical_current / Reference(rules, table["tt"], trim["converter_w"], rules.vdd).stage_current()

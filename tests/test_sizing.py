@@ -233,6 +233,28 @@ def test_trim_of_another_stage_is_refused(monkeypatch, tmp_path):
         sizing.size("sky130A", wiring=WIRING)
 
 
+def test_trim_of_another_pair_is_refused(monkeypatch, tmp_path):
+    data = json.loads((ROOT / "designs" / "ring3_sky130" / "trim.json").read_text())
+    data["ruled"]["MPC"] = [1.0, 0.35, 3]
+    path = tmp_path / "trim.json"
+    path.write_text(json.dumps(data))
+    rules = sizing.rules_of("sky130A")
+    monkeypatch.setattr(rules, "trim", str(path))
+    with pytest.raises(sizing.Refused, match=r"freq_typ: the trim run .* with MPC at \[1.0, 0.35, 3\], the rules give \[1.5, 0.35, 3\]"):
+        sizing.size("sky130A", wiring=WIRING)
+
+
+def test_trim_without_the_ruled_sizes_fails(monkeypatch, tmp_path):
+    data = json.loads((ROOT / "designs" / "ring3_sky130" / "trim.json").read_text())
+    del data["ruled"]
+    path = tmp_path / "trim.json"
+    path.write_text(json.dumps(data))
+    rules = sizing.rules_of("sky130A")
+    monkeypatch.setattr(rules, "trim", str(path))
+    with pytest.raises(SizingError, match="no 'ruled' entry"):
+        sizing.size("sky130A", wiring=WIRING)
+
+
 def test_missing_limits_file_fails(monkeypatch):
     rules = sizing.rules_of("sky130A")
     monkeypatch.setattr(rules, "limits", "signoff/nokit.limits.toml")
