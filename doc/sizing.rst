@@ -132,6 +132,40 @@ pair's charge at every corner (1.53 to 1.90 %/V) and the stage copy at ss_cold a
 1.12 %/V). Both stand as listed misses in the pending list. The block's pushing row is met at
 3.41 %/V at most in sign-off.
 
+The pair's charge follows the cascode MPC's width, because most of it is MPC's drain junction to its
+n-well and its overlap. Scratch variants of the committed sizing, each run through ``rimos size``'s
+saturation table and the charge source and bias model on 2026-12-26 (not committed), gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Variant
+     - pair charge, %/V
+     - stage copy, %/V
+     - least margin at ss_cold, 1.62 V
+   * - committed (MPC 1.5 µm, MPB 0.84/4.5 µm)
+     - 1.53 to 1.90
+     - 0.64 to 1.79
+     - MPS 57 mV
+   * - MPC 1.0 µm
+     - 1.05 to 1.30
+     - 1.04 to 2.63
+     - MPS 47 mV (fails)
+   * - MPC 1.0 µm, MPB 0.42/4.5 µm (vbc lower)
+     - not solved
+     - not solved
+     - MNK 72 mV, MPS 114 mV
+   * - MPC 1.0 µm, MPB 0.84/8 µm
+     - not solved
+     - not solved
+     - MNK 38 mV (fails)
+
+A narrower MPC brings the pair's line under 1.5 %/V in the model, but it moves MPS closer to triode,
+which raises the stage copy line and fails MPS's margin. A lower vbc restores MPS's margin, but the
+model finds no operating point of the vbc branch at tt, 1.62 V, where MNK then sits close to triode.
+No variant was adopted, and the pair's line stays a listed miss.
+
 Saturation table
 ~~~~~~~~~~~~~~~~
 
