@@ -157,13 +157,14 @@ saturation table and the charge source and bias model on 2026-12-26 (not committ
      - not solved
      - MNK 72 mV, MPS 114 mV
    * - MPC 1.0 µm, MPB 0.84/8 µm
-     - not solved
-     - not solved
+     - outside the tables
+     - outside the tables
      - MNK 38 mV (fails)
 
 A narrower MPC brings the pair's line under 1.5 %/V in the model, but it moves MPS closer to triode,
-which raises the stage copy line and fails MPS's margin. A lower vbc restores MPS's margin, but the
-model finds no operating point of the vbc branch at tt, 1.62 V, where MNK then sits close to triode.
+which raises the stage copy line and fails MPS's margin. A lower vbc restores MPS's margin, but with the
+narrower diode the model finds no operating point of the vbc branch at tt, 1.62 V, where MNK then sits
+close to triode, and the longer diode fails MNK's margin.
 No variant was adopted, and the pair's line stays a listed miss.
 
 Saturation table
