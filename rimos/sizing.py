@@ -129,6 +129,7 @@ class Stage:
         clamp = nfet.gate_cap(v, v) + nfet.drain_cap(v, v)
         next_gate = k * nfet.gate_cap(v, v_next)
         interface = k * nfet.gate_cap(v, v)
+        # MPC's drain is read from its own source, taken 0.3 V below VDD, across MPS
         cascode_vgs = self.cascode.vgs_at(self.current / self.cascode_count, 0.4)
         cascode = self.cascode_count * self.cascode.drain_cap(cascode_vgs, max(self.vdd - 0.3 - v, 0.1))
         return drain + clamp + next_gate + interface + cascode + self.wiring
