@@ -18,4 +18,6 @@ def test_patch_applies_to_the_tree(fault):
                           capture_output=True, text=True)
     print(f"\n{fault['name']}: {done.stdout.strip()}")
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "offset" not in done.stdout and "fuzz" not in done.stdout
+
+    # An offset is harmless, but fuzz means that the patch's context lines no longer match
+    assert "fuzz" not in done.stdout
