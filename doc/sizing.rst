@@ -4,7 +4,7 @@ Sizing
 ``rimos size --kit sky130A`` writes ``designs/ring3_sky130/sizing.json``, from which the schematics, the
 layout and the LEF of ``ring3_sky130`` are made. The sizing file says that it is generated, and ``make``
 runs the command again into ``build/ring3_sky130/sizing.json`` and stops when the two differ. Sign-off
-holds the same comparison as a ``[[rebuilt]]`` entry. You never edit the sizing file by hand. To change
+holds the same comparison as a ``[[rebuilt]]`` entry. The sizing file is not edited. To change
 the block, you change the sizing's rules or inputs and run the command again::
 
    python3 -m rimos size --kit sky130A --saturation build/ring3_sky130/saturation.txt
@@ -105,7 +105,7 @@ The reference current is solved on the tables: the converter MNV on VCTRL, its d
 whose gate vcn comes from the diode MNN at the current of MPN, all under the pfet diode MPD. The stage
 current is the reference times the ratio of MPS to MPD. The vcn, vbc and start-up branches follow by
 their ratios. The start-up pull-up MSP is 8 µm long, beyond the pfet tables, so its current is taken
-from the 2 µm entry scaled by length.
+from the 2 µm long entry scaled by length.
 
 Current budget
 ~~~~~~~~~~~~~~

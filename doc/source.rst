@@ -122,7 +122,8 @@ same 15 operating points in ngspice that ``rimos.pushbudget`` runs, on
 Results
 -------
 
-Printed by ``python3 -m rimos.source designs/ring3_sky130/sizing.json`` on the committed sizing,
+Printed by ``python3 -m rimos.source designs/ring3_sky130/sizing.json`` on 2026-12-26, on the committed
+sizing (converter fingers of 2.03 µm) with the sizing tables that carry the schematic's diffusion,
 branch currents at 1.8 V in µA and half-range slopes in %/V (low 1.62 to 1.80 V, high 1.80 to
 1.98 V):
 
@@ -143,68 +144,68 @@ branch currents at 1.8 V in µA and half-range slopes in %/V (low 1.62 to 1.80 V
      - copy low
      - copy high
    * - tt
-     - 8.067
-     - 0.253
-     - 0.126
-     - 1.685
-     - 18.698
-     - 14.299
-     - 11.626
-     - 1.150
+     - 8.180
+     - 0.256
+     - 0.123
+     - 1.713
+     - 19.369
+     - 14.334
+     - 11.792
+     - 1.185
      - 0.771
-     - 0.897
-     - 0.645
+     - 0.929
+     - 0.648
    * - ss_cold
-     - 4.640
-     - 0.428
-     - 0.316
-     - 0.945
-     - 20.946
-     - 18.292
-     - 6.603
-     - 2.214
-     - 1.649
-     - 1.785
-     - 1.333
+     - 4.706
+     - 0.422
+     - 0.310
+     - 0.961
+     - 21.011
+     - 18.243
+     - 6.701
+     - 2.215
+     - 1.632
+     - 1.793
+     - 1.322
    * - ss_hot
-     - 8.733
-     - 0.339
-     - 0.156
-     - 1.860
-     - 15.630
-     - 12.009
-     - 12.699
-     - 1.025
-     - 0.659
-     - 0.686
-     - 0.503
+     - 8.858
+     - 0.359
+     - 0.153
+     - 1.890
+     - 15.771
+     - 12.075
+     - 12.882
+     - 1.057
+     - 0.662
+     - 0.699
+     - 0.509
    * - ff_cold
-     - 7.569
+     - 7.676
      - 0.523
-     - 0.307
-     - 1.539
-     - 22.111
-     - 17.262
-     - 10.842
-     - 1.191
-     - 0.712
-     - 0.668
-     - 0.405
+     - 0.297
+     - 1.567
+     - 22.394
+     - 17.248
+     - 10.996
+     - 1.167
+     - 0.690
+     - 0.644
+     - 0.393
    * - ff_hot
-     - 11.739
-     - 0.673
-     - 0.271
-     - 2.457
-     - 27.239
-     - 12.525
-     - 17.100
-     - 1.712
-     - 0.771
-     - 1.039
+     - 11.907
+     - 0.815
+     - 0.267
+     - 2.499
+     - 29.862
+     - 12.624
+     - 17.347
+     - 1.933
+     - 0.767
+     - 1.118
      - 0.500
 
-The vcn branch (MPN) moves 3.0 to 5.8 %/V, but vcn itself moves only 3 to 6 mV over the supply
-range, because MNN is a diode. The vbc branch moves 12 to 27 %/V, because MNK sits at a Vds of 0.14 to
+The vcn branch (MPN) moves 3.0 to 6.0 %/V, but vcn itself moves only 3 to 6 mV over the supply
+range, because MNN is a diode. The vbc branch moves 12 to 30 %/V, because MNK sits at a Vds of 0.14 to
 0.21 V at 1.62 V. That current raises MPB's Vgs and so MPS's Vds with VDD, which is most of the
 stage copy.
 
@@ -223,40 +224,40 @@ alone gives when VDD moves its far end, 100/(I·R) in %/V:
      - MNK (vbc)
      - gm·ro of MPC
    * - tt
-     - 0.55, 15.6
-     - 42.7, 0.20
-     - 132, 0.09
-     - 7.45, 3.37
-     - 3.90, 15.2
+     - 0.55, 15.5
+     - 42, 0.202
+     - 134, 0.092
+     - 7.35, 3.36
+     - 3.8, 15.3
      - 75
    * - ss_cold
-     - 0.38, 40.2
-     - 38.4, 0.40
-     - 88.6, 0.24
-     - 14.7, 2.97
-     - 5.80, 18.3
-     - 99
+     - 0.38, 39.7
+     - 38, 0.392
+     - 88.5, 0.24
+     - 14.6, 2.95
+     - 5.7, 18.2
+     - 98
    * - ss_hot
-     - 0.71, 11.1
-     - 45.5, 0.17
-     - 115, 0.10
-     - 5.76, 4.02
-     - 4.11, 13.1
+     - 0.7, 11
+     - 44.5, 0.175
+     - 118, 0.095
+     - 5.64, 4.05
+     - 3.98, 13.3
      - 62
    * - ff_cold
-     - 0.84, 10.9
-     - 71.0, 0.13
-     - 57.2, 0.23
-     - 8.57, 3.12
-     - 3.67, 17.7
-     - 83
+     - 0.88, 10.4
+     - 72.1, 0.126
+     - 58.4, 0.223
+     - 8.43, 3.12
+     - 3.6, 17.7
+     - 81
    * - ff_hot
-     - 0.60, 9.73
-     - 33.9, 0.17
-     - 51.1, 0.17
-     - 4.02, 4.29
-     - 2.92, 13.9
-     - 55
+     - 0.6, 9.55
+     - 33.5, 0.172
+     - 48.8, 0.172
+     - 3.92, 4.35
+     - 2.91, 13.7
+     - 54
 
 A single source at the pair's current would move 10 to 40 %/V, so the cascode is what keeps the copy
 near 1 %/V. The pair's own resistance accounts for only 0.13 to 0.40 %/V of the stage copy, and the
@@ -276,39 +277,39 @@ Charge on a loop node from 0 V to the clamp level, in fC, and the pushing it giv
      - interface low
      - interface high
    * - tt
-     - 21.11
-     - 1.654
-     - 1.675
-     - 1.359
+     - 21.19
+     - 1.660
+     - 1.679
+     - 1.362
      - 0.022
-     - 0.018
+     - 0.017
    * - ss_cold
-     - 21.57
-     - 1.766
-     - 1.702
-     - 1.405
+     - 21.63
+     - 1.771
+     - 1.704
+     - 1.406
      - 0.057
      - 0.050
    * - ss_hot
-     - 22.07
-     - 1.761
-     - 1.890
-     - 1.474
+     - 22.17
+     - 1.769
+     - 1.905
+     - 1.479
      - 0.005
      - 0.004
    * - ff_cold
-     - 20.32
+     - 20.39
+     - 1.533
      - 1.528
-     - 1.526
-     - 1.257
+     - 1.259
      - 0.038
      - 0.031
    * - ff_hot
-     - 20.42
-     - 1.493
-     - 1.712
-     - 1.319
-     - 0.008
+     - 20.54
+     - 1.502
+     - 1.728
+     - 1.326
+     - 0.009
      - 0.007
 
 The pair's charge is 8 % of the node, but it is the only charge that faces VDD, and it gives 1.3 to
@@ -317,9 +318,9 @@ The pair's charge is 8 % of the node, but it is the only charge that faces VDD, 
 Comparison with ngspice
 -----------------------
 
-``python3 -m rimos.source --compare`` ran the operating points of the saturation table (``ring3_bias``,
-one ``ring3_stage`` with its input on VSS and one ``ring3_iface``) on the xschem netlist of the
-committed sizing, model first and ngspice second, in %/V:
+``python3 -m rimos.source designs/ring3_sky130/sizing.json --compare`` ran the operating points of the
+saturation table (``ring3_bias``, one ``ring3_stage`` with its input on VSS and one ``ring3_iface``) on
+the xschem netlist of the same sizing on 2026-12-26, in 42 s, model first and ngspice second, in %/V:
 
 .. list-table::
    :header-rows: 1
@@ -334,79 +335,79 @@ committed sizing, model first and ngspice second, in %/V:
      - stage copy
    * - tt
      - low
-     - 0.253, 0.396
-     - 4.05, 4.18
-     - 18.7, 21.7
-     - 1.150, 1.379
-     - 0.897, 0.984
+     - 0.256, 0.408
+     - 4.08, 4.22
+     - 19.4, 22.3
+     - 1.185, 1.413
+     - 0.929, 1.005
    * - tt
      - high
-     - 0.126, 0.198
-     - 3.13, 3.19
+     - 0.123, 0.195
+     - 3.12, 3.20
      - 14.3, 14.6
-     - 0.771, 0.838
-     - 0.645, 0.640
+     - 0.771, 0.836
+     - 0.648, 0.641
    * - ss_cold
      - low
-     - 0.428, 0.328
-     - 3.69, 3.59
-     - 20.9, 21.3
-     - 2.214, 1.764
-     - 1.785, 1.436
+     - 0.422, 0.325
+     - 3.69, 3.60
+     - 21.0, 21.3
+     - 2.215, 1.758
+     - 1.793, 1.433
    * - ss_cold
      - high
-     - 0.316, 0.231
+     - 0.310, 0.227
      - 3.03, 2.94
-     - 18.3, 18.5
-     - 1.649, 1.337
-     - 1.333, 1.106
+     - 18.2, 18.4
+     - 1.632, 1.326
+     - 1.322, 1.099
    * - ss_hot
      - low
-     - 0.339, 0.436
-     - 5.10, 5.19
-     - 15.6, 20.3
-     - 1.025, 1.269
-     - 0.686, 0.833
+     - 0.359, 0.465
+     - 5.19, 5.29
+     - 15.8, 21.2
+     - 1.057, 1.329
+     - 0.699, 0.864
    * - ss_hot
      - high
-     - 0.156, 0.181
-     - 3.63, 3.64
-     - 12.0, 12.2
-     - 0.659, 0.684
-     - 0.503, 0.503
+     - 0.153, 0.179
+     - 3.65, 3.68
+     - 12.1, 12.3
+     - 0.662, 0.686
+     - 0.509, 0.506
    * - ff_cold
      - low
-     - 0.523, 0.434
-     - 4.01, 3.90
-     - 22.1, 23.5
-     - 1.191, 1.639
-     - 0.668, 1.205
+     - 0.523, 0.436
+     - 4.00, 3.92
+     - 22.4, 23.8
+     - 1.167, 1.655
+     - 0.644, 1.219
    * - ff_cold
      - high
-     - 0.307, 0.253
-     - 3.15, 3.09
-     - 17.3, 17.5
-     - 0.712, 1.089
-     - 0.405, 0.836
+     - 0.297, 0.248
+     - 3.15, 3.10
+     - 17.2, 17.5
+     - 0.690, 1.082
+     - 0.393, 0.833
    * - ff_hot
      - low
-     - 0.673, 0.835
-     - 5.80, 5.97
-     - 27.2, 29.7
-     - 1.712, 1.952
-     - 1.039, 1.117
+     - 0.815, 0.913
+     - 6.02, 6.13
+     - 29.9, 31.7
+     - 1.933, 2.100
+     - 1.118, 1.187
    * - ff_hot
      - high
-     - 0.271, 0.226
-     - 3.96, 3.91
-     - 12.5, 12.7
-     - 0.771, 0.737
-     - 0.500, 0.511
+     - 0.267, 0.224
+     - 3.99, 3.95
+     - 12.6, 12.8
+     - 0.767, 0.740
+     - 0.500, 0.516
 
 Currents at 1.8 V agree within 0.6 %, and every node voltage within 12 mV (vns, read from the 2 µm
 table for MNS) or 9 mV (the others). The slopes agree in sign and order at every corner. The
-stage copy is within 9 % at tt and ff_hot, 18 % low at ss_hot, 21 to 24 % high at ss_cold and 45 to
-52 % low at ff_cold, and the reference is 14 to 37 % off at every corner. These slopes are
+stage copy is within 8 % at tt and ff_hot, 19 % low at ss_hot, 20 to 25 % high at ss_cold and 47 to
+53 % low at ff_cold, and the reference is 11 to 37 % off at every corner. These slopes are
 differences of 0.02 to 0.5 % in a current, and they hang on each device's gds where Vds is near its
 saturation voltage (MPS at 0.22 to 0.47 V, MNV at 0.21 to 0.41 V), which the 0.1 V grid resolves only
 roughly.

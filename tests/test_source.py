@@ -47,11 +47,11 @@ def device(sizing, cell, name):
 # Output resistance
 def test_single_pfet_output_resistance_by_hand(typical):
     # pfet table at 2 um, L = 1 um, tt: |Vgs| = 1.2 V and |Vds| = 0.4 V is a grid
-    # point with gds = 0.32426 uS a finger. MPS has three such fingers, so
-    # gds = 3 x 0.32426 = 0.97278 uS and ro = 1 / 0.97278 uS = 1.0280 MOhm.
+    # point with gds = 0.32363 uS a finger. MPS has three such fingers, so
+    # gds = 3 x 0.32363 = 0.97089 uS and ro = 1 / 0.97089 uS = 1.0300 MOhm.
     _, gds, gmb = typical["MPS"].small_signal(1.2, 0.4)
     print(f"MPS at 1.2 V and 0.4 V: ro = {1 / gds / 1e6:.4f} MOhm")
-    assert 1 / gds == pytest.approx(1.0280e6, rel=0.01)
+    assert 1 / gds == pytest.approx(1.0300e6, rel=0.01)
     assert gmb == 0
 
 
@@ -190,8 +190,8 @@ def test_missing_sizing_fails(tmp_path, capsys):
 @pytest.mark.parametrize("text, message", [
     (None, "no body and junction table"),
     ("kind,w_um\nnfet,1\n", "first line is not a comment"),
-    ("# made by hand\nkind,w_um\nnfet,1\n", "columns are kind,w_um"),
-    ("# made by hand\n" + ",".join(source.EXTRAS_FIELDS) + "\nnfet,0.84,0.2,tt,27,dvth_v,0.1,0.0x\n",
+    ("# garbled case\nkind,w_um\nnfet,1\n", "columns are kind,w_um"),
+    ("# garbled case\n" + ",".join(source.EXTRAS_FIELDS) + "\nnfet,0.84,0.2,tt,27,dvth_v,0.1,0.0x\n",
      "data row 1: value is not a number"),
 ])
 def test_garbled_body_and_junction_table_fails(tmp_path, text, message):
