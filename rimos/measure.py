@@ -217,6 +217,16 @@ def start_time(time, value, supply, stop):
     return None
 
 
+def low_level(time, value, supply):
+    """Highest low level of the last settled periods as a fraction of supply, or the final quarter's lowest value."""
+    rises = crossings(time, value, supply / 2)
+    if len(rises) < SETTLED_PERIODS + 1:
+        tail = time >= time[-1] - (time[-1] - time[0]) / 4
+        return float(value[tail].min()) / supply
+    lows = [value[(time >= begin) & (time <= end)].min() for begin, end in zip(rises[-SETTLED_PERIODS - 1:-1], rises[-SETTLED_PERIODS:])]
+    return float(max(lows)) / supply
+
+
 def measure_startup(folder):
     waves = read_waves(Path(folder) / "startup.txt")
     begin = ramp_end(waves)
@@ -236,6 +246,11 @@ def measure_startup(folder):
 
     figures = {"t_osc_ns": max(times)}
     figures |= {f"t_osc_ns_{number}": value for number, value in enumerate(times, start=1)}
+
+    # Settled low level of each output, the highest of the three first
+    lows = [100 * low_level(time, waves[name], supply) for name in OUTPUTS]
+    figures["low_pct"] = max(lows)
+    figures |= {f"low_pct_{number}": value for number, value in enumerate(lows, start=1)}
     return figures
 
 

@@ -236,6 +236,24 @@ def test_full_swing_levels(tmp_path, capsys, low, high, settles):
         assert figures["t_osc_ns_2"] == pytest.approx(280, abs=1e-3)
 
 
+@pytest.mark.parametrize("lows, worst", [((0.0, 0.27, 0.09), 2), ((0.27, 0.0, 0.09), 1), ((0.09, 0.0, 0.27), 3)])
+def test_low_level_is_the_highest_of_the_three(tmp_path, capsys, lows, worst):
+    write_startup(tmp_path, [full(50e-9, low=low) for low in lows])
+    code, figures, _ = run(capsys, "startup", "--dir", tmp_path)
+    assert code == 0
+    for number, low in enumerate(lows, start=1):
+        assert figures[f"low_pct_{number}"] == pytest.approx(100 * low / 1.8, abs=0.05)
+    assert figures["low_pct"] == figures[f"low_pct_{worst}"]
+
+
+def test_low_level_of_an_output_stuck_high(tmp_path, capsys):
+    write_startup(tmp_path, [full(50e-9), full(50e-9), lambda time: np.full_like(time, 1.5)])
+    code, figures, _ = run(capsys, "startup", "--dir", tmp_path)
+    assert code == 0
+    assert figures["low_pct"] == pytest.approx(100 * 1.5 / 1.8, abs=0.01)
+    assert figures["t_osc_ns"] == pytest.approx(280, abs=1e-3)
+
+
 def test_short_window_fails(tmp_path, capsys):
     write_startup(tmp_path, [full(50e-9)] * 3, stop=200e-9)
     code, figures, error = run(capsys, "startup", "--dir", tmp_path)
