@@ -242,6 +242,12 @@ sizing that ``rimos size`` writes (sizing document).
        its stage group agrees with three times one stage's operating-point current within 0.02 %
        (supply current split document).
      - ``supply_current`` row; ``split`` bench (``tests/test_split.py``)
+   * - H1
+     - At 125 °C and 1.98 V r rose too slowly, and outputs of mismatch samples stopped at 12 to 17 % of
+       VDD.
+     - serious
+     - MRP at two fingers, MRC 2.4/0.15 µm, MOP 0.42/0.25 µm.
+     - ``startup_mc_hot`` row
 
 Interface trip margin
 ---------------------
@@ -455,14 +461,14 @@ one:
 
 - MRN is six fingers of 0.84/0.2 µm, drawn like the clamp and MD, so its threshold follows the
   clamp's over the corners and its gate area on the loop node equals MD's (rule I3).
-- MRC is one finger of 0.84/0.15 µm and holds MRN's drain while r swings.
-- MRP is one finger of 2/1 µm, a third of the stage current instead of two thirds.
-- MOP is 0.42/0.15 µm. A weaker pull-up puts the inverter's threshold lower on r's slow rising edge,
+- MRC was one finger of 0.84/0.15 µm, which holds MRN's drain while r swings.
+- MRP was one finger of 2/1 µm, a third of the stage current instead of two thirds.
+- MOP was 0.42/0.15 µm. A weaker pull-up puts the inverter's threshold lower on r's slow rising edge,
   so the pull-up turns off sooner after the pull-down turns on.
 
-r keeps its slow rising edge (a bias-limited load charging r), so the crowbar current is cut but not
-removed, and the output duty cycle is 60 to 74 % at the five corners (stretch row, the sign-off run). A pull-up that is strong only
-while the loop node is low would need a signal from another phase and more wiring on r. It was not
+With a third of the stage current r rose too slowly for the hot corners, and the block now has MRP at
+two fingers of 2/1 µm, MRC at 2.4/0.15 µm and MOP at 0.42/0.25 µm (row H1). A pull-up that is strong
+only while the loop node is low would need a signal from another phase and more wiring on r. It was not
 tried.
 
 Results on the extracted netlist (the sign-off run): every sample of 40 meets the start-up row at tt

@@ -80,7 +80,8 @@ REFUSED = [
     ({"MPS": {"fingers": 2}}, f"MPS has 2 fingers, the pair draws 3 with MPC because {STACK}"),
     ({"MPC": {"fingers": 4}}, f"MPC has 4 fingers, the pair draws 3 because {OWN_STACK}"),
     ({"MRC": {"fingers": 2}}, "MRC has 2 fingers, the pair draws 1 because MRN's drain bus runs at the height of r"),
-    ({"MRP": {"fingers": 2}}, "MRP has 2 fingers, the pair draws 1 because only MRP column 1 is wired to r"),
+    ({"MRP": {"fingers": 3}}, "MRP has 3 fingers, the pair draws 2 or fewer because r is wired to MRP column 1 alone, "
+                              "the drain of both fingers"),
     ({"MON": {"fingers": 2}}, "MON has 2 fingers, the pair draws 1 because MON is wired on columns 0 and 1 only"),
     ({"MOP": {"fingers": 2}}, "MOP has 2 fingers, the pair draws 1 because MOP is wired on columns 0 and 1 only"),
 
@@ -186,6 +187,7 @@ DRAWN = {
     "clamp pair": {"MCL": {"fingers": 2}},
     "clamp push": {"MPS": {"l": 1.06}, "MPC": {"l": 0.5}, "MRP": {"l": 4.0}, "MOP": {"l": 0.5}, "MCL": {"fingers": 2}},
     "widths apart": {"MPS": {"w": 0.42}, "MRP": {"w": 4.0}},
+    "one load finger": {"MRP": {"fingers": 1}},
     "bare narrow": bare({"MPS": {"w": 0.42}}),
     "bare wide": bare({"MPS": {"w": 4.0, "l": 4.0}}),
     "bare push": bare({"MPS": {"l": 4.0}, "MRP": {"l": 3.5}}),

@@ -142,7 +142,7 @@ def test_length_just_past_the_tables_is_refused(tmp_path, length, passes):
 
 def test_width_between_tables_is_read_from_the_nearest(typical):
     assert typical["MNC"].table_w == 2.0 and typical["MNC"].scale == pytest.approx(4 * 4 / 2)
-    assert typical["MRC"].table_w == 0.84 and typical["MRC"].scale == pytest.approx(1.2 / 0.84)
+    assert typical["MRC"].table_w == 0.84 and typical["MRC"].scale == pytest.approx(2.4 / 0.84)
     assert typical["MNN"].table_w == 0.63 and typical["MPB"].table_w == 0.84
 
 

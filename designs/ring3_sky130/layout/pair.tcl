@@ -48,7 +48,7 @@ set pair_sizes {
     MPC             fingers is   3     {its stack node joins MPC columns 1 and 3 to MPS columns 0 and 2, and its drains drop to the output bus from columns 0 and 2}
     MPC             l       min  0.3   {the top gate contacts of neighbouring fingers are closer than the contact spacing below 0.3 um}
     MRC             fingers is   1     {MRN's drain bus runs at the height of r, so only MRC column 1 can reach r}
-    MRP             fingers is   1     {only MRP column 1 is wired to r}
+    MRP             fingers max  2     {r is wired to MRP column 1 alone, the drain of both fingers}
     MRP             l       min  0.75  {a shorter MRP brings its source drop at column 0 within the metal1 spacing of the vbp via stack}
     MRP             l       max  4     {longer devices were not drawn yet}
     MON             fingers is   1     {MON is wired on columns 0 and 1 only}
@@ -510,10 +510,11 @@ proc pair_build {name specs ports} {
 
     # Rails and taps
     pp_tap [expr {$left + 40}] [expr {$right - 40}] $vss_y p
-    pp_tap [expr {[lindex [dev_diff $MPS] 0] - 60}] [expr {[lindex [dev_diff $MOP] 2] + 60}] $vdd_y n
+    set pfet_right [expr {max([lindex [dev_diff $MOP] 2], [lindex [dev_diff $MRP] 2])}]
+    pp_tap [expr {[lindex [dev_diff $MPS] 0] - 60}] [expr {$pfet_right + 60}] $vdd_y n
     pp m1 [expr {$left + 40}] [expr {$vdd_y - 35}] [expr {$right - 40}] [expr {$vdd_y + 35}]
     set well_x1 [expr {[lindex [dev_diff $MPS] 0] - 60 - 36}]
-    set well_x2 [expr {[lindex [dev_diff $MOP] 2] + 60 + 36}]
+    set well_x2 [expr {$pfet_right + 60 + 36}]
     pp nwell $well_x1 $well_ndiff $well_x2 [expr {$vdd_y + 17 + 36}]
 
     # Source drops to the rails
@@ -642,7 +643,8 @@ proc pair_build {name specs ports} {
         dict set bar_x $net $x
         incr index
     }
-    set vbp_pad [lindex [dev_pads $MRP top] end]
+    # Tap vbp on MRP's first pad, clear of MOP's source drop past a second finger
+    set vbp_pad [lindex [dev_pads $MRP top] 0]
     lassign [pad_strap $MPS top [lindex [dev_pads $MPS top] 0 0] [lindex $vbp_pad 2]] py1 py2
     pad_strap $MRP top [lindex [dev_pads $MPS top] 0 0] [lindex $vbp_pad 2]
     set vbp_at [list [expr {[lindex $vbp_pad 2] - 60}] [expr {($py1 + $py2) / 2}]]
