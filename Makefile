@@ -15,7 +15,7 @@ SCHEMATICS := $(DESIGN)/xschem/ring3_stage.sch $(DESIGN)/xschem/ring3_iface.sch 
 	$(DESIGN)/xschem/ring3_bias.sch $(DESIGN)/xschem/$(BLOCK).sch
 LAYOUT_SOURCES := $(wildcard $(DESIGN)/layout/*.tcl)
 
-.PHONY: all size predict views schematic netlist layout lef check-layout saturation tripwindow ifpush pushbudget summary own tables pairsweep test pytest signoff clean
+.PHONY: all size predict views schematic netlist layout lef check-layout saturation tripwindow ifpush pushbudget summary own cyclemc tables pairsweep test pytest signoff clean
 
 all: size views check-layout summary predict
 
@@ -89,6 +89,10 @@ predict: views
 own: $(BUILD)/$(BLOCK).spice
 	$(PYTHON) -m rimos.startcheck $(BUILD)/$(BLOCK).spice
 	$(PYTHON) -m rimos.tuning $(BUILD)/$(BLOCK).spice
+
+# Start-up after a short power-down in 20 mismatch samples at ss_cold, 1.62 V (slow; not part of CI)
+cyclemc: views
+	signoff sim signoff/$(BLOCK)_cycle.toml startup_cycle --corner ss_cold
 
 # Interface pushing with an ideal stage current at every corner (slow; not part of CI)
 ifpush: $(BUILD)/$(BLOCK).spice

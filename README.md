@@ -62,6 +62,7 @@ stands in `signoff/pending`, the list of items not met or not built yet.
 | `make saturation` | the saturation table at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V, on xschem's netlist |
 | `make tripwindow` | the interface trip window (clamp level, trip point, low level in oscillation) at every corner, 1.62 and 1.98 V |
 | `make own` | the own start-up and VCTRL tuning checks at every corner (slow) |
+| `make cyclemc` | the start-up after a short power-down in 20 mismatch samples at ss, -40 °C, 1.62 V (`signoff/ring3_sky130_cycle.toml`, slow) |
 | `make ifpush` | the interface's own pushing with an ideal stage current at every corner (slow) |
 | `make pushbudget` | the pushing budget at every corner, from the sign-off run's values and the table of `make ifpush` |
 | `make tables` | the device tables in `rimos/tables/` and the sizing's in `rimos/tables/sizing/`, swept again in ngspice |
