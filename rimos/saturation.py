@@ -17,9 +17,10 @@ POINTS = {
 }
 SCALES = (0.9, 1.0, 1.1)
 
-# Devices checked: every bias device but the start-up switches, the stage
-# source pair and the interface load. The start-up devices are switches that
-# sit in triode or cut-off once the bias runs.
+# Devices checked: every bias device but the start-up switches and MOS
+# capacitors, the stage source pair and the interface load. The start-up
+# devices are switches that sit in triode or cut-off once the bias runs, and a
+# capacitor (drain on its source) carries no current.
 CHECKED = {
     "ring3_bias": None,
     "ring3_stage": ("MPS", "MPC"),
@@ -41,7 +42,7 @@ def checked_devices(sizing):
             raise SizingError(f"sizing has no cell {cell}")
         devices = sizing["cells"][cell].get("devices", [])
         for device in devices:
-            if names is None and device["name"] in SWITCHES:
+            if names is None and (device["name"] in SWITCHES or device["d"] == device["s"]):
                 continue
             if names is not None and device["name"] not in names:
                 continue

@@ -68,7 +68,7 @@ SKY130A = Rules(
     bias={"MNV": (None, 3.5, 3), "MNC": (4.0, 1.0, 4), "MPD": (2.0, 1.0, 2), "MPN": (2.0, 1.0, 1),
           "MNN": (0.63, 3.0, 1), "MPM": (2.0, 2.0, 1), "MNS": (8.0, 2.0, 1), "MNK": (8.0, 2.0, 1),
           "MPB": (0.84, 4.5, 1), "MSP": (0.42, 8.0, 1), "MSN": (1.0, 1.0, 1), "MSK": (0.42, 2.0, 1),
-          "MSC": (0.42, 1.0, 1)},
+          "MSC": (0.42, 1.0, 1), "MSR": (4.0, 4.0, 2)},
 )
 
 RULES = {"sky130A": SKY130A}
@@ -489,7 +489,8 @@ def sizing_file(rules, target, ratio, length, width, wiring, predicted):
             make("MSP", p, "su", "VSS", "VDD", "VDD", rules.bias),
             make("MSN", n, "su", "vcn", "VSS", "VSS", rules.bias),
             make("MSK", n, "vbp", "su", "VSS", "VSS", rules.bias),
-            make("MSC", n, "vbc", "su", "VSS", "VSS", rules.bias)]
+            make("MSC", n, "vbc", "su", "VSS", "VSS", rules.bias),
+            make("MSR", p, "VDD", "su", "VDD", "VDD", rules.bias)]
     instances = [{"name": "xbias", "cell": "ring3_bias", "pins": ["VDD", "VSS", "VCTRL", "vbp", "vbc", "vcn"]}]
     for index in range(1, STAGES + 1):
         previous = STAGES if index == 1 else index - 1

@@ -27,6 +27,7 @@ RULES = (
     ("stage",      "pfet", "drain",  r"xs\d+_\w+"),
     ("iface_load", "pfet", "drain",  r"xi\d+_\w+"),
     ("bias",       "any",  "drain",  r"vbp|vbc|vcn|xbias_\w+"),
+    ("bias",       "any",  "gate",   r"vbp|vbc|vcn|xbias_\w+"),
 )
 GROUPS = ("stage", "iface_load", "out_inv", "bias", "other")
 
@@ -153,9 +154,15 @@ def read_cell(path, cell):
 
 
 # Grouping
+def is_capacitor(element):
+    return element.kind in ("pfet", "nfet") and base_net(element.nets[0]) == base_net(element.nets[2]) == SUPPLY
+
+
 def far_nets(element, look):
     if look == "drain" and element.kind in ("pfet", "nfet"):
         nets = [element.nets[0], element.nets[2]]
+    elif look == "gate":
+        nets = [element.nets[1]] if element.kind in ("pfet", "nfet") else []
     elif element.kind in ("pfet", "nfet"):
         nets = element.nets[:3]
     else:
@@ -166,6 +173,10 @@ def far_nets(element, look):
 def device_group(element):
     for group, device, look, pattern in RULES:
         if device != "any" and element.kind != device:
+            continue
+
+        # Place a MOS capacitor, drain and source on VDD, by its gate alone
+        if (look == "gate") != is_capacitor(element):
             continue
         for net in far_nets(element, look):
             if re.fullmatch(pattern, net):

@@ -27,6 +27,7 @@ def test_switches_are_left_out():
     names = [device["name"] for _, device in saturation.checked_devices(load_sizing(SIZING))]
     assert "MPD" in names and "MPS" in names and "MRP" in names
     assert not set(names) & set(saturation.SWITCHES)
+    assert "MSR" not in names
 
 
 @pytest.mark.parametrize("margin_mv, passes", [(49, False), (51, True)])

@@ -71,6 +71,21 @@ def test_device_on_vdd_that_no_rule_places_fails():
         split.rewrite(CASES / "nomatch.spice", "ring3_sky130")
 
 
+def test_mos_capacitor_is_placed_by_its_gate():
+    meters = split.rewrite(CASES / "capacitor.spice", "ring3_sky130")[1]
+    found = {meter.name: (meter.group, meter.net) for meter in meters}
+    assert found == {
+        "vmeter_x0_d": ("bias", "xbias_su"), "vmeter_x0_s": ("bias", "xbias_su"), "vmeter_x0_b": ("other", ""),
+        "vmeter_x1_d": ("bias", "xbias_su"), "vmeter_x1_s": ("bias", "xbias_su"), "vmeter_x1_b": ("other", ""),
+        "vmeter_x2_s": ("bias", "vbp"), "vmeter_x2_b": ("other", ""),
+    }
+
+
+def test_mos_capacitor_on_no_bias_net_fails():
+    with pytest.raises(split.SplitError, match=r"X0 .* matches no rule"):
+        split.rewrite(CASES / "capacitor_nomatch.spice", "ring3_sky130")
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled.spice", "X9: cannot read parameter 'ps='"),
     ("absent.spice", "no such file"),
