@@ -139,7 +139,7 @@ BARE_REFUSED = [
     ({"MPS": {"w": 0.41}}, "MPS is 0.41 um wide, the pair draws 0.42 um or wider because 0.42 um is the kit's minimum width"),
     ({"MPS": {"w": 4.01}}, f"MPS is 4.01 um wide, the pair draws 4 um or narrower because wider devices {NOT_DRAWN}"),
     ({"MPS": {"d": "x"}}, "pair cell: MPS d is on x, the pair needs out"),
-    ({"MPS": {"l": 4.0}, "MRP": {"l": 3.51}},
+    ({"MPS": {"l": 4.0}, "MRP": {"l": 3.51}, "MOP": {"l": 0.35}},
      "MOP 0.35 um long over MON 0.15 um long puts its source drop 0.370 um right of MRP's drain drop, which MPS "
      f"pushes 0.370 um right of MRC's drain, the pair draws 0.38 um or more because {MOP_CLEAR}"),
 ]
