@@ -45,15 +45,19 @@ that matches places the device. They are the ``RULES`` table in ``rimos/split.py
      - the device is a pfet and its drain is on an interface net (xi1_r, or any other xi*_*)
    * - Bias
      - ``bias_ua``
-     - the drain is on vbp, vbc, vcn or a bias net (xbias_su)
+     - the drain is on vbp, vbc, vcn or a bias net (xbias_su), or the device is a MOS capacitor and its
+       gate is on one of these nets
    * - Wiring and well
      - ``other_ua``
      - a capacitor terminal, or a bulk terminal
 
 Magic writes the drain and source of a fet in either order, so "drain" means the diffusion terminal
-that is not on VDD. A device on VDD that matches no rule stops the script with an error that names
-it. A new internal net of the interface (xi1_q) is placed by its prefix. A device that a new port of
-the interface joins to VDD, or a new bias net, needs a rule of its own.
+that is not on VDD. A MOS capacitor is a fet whose drain and source are both on VDD, such as the
+start-up capacitor MSR of the bias. Only its gate net is read, and only the bias rule reads it. A
+device on VDD that matches no rule stops the script with an error that names it, and so does a MOS
+capacitor whose gate is not on a bias net. A new internal net of the interface (xi1_q) is placed by
+its prefix. A device that a new port of the interface joins to VDD, or a new bias net, needs a rule of
+its own.
 
 The wiring and well group carries charge that flows in and out again, and junction leakage, so its
 mean is near zero. It is printed all the same, so that a device which lands in it by mistake shows.
@@ -131,98 +135,71 @@ start-up file into the folder, so that ngspice runs with ``ngbehavior=hsa`` as i
 Figures of the design
 ---------------------
 
-The figures below were made on 2026-12-25 on the extracted netlist, before and after the interface
-change of the design review table (section Interface trip margin). The "before" columns were made with
-the code of commit 79abeb8 on the layout of the earlier sizing. The "after" columns were made on the
-layout built from the sizing file of this commit. All currents are in µA.
+The figures below were made on 2026-12-26 on the extracted netlist of the layout built from the sizing
+file of this commit. The load MRP of each interface has two fingers of 2/1.25 µm and is sized for 0.53
+of the stage current, the cascode MRC is 2.4/0.15 µm and the output pfet MOP is 0.42/0.25 µm. The bias
+contains the start-up capacitor MSR, a pfet of two fingers of 4/4 µm with its gate on su and its drain,
+source and body on VDD. All currents are in µA.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - Figure
-     - ff_hot, 1.98 V, before
-     - ff_hot, 1.98 V, after
-     - tt, 1.8 V, before
-     - tt, 1.8 V, after
+     - ff_hot, 1.98 V
+     - tt, 1.8 V
    * - Stage sources
      - ``stage_ua``
-     - 34.591
-     - 34.592
-     - 23.494
-     - 23.495
+     - 52.250
+     - 35.500
    * - Interface loads
      - ``iface_load_ua``
-     - 23.360
-     - 11.846
-     - 14.619
-     - 7.780
+     - 26.862
+     - 17.169
    * - Output inverters
      - ``out_inv_ua``
-     - 37.405
-     - 26.473
-     - 13.470
-     - 11.004
+     - 27.989
+     - 15.164
    * - of which load
      - ``out_load_ua``
-     - 15.146
-     - 13.181
-     - 8.884
-     - 7.626
+     - 18.486
+     - 10.806
    * - of which crowbar
      - ``out_crowbar_ua``
-     - 15.236
-     - 7.889
-     - 1.069
-     - 0.588
+     - 2.232
+     - 0.356
    * - of which own
      - ``out_own_ua``
-     - 7.023
-     - 5.403
-     - 3.518
-     - 2.791
+     - 7.271
+     - 4.002
    * - Bias
      - ``bias_ua``
-     - 17.204
-     - 17.203
-     - 11.687
-     - 11.687
+     - 25.138
+     - 17.146
    * - Wiring and well
      - ``other_ua``
-     - 0.0003
-     - 0.0003
-     - -0.00002
-     - 0.0002
+     - 0.0004
+     - -0.00007
    * - Block
      - ``total_ua``
-     - 112.560
-     - 90.115
-     - 63.270
-     - 53.966
+     - 132.240
+     - 84.979
    * - Supply source of the split run
      - ``idd_ua``
-     - 112.560
-     - 90.115
-     - 63.270
-     - 53.966
+     - 132.240
+     - 84.979
    * - tran bench
      - ``tran.idd_ua``
-     - 112.561
-     - 90.120
-     - 63.273
-     - 53.974
+     - 132.248
+     - 84.990
    * - Frequency of n1, split run (MHz)
      - ``freq_mhz``
-     - 254.979
-     - 221.9
-     - 164.513
-     - 141.21
+     - 311.221
+     - 200.103
    * - Frequency of n1, tran bench (MHz)
      - ``tran.freq_mhz``
-     - 254.982
-     - 221.93
-     - 164.520
-     - 141.25
+     - 311.238
+     - 200.127
 
 The columns were made by these commands, each from the project's root:
 
@@ -240,91 +217,44 @@ The columns were made by these commands, each from the project's root:
      - ``signoff sim signoff/ring3_sky130.toml tran --corner tt`` (the run at tt itself, not its vdd
        points)
 
-Before the change both corners placed 80 meters on VDD (9 stage sources, 6 interface loads, 3 output
-inverters, 6 bias devices and 56 wiring and well terminals) and 3 on VSS. After it they placed 74 on VDD (9, 3,
-3, 6 and 53) and 3 on VSS, because MRP has one finger instead of two. These counts equal the fingers of the sizing
-file: MPS has 3 fingers in each of 3 stages, MRP 1 (before, 2) in each of 3 interfaces, MOP 1 in each,
-and the bias block has MPD with 2 fingers and MPN, MPM, MPB and MSP with 1.
+Note that the tran bench at ff_hot exits with 1, because ``signoff sim`` also judges the frequency row
+there and prints it as missed (311.238 MHz against 180 to 220 MHz), although sign-off holds that row at
+tt only. Its figures are read all the same. Both tran runs also print the duty-cycle row as missed
+(65.082 % at ff_hot and 57.787 % at tt against 45 to 55 %). That row is a stretch row and does not set
+the exit status, as the tt run shows by exiting with 0. The supply currents of both tran runs and the
+frequency at tt equal those of the sign-off run of 2026-12-26 (``signoff run
+signoff/ring3_sky130.toml``, verdict PASS), whose extracted netlist differs from the split runs' only
+in its title line.
 
-The split run's ``idd_ua`` differs from the tran bench's by at most 0.015 % (tt, after the change).
-Both runs take the same time points. The meters add 83 branches to the circuit's matrix, and the
-solution moves within ngspice's tolerances.
+Both corners placed 86 meters on VDD (9 stage sources, 6 interface loads, 3 output inverters, 10 bias
+terminals and 58 wiring and well terminals) and 3 on VSS. These counts follow from the fingers of the
+sizing file. MPS has 3 fingers in each of 3 stages, MRP 2 in each of 3 interfaces and MOP 1 in each. In
+the bias, MPD has 2 fingers and MPN, MPM, MPB and MSP have 1, and each of these fingers has one meter,
+placed by its drain net. MSR has 2 fingers, and each finger has two bias meters, on its drain and its
+source, placed by the gate net xbias_su. Its body meters are in the wiring and well group. MSR carries
+no DC current. In the tt split run its four drain and source meters add up to 15 pA (the means of their
+columns of ``split.txt`` over the split's window, read with the functions of ``rimos.split`` in a
+scratch script that is not committed).
 
-Before the change, at ff_hot and 1.98 V, the output inverters drew the largest share, and their crowbar
-current equalled their load current, where at tt it was an eighth of it. A scratch run showed why (the
-tran bench's ``run.sp`` of the two runs above, with ``wrdata`` changed to write ``v(x1.xi1_r)``, not
-committed). At ff_hot and 1.98 V the interface node r, which drives MOP and MON, spent 60 % of each
-period between 10 % and 90 % of VDD (1.8 ns rise in a 3.9 ns period). It peaked at 1.81 V, 0.17 V
-below VDD, which left MOP 0.17 V of source-gate voltage while MON was on. At tt, r spent 47 % of the
-period there and peaked 0.02 V below VDD.
+The split run's ``idd_ua`` differs from the tran bench's by at most 0.013 % (tt). Both runs take the
+same time points. The meters add 89 branches to the circuit's matrix, and the solution moves within
+ngspice's tolerances.
 
-The change halves the interface loads (one MRP finger, one third of the stage current) and cuts the
-crowbar current at ff_hot from 15.2 to 7.9 µA with a smaller r and a smaller output pfet (MOP at
-0.42/0.15 µm). The block draws 90.1 µA at ff_hot and 1.98 V instead of 112.6 µA. The stage sources
-and the bias are unchanged, and the frequency falls with the larger stage nfets (section Frequency after
-extraction of the design review table).
+The interface loads take 20 % of the block's current at ff_hot and 1.98 V and at tt. One interface load
+carries 51 % of one stage source's current at ff_hot (8.954 against 17.417 µA) and 48 % at tt. The
+crowbar current of the output inverters is 2.2 µA at ff_hot, about an eighth of their load current, and
+the bias takes 19 % of the block's current there.
 
-After the resizing for the frequency row
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Earlier sizings were measured with the same split commands on their own layouts on 2026-12-25:
 
-The block was then resized for 200 MHz at tt on the extracted netlist (design review table, section
-Frequency after extraction). The converter MNV went from two to three fingers, so the reference, the
-stage sources, the interface loads and every bias branch carry 1.5 times their current. The same split
-commands, run on 2026-12-25 on the layout built from the sizing file of this commit, gave the table
-below in µA. The tran bench figures at ff_hot are those of the whole sign-off run of the same
-layout, and at tt those of ``signoff sim signoff/ring3_sky130.toml tran --corner tt``.
+- Before the interface change of the design review table (section Interface trip margin), the block
+  drew 112.560 µA at ff_hot and 1.98 V and 63.270 µA at tt (code of commit 79abeb8).
+- After the interface change (one MRP finger, MOP at 0.42/0.15 µm), it drew 90.115 and 53.966 µA.
+- After the resizing for the frequency row (MNV at three fingers, MRC at 1.2/0.15 µm, MOP at
+  0.42/0.35 µm), it drew 121.31 and 78.571 µA, of which the interface loads took 17.759 and 11.925 µA.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Group
-     - Figure
-     - ff_hot, 1.98 V
-     - tt, 1.8 V
-   * - Stage sources
-     - ``stage_ua``
-     - 51.432
-     - 34.906
-   * - Interface loads
-     - ``iface_load_ua``
-     - 17.759
-     - 11.925
-   * - Output inverters
-     - ``out_inv_ua``
-     - 27.334
-     - 14.858
-   * - of which load
-     - ``out_load_ua``
-     - 18.253
-     - 10.656
-   * - of which crowbar
-     - ``out_crowbar_ua``
-     - 1.875
-     - 0.361
-   * - of which own
-     - ``out_own_ua``
-     - 7.206
-     - 3.841
-   * - Bias
-     - ``bias_ua``
-     - 24.781
-     - 16.882
-   * - Block
-     - ``total_ua``
-     - 121.31
-     - 78.571
-   * - tran bench
-     - ``tran.idd_ua``
-     - 121.31
-     - 78.572
-   * - Frequency of n1, split run (MHz)
-     - ``freq_mhz``
-     - 307.29
-     - 197.34
-
-The crowbar current at ff_hot and 1.98 V is 1.9 µA against 7.9 µA before, with the output pfet MOP now
-at 0.42/0.35 µm and the interface cascode MRC at 1.2/0.15 µm. The load term grew with the frequency.
-The bias takes 20 % of the block's current at ff_hot.
+Against that last sizing the interface loads grew by 9.1 µA at ff_hot and 5.2 µA at tt, most of the
+block's increase of 10.9 and 6.4 µA.
 
 Stage sources at the operating point
 ------------------------------------
@@ -338,7 +268,8 @@ ramp, and prints the stage meters of each stage::
         --header build/signoff/ring3_sky130.sim.split/spec/split/tt/header.spice --dir build/split_op/tt
 
 The ff_hot column was made with the same command on the folder ``ff_hot_vdd_1.98``, right after its
-split run, since each ``signoff sim`` empties the folder first.
+split run, since each ``signoff sim`` empties the folder first. Both columns were made on 2026-12-26 on
+the split runs of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -347,20 +278,20 @@ split run, since each ``signoff sim`` empties the folder first.
      - ff_hot, 1.98 V
      - tt, 1.8 V
    * - one stage at the operating point (``stage_op_ua_1``)
-     - 11.5291
-     - 7.82991
-   * - three times one stage
-     - 34.587
-     - 23.490
+     - 17.413
+     - 11.8299
+   * - three stages at the operating point (``stage_op_ua``)
+     - 52.2391
+     - 35.4896
    * - ``stage_ua`` of the transient
-     - 34.591
-     - 23.494
+     - 52.2499
+     - 35.4997
    * - difference
-     - 0.012 %
-     - 0.018 %
+     - 0.021 %
+     - 0.028 %
 
-These are the figures before the change. After it, the same commands gave 34.588 µA against 34.592 µA
-at ff_hot and 23.490 against 23.495 µA at tt.
+On 2026-12-25 the same commands gave 34.587 against 34.591 µA at ff_hot and 23.490 against 23.494 µA
+at tt before the interface change, and 34.588 against 34.592 µA and 23.490 against 23.495 µA after it.
 
 The three stages give the same operating-point current to six digits. The two methods share the
 netlist copy and the grouping rules, so the comparison checks the averaging window and the claim that

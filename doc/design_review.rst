@@ -13,7 +13,10 @@ sign-off run" is the same command on the first layout, run on 2026-12-25 after t
 went to three fingers. "The resized sign-off run" is the same command on 2026-12-25 after the bias,
 stage cascode and interface were resized for the frequency row (section Frequency after extraction).
 "The generated-sizing sign-off run" is the same command on 2026-12-26 on the block rebuilt from the
-sizing that ``rimos size`` writes (sizing document).
+sizing that ``rimos size`` writes (sizing document). "The cycle sign-off run" is the same command later
+that day on the committed block, after the interface load and cascode were resized (row H1) and the
+start-up capacitor MSR was added (row S1). Rows H1 and S1 are cases found by the project's own benches
+after the reviews.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +62,9 @@ sizing that ``rimos size`` writes (sizing document).
        of the pole formula's 7.255 ns (reference document). The phase-only formula, planted as the
        ``predictor_razavi`` fault, fails the pole and reference tests. ``rimos size`` predicts the
        settled frequency with the charge-time model, trimmed by one extracted run, and the block
-       rebuilt from its sizing ran at 200.31 MHz against the 200.0 MHz predicted (the
-       generated-sizing sign-off run). The poles give the start-up frequency only (sizing document).
+       rebuilt from its sizing runs at 200.13 MHz against the 200.0 MHz predicted (the cycle sign-off
+       run; 200.31 MHz in the generated-sizing sign-off run). The poles give the start-up frequency
+       only (sizing document).
      - ``tests/test_poles.py``, ``tests/test_reference.py``, ``tests/test_sizing.py``;
        ``predictor_razavi`` fault
    * - R4
@@ -83,17 +87,19 @@ sizing that ``rimos size`` writes (sizing document).
        0.15 µm keeps a 3-sigma loop-gain product of 9.8 (above 8), but its 3-sigma clamp offset
        against MD is 78.8 mV, over the sizing's 60 mV rule from the runs above, and 0.2 µm gives 58.3 mV
        and a product of 23.9 at least (sizing document). On the generated sizing the worst samples
-       are 47.8 ns at tt and 83.8 ns at ss, -40 °C, 1.62 V (the generated-sizing sign-off run).
+       are 47.8 ns at tt and 83.8 ns at ss, -40 °C, 1.62 V (the generated-sizing sign-off run), and on
+       the committed block 41.4 and 61.9 ns (the cycle sign-off run).
      - ``startup_mc`` and ``startup_mc_cold`` rows; trip-window table (``tests/test_tripwindow.py``)
    * - R6
      - At a 0.7 V clamp level a 200 MHz stage needs about 23 µA, which breaks the current budget.
      - serious
      - The clamp level is taken as simulated (0.82 V at tt, 0.85 V at ss, -40 °C, trip-window table).
        The stage runs at 11.8 µA at tt, and the supply current is judged at 1.98 V at every corner: at
-       most 123.1 µA, at ff, 125 °C (the generated-sizing sign-off run; 121.3 µA in the resized
-       sign-off run, 90.1 µA before the resizing and 112.6 µA before the interface change). The
-       sizing's budget at that corner reads 111.9 µA and leaves out the output inverters' own and
-       crowbar current (sizing document).
+       most 132.3 µA, at ff, 125 °C (the cycle sign-off run; 123.1 µA in the generated-sizing
+       sign-off run, before the interface load of row H1, 121.3 µA in the resized sign-off run, 90.1 µA
+       before the resizing and 112.6 µA before the interface change). The sizing's budget at that
+       corner reads 122.7 µA and leaves out the output inverters' own and crowbar current (sizing
+       document).
      - ``supply_current`` row; ``tests/test_sizing.py`` (refusal just past 150 µA)
    * - R7
      - Loop-wire capacitance that the sizing never sees pulls the extracted frequency 15 to 35 % low.
@@ -108,9 +114,9 @@ sizing that ``rimos size`` writes (sizing document).
        each loop node carries 6.16 to 6.17 fF (spread 0.28 %) and the block runs at 197.3 MHz (the
        resized sign-off run). The analysis and the attempts are in the section below, and the split of
        the wiring in the loop-wiring document. ``rimos size`` adds the estimated wiring of each loop
-       node, 6.135 fF (the pair cell extracted once and the loop wire from the floorplan and the tech
-       file), and the block rebuilt from its sizing runs at 200.31 MHz (the generated-sizing sign-off
-       run).
+       node, 6.217 fF (the pair cell extracted once and the loop wire from the floorplan and the tech
+       file). With the taller pair cell of row H1 each loop node carries 6.19 to 6.27 fF (spread
+       1.21 %), and the block runs at 200.13 MHz (the cycle sign-off run).
      - ``freq_typ`` row; ``cap_balance`` row and the project's ``loop_wiring`` row (caps bench);
        ``tests/test_wire.py````
    * - R8
@@ -143,12 +149,13 @@ sizing that ``rimos size`` writes (sizing document).
      - serious
      - Start-up branch: MSP (a 0.42/8 µm pfet, always on) pulls node su high while vcn is low; su
        turns on MSK, which pulls vbp down and starts the reference, and MSC, which pulls vbc down. Once
-       vcn is up, MSN pulls su low and both switches turn off. The own check passes all 36 cases (1 ms VDD ramp, VCTRL
-       stepped from 0 V to 0.75 V with VDD on, at every corner and both supply limits; ``make own`` on
-       2026-12-25, run again after the interface change and after the resizing for the frequency row
-       with the same result). Its first run also showed that with VCTRL held at 0 V the bias has no
-       stable zero-current state any more: the start-up branch and the bias take turns, and the ring runs in
-       bursts. A user who parks VCTRL at 0 V to stop the clock gets bursts, not silence; this is
+       vcn is up, MSN pulls su low and both switches turn off. The start-up capacitor MSR couples su to
+       VDD, so that every fast supply ramp lifts su whatever charge vcn still holds (row S1). The own
+       check passes all 36 cases (1 ms VDD ramp, VCTRL stepped from 0 V to 0.75 V with VDD on, at every
+       corner and both supply limits; ``make own`` on 2026-12-25, run again after the interface change,
+       after the resizing for the frequency row and on 2026-12-26 with MSR, with the same result). Its
+       first run also showed that with VCTRL held at 0 V the bias has no stable zero-current state any
+       more: the start-up branch and the bias take turns, and the ring runs in bursts. A user who parks VCTRL at 0 V to stop the clock gets bursts, not silence; this is
        written here and is not a row of the specification.
      - own checks ``python3 -m rimos.startcheck`` (``make own``); startup row
    * - C2
@@ -186,7 +193,8 @@ sizing that ``rimos size`` writes (sizing document).
        1.62 to 1.80 V), within the 0.5 %/V line, but the second method does not settle (a kick's
        delay still moves by about 20 fs after eight periods), so ``rimos.ifpush`` exits 2 and the
        pushing budget leaves the interface unjudged (pushing budget document). The block's pushing
-       row reads 3.28 %/V at most (the resized sign-off run; 2.30 %/V before the resizing).
+       row reads 3.67 %/V at most (the cycle sign-off run; 3.28 %/V in the resized sign-off run and
+       2.30 %/V before the resizing).
      - ``tests/test_interface_rules.py``; ``python3 -m rimos.ifpush`` (``make ifpush``,
        ``tests/test_ifpush.py``); ``python3 -m rimos.pushbudget`` (``make pushbudget``); ``pushing``
        row
@@ -209,30 +217,31 @@ sizing that ``rimos size`` writes (sizing document).
      - Moving the bias aside shortens only the loop wire; the pair cell's own wiring keeps each node
        near 10 fF.
      - serious
-     - The pair cell is redrawn as well. Each loop node carries 6.17 fF of wiring at most, loop wire and
-       pair cell together (the resized sign-off run; 6.2 fF before the resizing and 5.5 to 5.6 fF before
-       MRN went to six fingers). The sizing adds both to each loop node, 6.135 fF in its estimate
-       (loop-node wiring document, section Estimate before layout).
+     - The pair cell is redrawn as well. Each loop node carries 6.27 fF of wiring at most, loop wire and
+       pair cell together (the cycle sign-off run; 6.17 fF in the resized sign-off run, before the wider
+       MRC of row H1 made the pair taller, 6.2 fF before the resizing and 5.5 to 5.6 fF before MRN went
+       to six fingers). The sizing adds both to each loop node, 6.217 fF in its estimate (loop-node
+       wiring document, section Estimate before layout).
      - caps bench; ``loop_wiring`` row (at most 8 fF); ``tests/test_wire.py``
    * - I5
      - A budget that leaves out the wiring on r and counts the output loads at 200 MHz understates the
        supply current of a block sized for 200 MHz.
      - serious
-     - The block resized for 200 MHz at tt (197.3 MHz) runs at 307 MHz at ff, 125 °C, 1.98 V and draws
-       121.3 µA there (the resized sign-off run), against 90.1 µA before the resizing and 112.6 µA
-       before the interface change. The current split puts 17.8 µA of it in the interface loads,
-       18.3 µA in the C·VDD·f of the output loads and 1.9 µA in the output inverters' crowbar current
-       (supply current split document). The resizing was done on the extracted netlist, so the
-       wiring on r is counted as drawn. ``rimos size`` counts every C·VDD·f term of the outputs at
-       the budget corner's own frequency (312.5 MHz predicted), and r's charge within the interface
-       load's current; its estimate of r's wiring is 1.635 fF.
+     - The committed block runs at 311 MHz at ff, 125 °C, 1.98 V and draws 132.3 µA there (the cycle
+       sign-off run), against 121.3 µA before the interface load of row H1 (the resized sign-off run),
+       90.1 µA before the resizing and 112.6 µA before the interface change. The current split puts
+       26.9 µA of it in the interface loads, 18.5 µA in the C·VDD·f of the output loads and 2.2 µA in
+       the output inverters' crowbar current (supply current split document). The block was sized on
+       the extracted netlist, so the wiring on r is counted as drawn. ``rimos size`` counts every
+       C·VDD·f term of the outputs at the budget corner's own frequency, and r's charge within the
+       interface load's current; its estimate of r's wiring is 1.86 fF.
      - ``supply_current`` row; sizing budget (sizing document)
    * - I6
      - With input and output pins apart, a triangle of fixed proportions gives unequal loop wires.
      - minor
      - The pairs are placed from the pin offsets and short wires are padded. The layout script prints
-       the three lengths (5.80 to 5.94 µm in the resized layout), and a test holds them within
-       0.5 µm.
+       the three lengths (8.195 µm each in the committed layout, 5.80 to 5.94 µm in the resized
+       layout), and a test holds them within 0.5 µm.
      - ``tests/test_layout.py``; ``cap_balance`` row
    * - I7
      - The plan's current split gave the output inverters more crowbar current than their total.
@@ -246,8 +255,14 @@ sizing that ``rimos size`` writes (sizing document).
      - At 125 °C and 1.98 V r rose too slowly, and outputs of mismatch samples stopped at 12 to 17 % of
        VDD.
      - serious
-     - MRP at two fingers, MRC 2.4/0.15 µm, MOP 0.42/0.25 µm.
+     - MRP at two fingers of 2/1.25 µm, MRC 2.4/0.15 µm, MOP 0.42/0.25 µm.
      - ``startup_mc_hot`` row
+   * - S1
+     - After 2 µs at 0 V, charge left on vcn held su low, and start-up took 102 ns at ss, -40 °C,
+       1.62 V.
+     - moderate
+     - MSR couples su to the VDD ramp.
+     - ``startup_cycle`` row; ``make cyclemc``
 
 Interface trip margin
 ---------------------
@@ -467,7 +482,8 @@ one:
   so the pull-up turns off sooner after the pull-down turns on.
 
 With a third of the stage current r rose too slowly for the hot corners, and the block now has MRP at
-two fingers of 2/1 µm, MRC at 2.4/0.15 µm and MOP at 0.42/0.25 µm (row H1). A pull-up that is strong
+two fingers of 2/1.25 µm (0.53 of the stage current), MRC at 2.4/0.15 µm and MOP at 0.42/0.25 µm
+(row H1). A pull-up that is strong
 only while the loop node is low would need a signal from another phase and more wiring on r. It was not
 tried.
 
@@ -662,8 +678,9 @@ Three things bound the resizing. The reference branch has about 0.36 V for MNV a
 diode at ss, -40 °C, 1.62 V, so any change in vcn moves margin from one to the other. The vbc branch has
 to give MPS its Vds,sat plus 50 mV at ss, -40 °C while MNK stays saturated at ff, 125 °C, and MPC's
 gate-source voltage, raised by its body effect, sits between the two; a wider MPC is what made room.
-The interface pulls r down through MRC, whose drive follows vcn, and pulls it up through MRP at a third
-of the stage current, so its edges have to fit the shorter period at ss, -40 °C with mismatch. The
+The interface pulls r down through MRC, whose drive follows vcn, and pulled it up through MRP at a
+third of the stage current in that sizing, so its edges have to fit the shorter period at ss, -40 °C
+with mismatch. The
 attempts that widened the stage and load pfets failed there in 2 to 11 samples of 40. Those that raised
 the reference current passed 40 of 40, except where vcn was lowered (attempt 14) and attempt 16 before
 MRC was widened.
@@ -671,9 +688,10 @@ MRC was widened.
 Output duty cycle
 ~~~~~~~~~~~~~~~~~
 
-The ``duty_cycle`` stretch row asks for 45 to 55 % at 1.8 V at every corner. The resized block gives
-60.5 to 72.7 % (the resized sign-off run), and the row stands in ``signoff/pending`` as
-``rimos:stretch:duty_cycle``. The output is high while r is low. r falls fast when the loop node
+The ``duty_cycle`` stretch row asks for 45 to 55 % at 1.8 V at every corner. The committed block gives
+52.2 to 64.7 % (the cycle sign-off run; 60.5 to 72.7 % in the resized sign-off run, before the load of
+row H1), so the row is missed at three corners. A stretch row gates nothing, and it stands in no
+pending row. The output is high while r is low. r falls fast when the loop node
 passes the trip point, but it rises only on the load current, so the output inverter switches late in
 r's rise. In the tran bench's run at tt (sizing of attempt 13 at 3.5 µm with MOP at 0.42/0.5 µm, its
 ``run.sp`` with ``wrdata`` changed to write r, not committed), r took 1.5 ns to rise from 0.1 V to 0.9 V, 30 % of the period.

@@ -8,11 +8,11 @@ each drawn length the block uses, for one corner and temperature (tt and 27 °C 
 others). The tables are small CSV files committed in ``rimos/tables/``, so you can
 look values up without a simulator.
 
-The sizing reads its own set in ``rimos/tables/sizing/``, one table for each corner of the
-specification (tt at 27 °C, ss and ff at -40 and 125 °C) at the finger widths and lengths that it draws
-(sizing document). ``python3 -m rimos.devices --sizing`` writes them all again, and each file's first
-line holds the command that made it. ``rimos.models`` interpolates them on a log scale for the
-current, gm and gds, because the 0.1 V grid of Vgs is coarse in weak inversion.
+The sizing and the charge source and bias model read their own set in ``rimos/tables/sizing/``, one
+table for each corner of the specification (tt at 27 °C, ss and ff at -40 and 125 °C) at six finger
+widths (section Sizing tables). ``python3 -m rimos.devices --sizing`` writes them all again, and each
+file's first line holds the command that made it. ``rimos.models`` interpolates them on a log scale for
+the current, gm and gds, because the 0.1 V grid of Vgs is coarse in weak inversion.
 
 Each table comes from a single ngspice run. The deck holds one finger for each length, all on the same
 gate and drain sources, and a nested ``.dc`` sweep saves the model's operating-point values of every
@@ -120,7 +120,7 @@ You write one table, or every table the block uses, with::
    python3 -m rimos.devices --all
 
 ``make tables`` runs the second command. The first line of each file is a comment with the command that
-wrote it and the date. The committed tables are these:
+wrote it and the date. The committed tables that ``--all`` writes are these:
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +154,48 @@ of the quantities is refused as well, before anything runs.
 
 The tests compare one entry of each kind of table with a separate ``op`` deck of the same finger at the
 same bias (2 % on id, gm and gds, 5 % on cgg), and the total capacitances with an AC run (5 %).
+
+Sizing tables
+-------------
+
+The sizing tables are ``SIZING_TABLES`` in ``rimos/devices.py``. Each is written with ``--junctions``,
+so every finger carries the drain and source diffusion that xschem gives it in the schematic netlist.
+A device is read from the table of its type nearest in width among those that hold its length, and
+scaled by width and fingers. The sizing needs its exact length in the table, while the charge source
+and bias model also reads between two lengths (source model document).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Finger width, um
+     - Lengths, um
+     - Read for
+   * - nfet
+     - 0.84
+     - 0.15, 0.2, 0.25, 0.3
+     - MD, MCL and MRN, and scaled to MRC (2.4 µm) and MON (0.42 µm)
+   * - nfet
+     - 2.0
+     - 1.0, 2.0, 3.0, 3.5
+     - MNV, MNC, MNS and MNK
+   * - nfet
+     - 0.63
+     - 2.0, 3.0, 4.0
+     - MNN
+   * - pfet
+     - 2.0
+     - 0.35, 1.0, 2.0
+     - MPS, MPD, MPN, MPM and MRP
+   * - pfet
+     - 0.84
+     - 2.0, 4.5
+     - MPB, and scaled to the start-up pull-up MSP (0.42/8 µm, from the 2 µm long entry scaled by
+       length)
+   * - pfet
+     - 1.5
+     - 0.25, 0.35, 1.0
+     - MPC, and scaled to the output pfet MOP (0.42/0.25 µm)
+
+The start-up capacitor MSR (two fingers of 4/4 µm) has no table. It carries no DC current, and neither
+the sizing's models nor the source model read it.

@@ -29,10 +29,13 @@ can follow VDD:
      - 10 fF on each output, and 6.22 fF on each loop node for its wiring
 
 The 6.22 fF is the largest loop-node wiring of the caps bench in the sign-off run of 2026-12-25 after
-the interface change (n1, 6.2238 fF, Loop-node wiring, section Split by what each node couples to). You can change it with
-``--loop-cap``. Sizes and port lists are read from the sizing file and the netlist. Every device of the
-three cells and every instance of the top cell must agree between the two, so a netlist that was not
-rebuilt after a sizing change stops the run with a request to run ``make netlist``.
+the interface change (n1, 6.2238 fF, Loop-node wiring, section Split by what each node couples to).
+The cycle sign-off run of 2026-12-26 (``signoff run signoff/ring3_sky130.toml`` on the committed
+sizing, SIGNOFF PASS) gives 6.2663 fF in its ``loop_wiring`` row, and the run below kept the default
+of 6.22 fF. You can change it with ``--loop-cap``. Sizes and port lists are read from the sizing
+file and the netlist. Every device of the three cells and every instance of the top cell must agree
+between the two, so a netlist that was not rebuilt after a sizing change stops the run with a
+request to run ``make netlist``.
 
 Each corner of the specification's limits file is run at 1.62, 1.8 and 1.98 V with VCTRL at 0.75 V.
 n1 is held at 0 V for the operating point, so the ring starts at once. The transient runs to 400 ns
@@ -52,8 +55,9 @@ You run the bench on the sizing file and the netlist built from it::
 It adds ``--csv build/ifpush.csv``, which writes the per-corner table for the pushing budget (pushing
 budget document) when the bench can be trusted.
 The tool makes 54 ngspice runs, three at a time on one thread each unless ``--jobs`` says otherwise,
-and prints the stage currents, the table, the checks below and the largest slope. On three cores it
-takes about 5 minutes and on six about 3, and the kept folders take about 200 MB.
+and prints the stage currents, the table, the checks below and the largest slope. It took 440 s on
+three cores on 2026-12-26, while ``make own`` ran on four other cores, and about 3 minutes on six
+cores on 2026-12-25. The kept folders take about 200 MB.
 
 .. list-table::
    :header-rows: 1
@@ -92,32 +96,43 @@ takes about 5 minutes and on six about 3, and the kept folders take about 200 MB
 Results
 -------
 
-The table below was printed on 2026-12-25 by the command above, on the sizing after the interface
-change of the design review table and its xschem netlist. The run took 170 s on six cores and exited
-0. On the committed sizing, resized for the frequency row, the same command exits 2, because its
-second method at tt does not settle. Its ring table then gives 0.30 %/V at most, and the run is
-printed in the pushing budget document.
+The table below was printed on 2026-12-26 by ``taskset -c 4-6 make ifpush``, on the committed sizing
+and its xschem netlist. That sizing has the interface load MRP at two fingers of 2/1.25 µm (0.53 of
+the stage current), the cascode MRC at 2.4/0.15 µm, the output pfet MOP at 0.42/0.25 µm and the
+start-up capacitor MSR in the bias. The run exited 0 and wrote ``build/ifpush.csv``.
 
 .. code-block:: text
 
    interface pushing with an ideal stage current, 6.22 fF of wiring on each loop node
      corner      I uA    f 1.62 MHz    f 1.80 MHz    f 1.98 MHz  low %/V high %/V
-     tt         7.821      142.1812      142.2201      142.2553   0.1522   0.1376
-     ss_cold    4.440       77.3975       77.4115       77.4234   0.1003   0.0856
-     ss_hot     8.566      152.4185      152.4739      152.5231   0.2018   0.1790
-     ff_cold    7.245      134.3735      134.4004      134.4238   0.1114   0.0968
-     ff_hot    11.506      223.7456      223.8580      223.9590   0.2790   0.2506
+     tt        11.815      205.3614      205.4176      205.4663   0.1519   0.1318
+     ss_cold    6.710      112.9836      113.0035      113.0117   0.0979   0.0402
+     ss_hot    12.917      218.4334      218.4925      218.5503   0.1503   0.1470
+     ff_cold   10.968      195.5784      195.6259      195.6585   0.1349   0.0927
+     ff_hot    17.369      319.1280      319.2794      319.4099   0.2635   0.2271
 
    ring without interfaces at tt: 0.0000 and 0.0000 %/V
-   tt at half the step and a tenth of reltol: 0.1532 and 0.1372 %/V, 0.0010 %/V from the table
+   tt at half the step and a tenth of reltol: 0.1508 and 0.1318 %/V, 0.0011 %/V from the table
 
-   largest: 0.2790 %/V at ff_hot, 1.62 to 1.80 V (limit 0.5 %/V)
+   largest: 0.2635 %/V at ff_hot, 1.62 to 1.80 V (limit 0.5 %/V)
+   ifpush: 440 s
+   ifpush: table written to build/ifpush.csv
+   ifpush: pass, every slope within 0.5 %/V
 
-Every slope is positive, so the frequency rises with VDD, and the largest is 0.28 %/V at ff, 125 °C,
-within the 0.5 %/V line. The ring without interfaces does not move at all, which shows that the ideal
-stage and the wiring capacitors follow nothing. Before the interface change, with MRN at three fingers
-of 1.68/0.15 µm, the stage nfets at 0.15 µm and 5.5 fF on each loop node, the same command gave
-0.0462 to 0.2945 %/V, the largest also at ff, 125 °C, 1.62 to 1.80 V.
+Every slope is positive, so the frequency rises with VDD. The largest is 0.26 %/V at ff, 125 °C, in
+the lower half-range, within the 0.5 %/V line, and the smallest is 0.04 %/V at ss, -40 °C, in the
+upper half. The ring without interfaces does not move at all, which shows that the ideal stage and
+the wiring capacitors follow nothing.
+
+Earlier runs of the same bench:
+
+- On 2026-12-25, after the interface change of the design review table, it exited 0 with 0.2790 %/V
+  at most, at ff_hot from 1.62 to 1.80 V.
+- On 2026-12-25, on the sizing resized for the frequency row, it exited 2 because a kick's delay in
+  its second method still moved by 19.6 fs after eight periods, and its ring table gave 0.2993 %/V at
+  most, at ff_hot.
+- Before the interface change of 2026-12-25, with MRN at three fingers of 1.68/0.15 µm, the stage
+  nfets at 0.15 µm and 5.5 fF on each loop node, it gave 0.0462 to 0.2945 %/V.
 
 Resolution
 ----------
@@ -131,8 +146,8 @@ and 0.1561 %/V with 2 ps. That is 0.010 to 0.015 %/V away from the converged val
 the step alone moves them by less than 0.001 %/V. At ``reltol`` of 1e-4, 1e-5 and 1e-6, and at steps of 2, 4
 and 8 ps, the slopes agreed within 0.0001 %/V at 0.1443 and 0.1454 %/V. These were scratch runs of
 2026-12-25 with the tool's tt decks on the earlier sizing and 200 to 1000 ns windows. The tool therefore repeats tt at half
-the step and a tenth of ``reltol`` on every run. In the run above the slopes moved by 0.0010 %/V at
-most.
+the step and a tenth of ``reltol`` on every run. In the run of 2026-12-26 the slopes moved by
+0.0011 %/V at most.
 
 Second method
 -------------
@@ -151,45 +166,47 @@ each from its own simulation, and the tool adds them up:
 
 Each of the three loop nodes draws its interface's charge once a period, so the period grows by
 3 · Σ (delay per charge · dQ), and the slope is minus that growth over the period and 0.18 V. The
-tool prints this sum with every run. From the run above:
+tool prints this sum with every run. From the run of 2026-12-26:
 
 .. code-block:: text
 
    second method at tt: delay per charge drawn from n1 (0.1 fC kicks) against the interface's charge in each phase step
      phase   n1 V    ps/fC  dQ low aC dQ high aC
-     0.000  0.406   129.08     -0.139     -0.153
-     0.042  0.511   129.14     -0.023     -0.033
-     0.083  0.606   129.84      0.288      0.202
-     0.125  0.679   110.62     -4.513     -4.546
-     0.167  0.731    24.33     -5.581     -4.470
-     0.208  0.759    -0.32      4.256     -2.403
-     0.250  0.770    -0.76      8.946     13.930
-     0.292  0.778    -1.51      0.007     -0.294
-     0.333  0.788    -3.61      0.036      0.193
-     0.375  0.793    -9.50      0.051      0.128
-     0.417  0.790   -25.29      0.022      0.058
-     0.458  0.758   -55.49      0.064      0.055
-     0.500  0.670   -28.44     -0.410      0.043
-     0.542  0.484    -0.30      0.001      0.175
-     0.583  0.239     0.07     -1.889     -0.620
-     0.625  0.043     0.05     -1.527     -2.008
-     0.667  0.020     0.18      0.390     -0.329
-     0.708  0.018     0.42      0.383      0.061
-     0.750  0.017     1.28      0.217      0.064
-     0.792  0.020    17.54      0.257      0.164
-     0.833  0.041   114.30      0.028      0.111
-     0.875  0.111   129.13     -0.025      0.168
-     0.917  0.202   129.23     -0.368     -0.127
-     0.958  0.299   129.19     -0.282     -0.281
-     3 x sum of delay x charge over 7.0314 ns: 0.1657 and 0.1522 %/V, simulated 0.1522 and 0.1376 %/V
+     0.000  0.425    85.53     -0.188     -0.241
+     0.042  0.533    85.48     -0.074     -0.108
+     0.083  0.631    85.45      0.233      0.086
+     0.125  0.706    70.54     -3.625     -4.175
+     0.167  0.761    14.21     -3.253     -1.353
+     0.208  0.792    -0.54     -7.208     -5.018
+     0.250  0.799    -0.83      8.576      1.033
+     0.292  0.807    -1.51      6.743      8.616
+     0.333  0.820    -3.27      1.352      3.492
+     0.375  0.827    -7.63      1.847      0.488
+     0.417  0.823   -18.10     -0.032     -0.006
+     0.458  0.787   -36.10      0.215      0.144
+     0.500  0.690   -17.81     -0.390     -0.242
+     0.542  0.490    -0.12     -0.086      0.752
+     0.583  0.217     0.06     -0.596      1.102
+     0.625  0.045     0.06     -1.850     -1.828
+     0.667  0.023     0.13     -0.123     -1.366
+     0.708  0.020     0.30      0.043     -0.576
+     0.750  0.020     0.98      0.058     -0.286
+     0.792  0.023    12.95      0.184     -0.035
+     0.833  0.044    76.40     -0.393      0.031
+     0.875  0.117    85.60     -0.308      0.074
+     0.917  0.210    85.63     -0.136     -0.011
+     0.958  0.313    85.61     -0.288     -0.351
+     3 x sum of delay x charge over 4.8681 ns: 0.1462 and 0.1325 %/V, simulated 0.1519 and 0.1318 %/V
 
-The sum gives 0.1657 and 0.1522 %/V against 0.1522 and 0.1376 %/V simulated, 9 and 11 % high, inside
-the check's quarter. On the earlier sizing the two agreed within 1 % (0.1455 and 0.1459 %/V against
-0.1443 and 0.1454 %/V). While n1 ramps, the delay per charge is 129.1 ps/fC, close to 1/I = 127.9 ps/fC
-at 7.821 µA, as expected for a node charged by an ideal current. Above about 0.75 V the next stage has
+The sum gives 0.1462 and 0.1325 %/V against 0.1519 and 0.1318 %/V simulated, 4 % low and 0.5 % high,
+inside the check's quarter. On 2026-12-25 it was 9 and 11 % high after the interface change, and on
+the sizing before that change the two agreed within 1 % (0.1455 and 0.1459 %/V against 0.1443 and
+0.1454 %/V). While n1 ramps, the delay per charge is 85.5 ps/fC, close to 1/I = 84.6 ps/fC at
+11.815 µA, as expected for a node charged by an ideal current. By about 0.79 V the next stage has
 taken over and the delay falls to zero, and a kick during the fall advances the ring. The largest
-single term is the step at phase 0.125, where n1 passes 0.68 V and MRN turns on and pulls its drain m
-down: there the interface draws 4.5 aC less at the higher supply while the ring still waits on n1.
+single term is the step at phase 0.125, where n1 passes 0.71 V and MRN turns on and pulls its drain m
+down. There the interface draws 3.6 aC less at 1.8 V than at 1.62 V, and 4.2 aC less at 1.98 V than
+at 1.8 V, while the ring still waits on n1.
 
 A plain charge count cannot give this result, because the charge that the interface draws over a
 rise hardly changes with VDD. What changes is when it is drawn. Over the whole rise, from the low level

@@ -31,37 +31,43 @@ geometry and the design rules:
 The sizes that this arrangement can draw, and the rules that refuse the others, are given in Pair cell
 sizes.
 
-The three pairs sit close together above the bias (``floorplan.tcl``), and each loop wire is 5.80 to
-5.94 µm of metal4 with two bends and a via3 at each end (the layout script's log of this commit).
+The three pairs sit close together above the bias (``floorplan.tcl``), and each loop wire is 8.195 µm
+of metal4 with two bends and a via3 at each end (``build/ring3_sky130/layout.log`` of the committed
+views, 2026-12-26). The pair cell is 12.765 by 9.910 µm. It grew from 8.71 to 9.91 µm in height when
+MRC went from 1.2 to 2.4 µm on 2026-12-26, and the loop wires, 5.80 to 5.94 µm before, grew with it.
 
 Split by what each node couples to
 ----------------------------------
 
-The table comes from ``python3 -m rimos.wiring build/signoff/ring3_sky130.sim.caps/netlists/ring3_sky130.spice
---markdown`` on the extracted netlist of ``signoff sim signoff/ring3_sky130.toml caps``, run on
-2026-12-25 on the layout of this commit, after the bias, stage cascode and interface were resized for
-the frequency row. Bias nets are vbp, vbc, vcn and the bias cell's internal nets. A capacitor between
-two loop nodes counts in full in both rows. The totals equal the caps bench of the same run
-(``loop_cap_ff_1`` to ``loop_cap_ff_3``), because both read the same capacitors. The whole sign-off run of
-the same layout gave the same caps figures (6.1737 fF on the largest node, 0.28 % spread).
+The table comes from ``python3 -m rimos.wiring build/signoff/ring3_sky130/netlists/ring3_sky130.spice
+--markdown``, run on 2026-12-26 on the extracted netlist of the cycle sign-off run (the whole
+``signoff run signoff/ring3_sky130.toml`` of 2026-12-26 on the committed block, which ended in SIGNOFF
+PASS). Bias nets are vbp, vbc, vcn and the bias cell's internal nets. A capacitor between two loop
+nodes counts in full in both rows. The totals equal the caps bench of the same run
+(``loop_cap_ff_1`` to ``loop_cap_ff_3`` in each corner's ``command.log`` under
+``build/signoff/ring3_sky130/spec/caps/``), because both read the same capacitors. That run gave
+6.2663 fF on the largest node for ``loop_wiring`` and a spread of 1.21 % for ``cap_balance``.
 
 +------+--------+--------+--------+--------+--------+--------+--------+
 | node | VSS    | VDD    | loop   | bias   | rest   | total  | caps   |
 +======+========+========+========+========+========+========+========+
-| n1   | 3.5057 | 0.7032 | 0.9010 | 0.3834 | 0.6803 | 6.1737 | 6.1737 |
+| n1   | 3.5143 | 0.6989 | 0.9065 | 0.3873 | 0.6845 | 6.1914 | 6.1914 |
 +------+--------+--------+--------+--------+--------+--------+--------+
-| n2   | 3.5946 | 0.6512 | 0.8926 | 0.3552 | 0.6671 | 6.1606 | 6.1606 |
+| n2   | 3.6908 | 0.6447 | 0.8891 | 0.3521 | 0.6685 | 6.2452 | 6.2452 |
 +------+--------+--------+--------+--------+--------+--------+--------+
-| n3   | 3.5114 | 0.6858 | 0.9286 | 0.3598 | 0.6710 | 6.1565 | 6.1565 |
+| n3   | 3.5745 | 0.6743 | 0.9848 | 0.3593 | 0.6734 | 6.2663 | 6.2663 |
 +------+--------+--------+--------+--------+--------+--------+--------+
 
 All figures are in fF. The largest partners within the rest are the interface's internal node m
-(0.33 fF), whose bus now runs over MRN's gate pads, and the stage's own cascode node x (0.30 to
-0.31 fF, 0.24 to 0.25 fF before the stage cascode MPC went from 1.0 to 1.5 µm fingers). Before the
-resizing the nodes carried 6.17 to 6.22 fF, and before the interface change 5.51 to 5.55 fF, with
-0.14 to 0.15 fF to m.
-MRN at six fingers of 0.84/0.2 µm is about twice as wide as three fingers of 1.68/0.15 µm, so its gate
-straps are longer. The 0.7 fF increase was not split by layer.
+(0.33 to 0.34 fF), whose bus runs over MRN's gate pads, and the stage's own cascode node x (0.30 to
+0.31 fF, 0.24 to 0.25 fF before the stage cascode MPC went from 1.0 to 1.5 µm fingers).
+
+In the resized sign-off run of 2026-12-25, before the taller pair cell, the nodes carried 6.16 to
+6.17 fF with a spread of 0.28 %. The taller pair cell and its longer loop wires added 0.02 to 0.11 fF,
+most of it to VSS and, on n3, to the other loop nodes. Before the resizing for the frequency row the
+nodes carried 6.17 to 6.22 fF, and before the interface change 5.51 to 5.55 fF, with 0.14 to 0.15 fF
+to m. MRN at six fingers of 0.84/0.2 µm is about twice as wide as three fingers of 1.68/0.15 µm, so
+its gate straps are longer. Neither increase was split by layer.
 
 Most of the wiring goes to VSS: poly, li and metal1 over the substrate and beside the VSS rail and
 drops. The coupling to the other two loop nodes comes mostly from inside MD, where the li of each drain
@@ -83,8 +89,8 @@ block, where it joins two loop nodes. The net r has no label in the pair, so it 
 net on the gates of both an nfet and a pfet (MON and MOP).
 
 The loop wire's length is the target that ``cluster_place`` in ``floorplan.tcl`` finds for the pair
-cell just drawn, which is the longest of the three wires (5.94 µm, against 5.93, 5.94 and 5.795 µm in
-the layout script's log). The wire is 0.4 µm wide. A Manhattan wire of centre length L and width w
+cell just drawn, which is the longest of the three wires (8.195 µm, and the layout script's log gives
+8.195 µm for each of them). The wire is 0.4 µm wide. A Manhattan wire of centre length L and width w
 with square ends covers L w + w² and has a perimeter of 2 L + 4 w for any number of bends, so its
 capacitance is::
 
@@ -93,34 +99,39 @@ capacitance is::
 with a and p the metal4 area and fringe capacitance to substrate, read from the extract section of
 the kit's Magic tech file (style ngspice, nominal variant, 8.42 aF/µm² and 36.68 aF/µm). The tech
 file gives via3 a contact resistance but no capacitance, and each via3 (0.32 µm square) lies inside
-the wire's square end, so the vias add nothing. A lone two-bend metal4 wire of 5.94 by 0.4 µm, drawn
-and extracted in Magic, carried 0.5158 fF, the same as the formula (scratch run, not committed).
+the wire's square end, so the vias add nothing. A lone two-bend metal4 wire of 5.94 by 0.4 µm, the
+loop wire of the layout before the taller pair cell, drawn and extracted in Magic, carried 0.5158 fF,
+the same as the formula (scratch run, not committed).
 
-For the committed sizing the estimate is:
+For the committed sizing ``python3 -m rimos.wire designs/ring3_sky130`` printed on 2026-12-26:
 
-+--------------------------+--------+-----------+
-| part                     | fF     | how       |
-+==========================+========+===========+
-| pair ``out``             | 3.7241 | extracted |
-+--------------------------+--------+-----------+
-| next pair ``in``         | 1.8951 | extracted |
-+--------------------------+--------+-----------+
-| loop wire, 5.94 x 0.4 µm | 0.5158 | computed  |
-+--------------------------+--------+-----------+
-| loop node                | 6.1350 |           |
-+--------------------------+--------+-----------+
-| r                        | 1.6350 | extracted |
-+--------------------------+--------+-----------+
++---------------------------+--------+-----------+
+| part                      | fF     | how       |
++===========================+========+===========+
+| pair ``out``              | 3.6727 | extracted |
++---------------------------+--------+-----------+
+| next pair ``in``          | 1.8551 | extracted |
++---------------------------+--------+-----------+
+| loop wire, 8.195 x 0.4 µm | 0.6888 | computed  |
++---------------------------+--------+-----------+
+| loop node                 | 6.2166 |           |
++---------------------------+--------+-----------+
+| r                         | 1.8606 | extracted |
++---------------------------+--------+-----------+
 
-The extracted block carries 6.1737 fF on its largest loop node, so the estimate is 0.6 % low. Its r
-nodes carry 1.6366 to 1.6447 fF, 0.1 to 0.6 % above the estimate. The remaining 0.04 fF on the loop
-node is taken to come from what the pair alone does not see, which is the neighbouring pairs, the
-bias, the other loop wires, and the pair cells under the loop wire's legs, where its area
-capacitance goes to metal3 and metal1 rather than to the substrate. That difference was not split. Flattening the block in Magic without the
-trip through GDS gives 6.1927 fF, 0.3 % more than the sign-off's extraction, so the pair is taken
-through GDS too.
+The extracted block of the cycle sign-off run carries 6.2663 fF on its largest loop node, so the
+estimate is 0.8 % low. Its r nodes carry 1.8649 to 1.8702 fF, 0.2 to 0.5 % above the estimate (sum
+of the capacitors on each xi*_r net of the same netlist, scratch script of 2026-12-26, not committed).
+The remaining 0.05 fF on the loop node is taken to come from what the pair alone does not see, which
+is the neighbouring pairs, the bias, the other loop wires, and the pair cells under the loop wire's
+legs, where its area capacitance goes to metal3 and metal1 rather than to the substrate. That
+difference was not split. On the layout before the taller pair cell, flattening the block in Magic
+without the trip through GDS gave 6.1927 fF, 0.3 % more than the sign-off's extraction, so the pair is
+taken through GDS too.
 
-The table was made with these commands, run on 2026-12-26 on the sizing of this commit:
+``rimos.wire`` reads the pair's figures from ``designs/ring3_sky130/layout/pair_wiring.csv``, whose
+first line names the command and the date that wrote it (2026-12-26 in this checkout). You write the
+table again with:
 
 .. code-block:: sh
 
@@ -142,9 +153,9 @@ Against the first layout
 The first layout placed the pairs round the bias, with 46.1 µm loop wires on metal4 and a pair cell
 wired by a channel router. Its loop nodes carried 12.9 to 13.3 fF of wiring, of which about 4.3 fF was
 the loop wire, 5.6 fF the output net inside the pair and 2.5 fF MD's gate poly and straps (design
-review table, section Frequency after extraction). The new pair cell extracted alone carries 3.72 fF
-on its output net and 1.90 fF on its input net (section Estimate before layout), so the loop wire and
-its vias now add about 0.55 fF to each node.
+review table, section Frequency after extraction). The present pair cell extracted alone carries
+3.67 fF on its output net and 1.86 fF on its input net (section Estimate before layout), and the loop
+wire and its vias add about 0.7 fF to each node.
 
 Pairs in a row
 --------------
@@ -152,21 +163,21 @@ Pairs in a row
 The planted fault ``linear_layout`` (``tests/faults/linear_layout.patch``) places the three pairs
 upright in a row, in loop order, with the return wire from the last pair's output rising above the
 output pins and running back across the row on metal4. Magic's DRC and the sign-off's DRC and LVS pass
-on that layout, and its loop wires are 9.98, 9.98 and 32.61 µm long. The caps bench of
-``signoff sim signoff/ring3_sky130.toml caps --corner tt --samples 0``, run on 2026-12-26 in a scratch
-copy of this commit with the patch applied, gave:
+on that layout, and its loop wires are 9.98, 9.98 and 32.605 µm long (the fault's build log in the
+cycle sign-off run). The cycle sign-off run built the fault on the committed block and caught it on
+``cap_balance``. Its caps bench gave:
 
-+------+--------+
-| node | fF     |
-+======+========+
-| n1   | 7.611  |
-+------+--------+
-| n2   | 7.625  |
-+------+--------+
-| n3   | 10.476 |
-+------+--------+
++------+---------+
+| node | fF      |
++======+=========+
+| n1   | 7.4996  |
++------+---------+
+| n2   | 7.5048  |
++------+---------+
+| n3   | 10.3713 |
++------+---------+
 
-The spread is 37.6 % against the 5 % of ``cap_balance``, and the largest node is over the 8 fF of
-``loop_wiring`` too. The whole sign-off run of 2026-12-26 caught the fault on ``cap_balance`` at 37.64 %.
-The nodes of the two short wires carry about 1.44 fF more than in the triangle (6.17 fF). That
-increase was not split by layer.
+The spread is 38.29 % against the 5 % of ``cap_balance``, and the largest node is over the 8 fF of
+``loop_wiring`` too. The nodes of the two short wires carry about 1.3 fF more than the triangle
+(6.19 to 6.27 fF). That increase was not split by layer. A caps run of the fault on 2026-12-26, in a
+scratch copy of the block before the taller pair cell, gave 7.611, 7.625 and 10.476 fF (37.6 %).

@@ -43,7 +43,7 @@ generator rounds a size to 0.01 µm and the drawn device would then differ from 
 +---------------------+---------+-----------------+-----------------+
 | MRC                 | 1       | 0.42 to 4       | 0.15 to 2       |
 +---------------------+---------+-----------------+-----------------+
-| MRP                 | 1       | 0.42 to 4       | 0.75 to 4       |
+| MRP                 | 1 to 2  | 0.42 to 4       | 0.75 to 4       |
 +---------------------+---------+-----------------+-----------------+
 | MON                 | 1       | 0.42 to 4       | 0.15 to 2       |
 +---------------------+---------+-----------------+-----------------+
@@ -70,7 +70,7 @@ the wiring:
 +------------------------+------------------------------------------------------------------------------+
 | MRC at one finger      | MRN's drain bus runs at the height of r, so only MRC column 1 can reach r.   |
 +------------------------+------------------------------------------------------------------------------+
-| MRP at one finger      | Only MRP column 1 is wired to r.                                             |
+| MRP at up to 2 fingers | Only MRP column 1 is wired to r, and it is the drain of both fingers.        |
 +------------------------+------------------------------------------------------------------------------+
 | MPS and MPC at 0.3 µm  | The top gate contacts of neighbouring fingers are closer than the contact    |
 | or longer with MPC     | spacing below 0.3 µm.                                                        |
@@ -185,8 +185,9 @@ pair cell drew fails DRC or LVS, when a variant cannot be built or judged, or wh
 fewer sizings than asked.
 
 The tables were made on 2026-12-26, before the cell drew MCL at more than one finger, a stage without
-MPC, or MRP at another width than MPS. In those runs MRP's width followed MPS's. They have not been
-made again since. A variant passed when both of sign-off's lines read PASS.
+MPC, or MRP at another width than MPS. In those runs MRP's width followed MPS's. Only ``pair_edges.csv``
+has been made again since, for MRP at two fingers (see below). A variant passed when both of sign-off's
+lines read PASS.
 
 +----------------------+--------------+--------+---------+-------------------------+
 | Table                | Variants run | Passed | Refused | Failed DRC or LVS       |
@@ -200,6 +201,12 @@ made again since. A variant passed when both of sign-off's lines read PASS.
 
 Of the sample's refusals, 62 broke the out pin limit, 57 the n-well limit, 23 the stack node limit,
 9 the MOP limit and 9 the vbp limit.
+
+The last command of ``make pairsweep`` was run again on 2026-12-26 with ``--jobs 3``, after MRP went to
+two fingers in the committed sizing, and passed 5 of 5 with MRP at two fingers. The same five variants
+with ``,MRP.fingers=1`` added to each, run with ``--scratch build/pairedges1 --out
+build/pair_edges1.csv`` (table not kept), passed 5 of 5 at one finger. The clamp and stage checks below
+took sizes from the first two rows of ``pair_edges.csv`` while MRP still had one finger.
 
 Earlier runs without the rules, made in scratch copies and not kept, showed four faults of the cell
 itself, which were corrected before the runs above. Each correction acts only where the fault
@@ -257,5 +264,5 @@ without MPC, every list also holds ``MPC=none,MPS.fingers=1``.
 A random sample with the new table (``--sample 30 --seed 19``, where MCL's fingers and MRP's width
 are drawn on their own) drew 30 sizings that all passed, with MCL at 1 to 8 fingers and MRP never as
 wide as MPS. The pair cell refused 126 others: 52 at the out pin limit, 44 at the n-well limit, 17 at
-the stack node limit, 7 at the vbp limit and 6 at the MOP limit. The committed sizing gives the same
-GDS as before the change (no difference on any layer in a KLayout XOR) and the same LEF.
+the stack node limit, 7 at the vbp limit and 6 at the MOP limit. The committed sizing of that time gave
+the same GDS as before the change (no difference on any layer in a KLayout XOR) and the same LEF.

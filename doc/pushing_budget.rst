@@ -124,94 +124,98 @@ absent as ``missing``, prints every miss it can judge, lists each problem on std
 Results
 -------
 
-The three steps were run on 2026-12-25 on the committed sizing (the resizing for 200 MHz on the
-extracted netlist) and its views. The push bench began at 23:04 UTC on every core and took 25 s for the
-five corners. It printed:
+The figures below are for the committed sizing of 2026-12-26, which has the interface load MRP at
+two fingers of 2/1.25 µm, the cascode MRC at 2.4/0.15 µm, the output pfet MOP at 0.42/0.25 µm and
+the start-up capacitor MSR in the bias. The block figure comes from the cycle sign-off run, the
+``signoff run signoff/ring3_sky130.toml`` of that day on this sizing, which ended in SIGNOFF PASS.
+The push bench was not run on its own. The pushing rows of that run, in %/V:
 
-.. code-block:: text
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
 
-   push tt: f_lo_mhz=196.38, f_nom_mhz=197.34, f_hi_mhz=198.04, slope_lo_pct_per_v=2.7027, slope_hi_pct_per_v=1.9657, pushing_pct_per_v=2.7027
-   push ss_cold: f_lo_mhz=108.28, f_nom_mhz=108.85, f_hi_mhz=109.32, slope_lo_pct_per_v=2.9215, slope_hi_pct_per_v=2.372, pushing_pct_per_v=2.9215
-   push ss_hot: f_lo_mhz=209.65, f_nom_mhz=210.68, f_hi_mhz=211.43, slope_lo_pct_per_v=2.7167, slope_hi_pct_per_v=1.9598, pushing_pct_per_v=2.7167
-   push ff_cold: f_lo_mhz=186.5, f_nom_mhz=187.47, f_hi_mhz=188.18, slope_lo_pct_per_v=2.8576, slope_hi_pct_per_v=2.1245, pushing_pct_per_v=2.8576
-   push ff_hot: f_lo_mhz=304.38, f_nom_mhz=306.19, f_hi_mhz=307.29, slope_lo_pct_per_v=3.283, slope_hi_pct_per_v=1.9929, pushing_pct_per_v=3.283
-   row pushing, met: 3.28305 %/V (at most 6) at ff_hot; 5 values from 2.7027 to 3.283
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - pushing
+     - 2.97037
+     - 3.40826
+     - 3.01231
+     - 3.15018
+     - 3.66777
 
-ifpush (``taskset -c 3-7 python3 -m rimos.ifpush --jobs 5 --csv build/ifpush.csv``) began at 23:05 UTC,
-took 200 s and exited 2. Its second method at tt did not finish, so it wrote no table. It printed:
-
-.. code-block:: text
-
-   interface pushing with an ideal stage current, 6.22 fF of wiring on each loop node
-     corner      I uA    f 1.62 MHz    f 1.80 MHz    f 1.98 MHz  low %/V high %/V
-     tt        11.616      202.1777      202.2430      202.2961   0.1794   0.1460
-     ss_cold    6.588      111.0320      111.0696      111.0943   0.1883   0.1235
-     ss_hot    12.698      215.0208      215.0959      215.1590   0.1939   0.1630
-     ff_cold   10.786      192.6098      192.6931      192.7023   0.2402   0.0265
-     ff_hot    17.098      314.5305      314.7000      314.8328   0.2993   0.2345
-
-   ring without interfaces at tt: 0.0000 and 0.0000 %/V
-   tt at half the step and a tenth of reltol: 0.1770 and 0.1462 %/V, 0.0024 %/V from the table
-
-   second method at tt: not finished, a kick's delay still moves by 19.6 fs after 8 periods
-
-   largest: 0.2993 %/V at ff_hot, 1.62 to 1.80 V (limit 0.5 %/V)
-   ifpush: 200 s
-   ifpush: cannot judge, the second method at tt did not finish: a kick's delay still moves by 19.6 fs after 8 periods
-
-pushbudget (``taskset -c 0-2 python3 -m rimos.pushbudget --values
-build/signoff/ring3_sky130.sim.push/spec/values.csv --interface build/ifpush.csv``), run without the
-interface table, took 56 s and exited 2. After its progress lines it printed on stdout:
+``taskset -c 4-6 make ifpush`` exited 0 and wrote ``build/ifpush.csv``, with every interface slope
+within 0.5 %/V (interface pushing document, section Results). ``make pushbudget`` then took 61 s and
+exited 1. After its lines of currents it printed:
 
 .. code-block:: text
 
    half-range slopes, %/V (low 1.62 to 1.80 V, high 1.80 to 1.98 V)
                       interface         reference     stage current        stage copy
      corner        low     high      low     high      low     high      low     high
-     tt        missing  missing   0.3958   0.1982   1.3793   0.8379   0.9835   0.6397
-     ss_cold   missing  missing   0.3281   0.2311   1.7638   1.3371   1.4356   1.1060
-     ss_hot    missing  missing   0.4356   0.1806   1.2688   0.6838   0.8331   0.5033
-     ff_cold   missing  missing   0.4342   0.2531   1.6395   1.0889   1.2053   0.8357
-     ff_hot    missing  missing   0.8348   0.2259   1.9518   0.7366   1.1170   0.5107
+     tt         0.1519   0.1318   0.4076   0.1953   1.4130   0.8360   1.0054   0.6408
+     ss_cold    0.0979   0.0402   0.3254   0.2273   1.7584   1.3265   1.4330   1.0992
+     ss_hot     0.1503   0.1470   0.4654   0.1792   1.3290   0.6856   0.8636   0.5064
+     ff_cold    0.1349   0.0927   0.4362   0.2485   1.6548   1.0819   1.2186   0.8334
+     ff_hot     0.2635   0.2271   0.9127   0.2242   2.0998   0.7398   1.1871   0.5156
 
    contributors, %/V, the half of larger magnitude
      corner     reference  stage copy   interface       block remainder
      line            1.50        1.00        0.50        not attributed
-     tt            0.3958      0.9835     missing      2.7027   missing
-     ss_cold       0.3281      1.4356     missing      2.9215   missing
-     ss_hot        0.4356      0.8331     missing      2.7167   missing
-     ff_cold       0.4342      1.2053     missing      2.8576   missing
-     ff_hot        0.8348      1.1170     missing      3.2830   missing
+     tt            0.4076      1.0054      0.1519      2.9704    1.4054
+     ss_cold       0.3254      1.4330      0.0979      3.4083    1.5520
+     ss_hot        0.4654      0.8636      0.1503      3.0123    1.5330
+     ff_cold       0.4362      1.2186      0.1349      3.1502    1.3606
+     ff_hot        0.9127      1.1871      0.2635      3.6678    1.3045
      remainder: block minus the stage current's slope minus the interface's, holding the pair's charge on the loop node and the margin
 
-   pushbudget: 56 s
-   pushbudget: MISS stage copy at ss_cold: 1.4356 %/V against its line of 1 %/V, 0.4356 %/V over
-   pushbudget: MISS stage copy at ff_cold: 1.2053 %/V against its line of 1 %/V, 0.2053 %/V over
-   pushbudget: MISS stage copy at ff_hot: 1.1170 %/V against its line of 1 %/V, 0.1170 %/V over
-   pushbudget: INCOMPLETE, 1 of the inputs or simulations failed (listed on stderr)
+   pushbudget: 61 s
+   pushbudget: MISS stage copy at tt: 1.0054 %/V against its line of 1 %/V, 0.0054 %/V over
+   pushbudget: MISS stage copy at ss_cold: 1.4330 %/V against its line of 1 %/V, 0.4330 %/V over
+   pushbudget: MISS stage copy at ff_cold: 1.2186 %/V against its line of 1 %/V, 0.2186 %/V over
+   pushbudget: MISS stage copy at ff_hot: 1.1871 %/V against its line of 1 %/V, 0.1871 %/V over
+   pushbudget: FAIL, 4 of 15 contributors over their lines
 
-and on stderr:
+The tool wrote nothing to stderr, and ``make`` stopped with ``Error 1``.
 
-.. code-block:: text
+The block is within the specification's 6 %/V at every corner, 3.668 %/V at most (ff_hot). The
+reference is within its 1.5 %/V line at every corner, 0.91 %/V at most (ff_hot), and the interface
+within its 0.5 %/V line, 0.26 %/V at most (ff_hot). The stage copy exceeds its 1.0 %/V line at four
+corners, each in the lower half-range:
 
-   pushbudget: cannot judge, build/ifpush.csv: no such file
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25
 
-The reference is within its 1.5 %/V line at every corner, 0.83 %/V at most. The stage copy exceeds its
-1.0 %/V line at three corners, by 0.44 %/V at ss_cold, 0.21 %/V at ff_cold and 0.12 %/V at ff_hot, each
-in the lower half-range. The block is within the specification's 6 %/V at every corner, 3.28 %/V at
-most.
+   * - Corner
+     - Stage copy, %/V
+     - Over the line, %/V
+   * - tt
+     - 1.0054
+     - 0.0054
+   * - ss_cold
+     - 1.4330
+     - 0.4330
+   * - ff_cold
+     - 1.2186
+     - 0.2186
+   * - ff_hot
+     - 1.1871
+     - 0.1871
 
-The interface is not judged. The ring table of ifpush puts every interface slope within 0.5 %/V
-(0.30 %/V at most, ff_hot), but the bench does not trust its table unless the second method at tt
-agrees with it, and on this sizing a kick's delay had not settled after eight periods. An earlier run
-of the same command on the same day, with the start-up pull-up MSP at 0.42/4 µm, stopped at the same
-place (20.1 fs). A scratch run with 0.2 fC kicks instead of 0.1 fC, not committed, stopped with
-19.7 fs, so the spread does not shrink with a larger kick. The remainder is not formed while the
-interface is missing.
+The remainder, which holds the pair's charge on the loop node and the margin, is 1.30 to 1.55 %/V.
+
+On 2026-12-25, on the sizing resized for the frequency row, the push bench gave 3.28 %/V at most
+(ff_hot) and the stage copy missed at ss_cold, ff_cold and ff_hot (1.44, 1.21 and 1.12 %/V). That
+run had no interface figure and no remainder, because ifpush exited 2 when a kick's delay in its
+second method still moved by 19.6 fs after eight periods.
 
 ``tests/test_pushbudget.py`` holds the design test
 ``test_design_stage_copy_within_its_line_at_ss_cold``, which measures the stage copy at ss_cold on the
-built netlist and fails at 1.44 %/V. It is listed as a miss in ``signoff/pending``.
+built netlist. It is listed as a miss in ``signoff/pending``, and it was not run on this sizing.
 
 Predicted beside measured
 -------------------------
@@ -229,11 +233,12 @@ With ``--netlist`` it measures the reference and the stage copy with the operati
 next section less the interface. Each input may be left out, and its column then reads ``missing``.
 A missing or garbled file makes the command exit 2 after the table is printed.
 
-It was run on 2026-12-26 with a values file that holds the five pushing rows of the sign-off run
-above. Because ifpush wrote no table, ``build/ifpush_committed_sizing.csv`` holds the ring table that
-it printed above, in the columns of ``--csv``. ``make ifpush`` writes ``build/ifpush.csv`` instead
-once its second method settles. The run took 65 s and printed, in %/V and for the half of larger
-magnitude:
+It was run early on 2026-12-26, before the interface resizing and MSR of that day, with a values
+file that holds the five pushing rows of the push bench of 2026-12-25 on the sizing resized for the
+frequency row. Because ifpush wrote no table on that sizing, ``build/ifpush_committed_sizing.csv``
+held the ring table that it printed, in the columns of ``--csv``. The command was not run again on
+the present sizing, where ``make ifpush`` writes ``build/ifpush.csv``. The run took 65 s and printed,
+in %/V and for the half of larger magnitude:
 
 .. list-table::
    :header-rows: 1
@@ -309,9 +314,12 @@ The interface's 0.18 to 0.30 %/V comes from the transient, which the model does 
 Where the rest comes from
 -------------------------
 
-The lines measured in the sections above leave about 1 %/V of the block unexplained, for example
-2.70 - 1.38 - 0.18 = 1.15 %/V at tt (block, stage current and interface). The rest was traced with
-ring runs of the whole block, in which parts of the bias or of the ring are replaced one at a time.
+On the sizing resized for the frequency row, the measured lines left about 1 %/V of the block
+unexplained, for example 2.70 - 1.38 - 0.18 = 1.15 %/V at tt on 2026-12-25 (block, stage current and
+interface). In the run of 2026-12-26 in section Results the remainder is 1.30 to 1.55 %/V. The rest
+was traced with ring runs of the whole block, in which parts of the bias or of the ring are replaced
+one at a time. These runs were made before the interface resizing and MSR of 2026-12-26 and were not
+repeated after them.
 
 .. list-table::
    :header-rows: 1
@@ -492,9 +500,9 @@ The runs show three things.
 The unattributed part is then the pair's node charge of about 1.85 %/V, less two terms that no line
 holds: 0.4 to 0.6 %/V by which the DC stage slope overstates its share, and 0.1 to 0.3 %/V from the
 interfaces acting on the bias. At tt this is 1.86 - 0.41 - 0.31 = 1.14 %/V against the 1.15 %/V
-above. At ss_cold and ff_hot the same sum gives 1.03 and 1.12 %/V against 0.97 and 1.03 %/V from the
-sign-off figures, and the 0.06 to 0.09 %/V between them is the difference between these runs and the
-sign-off corners. Note that the block meets its 6 %/V with the node-charge line over budget only
+of 2026-12-25. At ss_cold and ff_hot the same sum gives 1.03 and 1.12 %/V against 0.97 and 1.03 %/V
+from the figures of 2026-12-25, and the 0.06 to 0.09 %/V between them is the difference between
+these runs and the sign-off corners. Note that the block meets its 6 %/V with the node-charge line over budget only
 because the two negative terms cancel part of it, which the budget rules out.
 
 What remains unexplained:

@@ -28,10 +28,11 @@ saturation table does.
      - MPS under MPC into the clamp MCL, input device MD off
      - the node x between MPS and MPC, and the clamp level
 
-The start-up branch (MSP, MSN, MSK, MSC) is off in normal operation and is not modelled. The
-reference and vcn branches are solved together, because MPN copies vbp into the diode that sets the
-cascode gate of the reference. Each unknown is found with ``scipy.optimize.brentq`` in a nested
-search, so that no solution depends on a starting guess.
+The start-up branch (MSP, MSN, MSK, MSC) is off in normal operation and is not modelled. Its start-up
+capacitor MSR has its drain, source and body on VDD and its gate on su, so it carries no DC current and
+the model does not need it. The reference and vcn branches are solved together, because MPN copies vbp
+into the diode that sets the cascode gate of the reference. Each unknown is found with
+``scipy.optimize.brentq`` in a nested search, so that no solution depends on a starting guess.
 
 Device tables
 -------------
@@ -62,8 +63,11 @@ the same sweep as the others at the five corners (the other tables were not rewr
      - pfet at 1.5 µm, L 0.35 and 1 µm
      - read from the 2 µm table, x came out 11 to 15 mV high at every corner, which moved the stage copy at ss_cold from 1.79 to 2.15 %/V
 
-MNC (4 µm), MNS and MNK (8 µm) are scaled from the 2 µm nfet table, and MRC (1.2 µm) from the
-0.84 µm one.
+The 1.5 µm pfet table now also holds L 0.25 µm, from which the sizing reads the output pfet MOP
+(0.42/0.25 µm) for its current budget. This model does not read MOP. MNC (4 µm), MNS and MNK (8 µm)
+are scaled from the 2 µm nfet table. MRC (2.4/0.15 µm) is scaled from the 0.84 µm nfet table, the
+only nfet table that covers 0.15 µm, and MRP (2/1.25 µm) is read from the 2 µm pfet table between its
+1 and 2 µm lengths. The device tables document lists every sizing table.
 
 The tables hold every device with its body on its source. MPC sits 0.22 to 0.47 V off its n-well and
 MNC 0.21 to 0.41 V off the substrate, which raises their thresholds by 45 to 105 mV. The tables draw
@@ -85,14 +89,16 @@ Charge on the loop node
 -----------------------
 
 The stage pair's charge on the loop node is the integral of MPC's drain capacitance from 0 V to the
-clamp level at the nominal supply. MPC's source x and gate vbc follow VDD, and its drain junction
-faces the n-well at VDD, so this charge falls as VDD rises. The interface's charge is the integral of
-MRN's gate capacitance over the same swing, with MRN's drain held by MRC from vcn at the load current
-of MRP and r at VDD/2. Each is turned into pushing as minus its change over a half-range, divided by
-the half-range and by the whole charge of the node over the same swing. That charge adds MPC, the
-stage's own MD and MCL, the next stage's MD gate, MRN's gate and 6.22 fF of wiring (the largest loop
-node of the caps bench, as in the interface pushing document). The clamp's gate and drain are added
-as two capacitances, which counts its gate-drain overlap twice.
+clamp level at the nominal supply. MPC's source x and gate vbc follow VDD, and its drain junction faces
+the n-well at VDD, so this charge falls as VDD rises. The interface's charge is the integral of MRN's
+gate capacitance over the same swing, with MRN's drain held by MRC from vcn at the load current of MRP
+and r at VDD/2. Each is turned into pushing as minus its change over a half-range, divided by the
+half-range and by the whole charge of the node over the same swing. That charge adds MPC, the stage's
+own MD and MCL, the next stage's MD gate, MRN's gate and 6.22 fF of wiring. The wiring is a fixed value
+in ``rimos/source.py``, taken from the caps bench before the taller pair cell, as in the interface
+pushing document. The cycle sign-off run (the whole ``signoff run signoff/ring3_sky130.toml`` of
+2026-12-26 on the committed block) gives 6.27 fF on its largest loop node. The clamp's gate and drain
+are added as two capacitances, which counts its gate-drain overlap twice.
 
 Running it
 ----------
@@ -123,9 +129,11 @@ Results
 -------
 
 Printed by ``python3 -m rimos.source designs/ring3_sky130/sizing.json`` on 2026-12-26, on the committed
-sizing (converter fingers of 2.03 µm) with the sizing tables that carry the schematic's diffusion,
-branch currents at 1.8 V in µA and half-range slopes in %/V (low 1.62 to 1.80 V, high 1.80 to
-1.98 V):
+sizing (converter fingers of 2.03 µm, MRP at two fingers of 2/1.25 µm, MRC at 2.4/0.15 µm, MSR in the
+bias) with the sizing tables that carry the schematic's diffusion. The command was run again after
+the interface change and MSR, and only the charge table below changed, because the interfaces and
+MSR draw no DC current from the bias. Branch currents at 1.8 V are in µA and half-range slopes in
+%/V (low 1.62 to 1.80 V, high 1.80 to 1.98 V):
 
 .. list-table::
    :header-rows: 1
@@ -267,13 +275,14 @@ Charge on a loop node from 0 V to the clamp level, in fC, and the pushing it giv
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Corner
      - node
      - pair
      - pair low
      - pair high
+     - interface
      - interface low
      - interface high
    * - tt
@@ -281,46 +290,54 @@ Charge on a loop node from 0 V to the clamp level, in fC, and the pushing it giv
      - 1.660
      - 1.679
      - 1.362
-     - 0.022
+     - 4.79
      - 0.017
+     - 0.013
    * - ss_cold
-     - 21.63
+     - 21.62
      - 1.771
      - 1.704
      - 1.406
-     - 0.057
-     - 0.050
+     - 4.69
+     - 0.052
+     - 0.045
    * - ss_hot
      - 22.17
      - 1.769
      - 1.905
      - 1.479
+     - 4.94
      - 0.005
      - 0.004
    * - ff_cold
-     - 20.39
+     - 20.38
      - 1.533
-     - 1.528
+     - 1.529
      - 1.259
-     - 0.038
-     - 0.031
+     - 4.73
+     - 0.032
+     - 0.026
    * - ff_hot
      - 20.54
      - 1.502
      - 1.728
      - 1.326
+     - 4.90
      - 0.009
      - 0.007
 
 The pair's charge is 8 % of the node, but it is the only charge that faces VDD, and it gives 1.3 to
-1.9 %/V. The interface's DC charge hardly moves, because MRC holds MRN's drain from vcn.
+1.9 %/V. The interface's charge is about three times as large, but it hardly moves, because MRC
+holds MRN's drain from vcn. Its largest slope, at ss_cold, fell from 0.057 %/V on the generated sizing
+to 0.052 %/V with the new load and cascode (both printed on 2026-12-26).
 
 Comparison with ngspice
 -----------------------
 
 ``python3 -m rimos.source designs/ring3_sky130/sizing.json --compare`` ran the operating points of the
 saturation table (``ring3_bias``, one ``ring3_stage`` with its input on VSS and one ``ring3_iface``) on
-the xschem netlist of the same sizing on 2026-12-26, in 42 s, model first and ngspice second, in %/V:
+the xschem netlist of the same sizing on 2026-12-26, model first and ngspice second, in %/V. Run
+again on the committed sizing with MSR (59 s), it printed every figure of the table unchanged:
 
 .. list-table::
    :header-rows: 1

@@ -63,7 +63,7 @@ The trip point is taken on the interface output ``out`` and not on r, because ``
 delivers and its crossing includes the inverter's own threshold. The input stage's gain is high
 enough that r falls by about 190 mV within the 1 mV step in which ``out`` switches, and the two
 crossings differ by less than 0.1 mV (scratch run of the trip deck at ss, -40 °C, 1.62 V with r written
-as well, not committed).
+as well, on an earlier sizing, not committed).
 
 Results and exit status
 -----------------------
@@ -107,42 +107,51 @@ table. Run ``make netlist`` after every sizing change.
 Table of the committed sizing
 -----------------------------
 
-Printed on 2026-12-25 by ``taskset -c 0-2 make tripwindow``, on the netlist built from the sizing file
-of this commit, after the bias, stage cascode and interface were resized for the frequency row (50 s on
-three cores):
+Printed on 2026-12-26 by ``taskset -c 0-2 make tripwindow`` (85 s on three cores), on the netlist built
+from the committed sizing file. That sizing has the interface resized so that r rises to VDD within the
+loop node's low time at 125 °C and 1.98 V, and the start-up capacitor MSR in the bias:
 
 .. code-block:: text
 
       corner  process  temp C  VDD V  f MHz  clamp V  trip V   low V  node  clamp-trip mV  trip-low mV  result
-          tt       tt      27   1.62  185.7   0.8248  0.6585  0.0192    n3          166.3        639.3  pass
-          tt       tt      27   1.98  187.7   0.8251  0.6585  0.0192    n2          166.6        639.3  pass
-     ss_cold       ss     -40   1.62  101.6   0.8517  0.7295  0.0144    n1          122.2        715.1  pass
-     ss_cold       ss     -40   1.98  102.8   0.8521  0.7295  0.0144    n2          122.6        715.1  pass
-      ss_hot       ss     125   1.62  197.1   0.8297  0.6195  0.0247    n3          210.2        594.8  pass
-      ss_hot       ss     125   1.98  199.1   0.8301  0.6198  0.0249    n1          210.3        594.9  pass
-     ff_cold       ff     -40   1.62  177.5   0.8188  0.6895  0.0164    n1          129.3        673.1  pass
-     ff_cold       ff     -40   1.98  179.4   0.8191  0.6895  0.0163    n1          129.7        673.2  pass
-      ff_hot       ff     125   1.62  289.7   0.7829  0.5655  0.0266    n3          217.4        538.9  pass
-      ff_hot       ff     125   1.98  292.9   0.7834  0.5654  0.0269    n2          218.0        538.6  pass
+          tt       tt      27   1.62  188.8   0.8263  0.6804  0.0193    n3          145.9        661.1  pass
+          tt       tt      27   1.98  190.8   0.8267  0.6801  0.0192    n1          146.6        660.9  pass
+     ss_cold       ss     -40   1.62  103.4   0.8529  0.7465  0.0144    n3          106.4        732.1  pass
+     ss_cold       ss     -40   1.98  104.7   0.8533  0.7465  0.0144    n1          106.8        732.1  pass
+      ss_hot       ss     125   1.62  200.4   0.8317  0.6455  0.0247    n1          186.2        620.8  pass
+      ss_hot       ss     125   1.98  202.5   0.8321  0.6455  0.0248    n2          186.6        620.7  pass
+     ff_cold       ff     -40   1.62  180.3   0.8200  0.7076  0.0164    n3          112.4        691.2  pass
+     ff_cold       ff     -40   1.98  182.3   0.8204  0.7075  0.0163    n3          112.8        691.2  pass
+      ff_hot       ff     125   1.62  294.2   0.7847  0.5905  0.0266    n3          194.2        563.9  pass
+      ff_hot       ff     125   1.98  297.5   0.7854  0.5905  0.0269    n3          194.8        563.7  pass
 
-   least clamp - trip: 122.2 mV at ss_cold 1.62 V
-   least trip - low: 538.6 mV at ff_hot 1.98 V
+   least clamp - trip: 106.4 mV at ss_cold 1.62 V
+   least trip - low: 563.7 mV at ff_hot 1.98 V
+   done in 85 s
    tripwindow: every margin at least 80 mV
 
-The upper margin is the one that binds. It is least at ss, -40 °C, where the trip point sits about
-165 mV higher than at ff, 125 °C and the clamp level only about 70 mV higher. MRN is now drawn like the
-clamp and the discharge device (0.84/0.2 µm fingers), so its threshold follows the clamp's over the
-corners, and the load MRP carries one third of the stage current instead of two thirds. Before the
-interface change the least margin was 80.3 mV at ff, -40 °C, 1.62 V, with MRN at three fingers of
-1.68/0.15 µm, and before the resizing for the frequency row it was 115.4 mV at ss, -40 °C, 1.62 V (the
-same command on those sizings, same date). The larger stage and load currents raise both the clamp level
-and the trip point, and the least margin moved by 7 mV. Supply changes move every figure by less than
-1 mV, and the clamp levels at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V match the loop node of the
-saturation table.
+The upper margin binds. It is least at ss, -40 °C, 1.62 V (106.4 mV), and ff, -40 °C follows at
+112.4 mV. At ss, -40 °C the trip point sits about 155 mV higher than at ff, 125 °C, and the clamp level
+only about 70 mV higher. The lower margin is least at ff, 125 °C, 1.98 V (563.7 mV).
+
+The load MRP now has two fingers of 2/1.25 µm and is sized to carry 0.53 of the stage current, where
+it had one finger of 2/1 µm and a third before. MRN must sink the larger current before r falls, and
+the trip point rose by 17 to 26 mV at every point while the clamp level rose by at most 2 mV. The table
+does not separate the effect of the load from that of the wider cascode MRC (2.4/0.15 µm, was
+1.2/0.15 µm) and the shorter output pfet MOP (0.42/0.25 µm, was 0.42/0.35 µm), which were changed at
+the same time. With the previous sizing the least margin was 122.2 mV at the same point (table of
+2026-12-25). MRN is drawn like the clamp and the discharge device (0.84/0.2 µm fingers), so its
+threshold follows the clamp's over the corners. Supply changes move every voltage and margin by less
+than 1 mV, and the clamp levels at ss, -40 °C, 1.62 V and ff, 125 °C, 1.98 V match the loop node in
+the Saturation table document, which was printed on the same sizing.
+
+The table uses the default 6.22 fF of wiring on each loop node. In the cycle sign-off run (the whole
+``signoff run signoff/ring3_sky130.toml`` of 2026-12-26 on this layout, which ended in SIGNOFF PASS)
+the caps bench gave 6.27 fF on n3, and the table was not run again with ``--wiring 6.27``.
 
 The low level stays below 27 mV at every point, far under the trip point. The three loop nodes of this
-symmetric deck reach the same minimum within 1 µV (a separate run of the ring decks alone, same date),
-so the node column only shows which one happened to be highest.
+symmetric deck reach the same minimum within 1 µV (a separate run of the ring decks alone on
+2026-12-25, before this sizing), so the node column only shows which one happened to be highest.
 
 Two figures were compared with a second simulation on 2026-12-25, on the sizing before the resizing
 for the frequency row (scratch decks, not committed). The low level was checked with an operating point

@@ -59,10 +59,12 @@ read fails with the reason in its note. This happens when the ``i(vsupply)`` col
 value is not a number, or there are fewer than two crossings to average between. Its current is
 printed as ``-``, and the summary then gives no largest current for that corner and supply.
 
-At tt, 1.62 V and VCTRL 0.75 V, the sign-off tran bench on the schematic
-(``signoff sim signoff/ring3_sky130.toml tran --schematic --corner tt``, its 1.62 V run) gave
-240.74 MHz and 74.99 µA on 2026-12-25. The tuning point of the run below gives 240.74 MHz and
-75.0 µA. No other point was compared.
+At tt, 1.62 V and VCTRL 0.75 V, the tran bench of the cycle sign-off run gives 82.02 µA on the
+extracted netlist, and the tuning point of the run below gives 81.8 µA on the schematic. The cycle
+sign-off run is ``signoff run signoff/ring3_sky130.toml`` of 2026-12-26 on the committed sizing, and
+it ended in SIGNOFF PASS. Its frequency at that point was not compared, because the wiring of the
+extracted netlist lowers it. On 2026-12-25 the tran bench on the schematic and the tuning run of
+that day agreed at 240.74 MHz and 75.0 µA.
 
 Limits
 ------
@@ -170,43 +172,43 @@ run.
 Results on the committed sizing
 -------------------------------
 
-The tables below are from
-``taskset -c 0-2 python3 -m rimos.tuning build/ring3_sky130/ring3_sky130.spice --jobs 3`` on
-2026-12-25, on the schematic netlist that ``make netlist`` built from the committed sizing file. The
-50 ngspice runs took 180 s of wall time. ``--jobs`` was then held at 2 whatever was asked, so two
-runs went at a time.
-These are schematic figures without the wiring capacitance of the extracted netlist that sign-off
-uses.
+The tables below are from ``taskset -c 0-3 make own`` on 2026-12-26, which ran
+``python3 -m rimos.tuning build/ring3_sky130/ring3_sky130.spice`` with the default of two jobs after
+the start-up check. The netlist is the schematic netlist of the committed sizing, with the interface
+load MRP at two fingers of 2/1.25 µm, the cascode MRC at 2.4/0.15 µm, the output pfet MOP at
+0.42/0.25 µm and the start-up capacitor MSR in the bias. The 50 ngspice runs took 199 s of wall
+time, while ``make ifpush`` ran on three other cores. These are schematic figures without the
+wiring capacitance of the extracted netlist that sign-off uses.
 
 Supply current::
 
    supply current in uA, mean of Vsupply over whole periods of n1 (reported, no limit)
      corner   VDD V    0.70 V    0.85 V  largest at VCTRL V  note
-     tt        1.62      43.9     151.9    151.9       0.85
-     tt        1.98      47.8     171.4    171.4       0.85
-     ss_cold   1.62      19.0     117.9    117.9       0.85
-     ss_cold   1.98      21.4     132.9    132.9       0.85
-     ss_hot    1.62      53.9     146.5    146.5       0.85
-     ss_hot    1.98      58.0     160.4    160.4       0.85
-     ff_cold   1.62      35.9     159.4    159.4       0.85
-     ff_cold   1.98      39.7     186.2    186.2       0.85
-     ff_hot    1.62      78.0     184.4    184.4       0.85
-     ff_hot    1.98      84.5     205.7    205.7       0.85
+     tt        1.62      47.8     166.6    166.6       0.85
+     tt        1.98      52.1     187.7    187.7       0.85
+     ss_cold   1.62      20.6     129.5    129.5       0.85
+     ss_cold   1.98      23.2     145.6    145.6       0.85
+     ss_hot    1.62      59.0     161.0    161.0       0.85
+     ss_hot    1.98      63.5     177.2    177.2       0.85
+     ff_cold   1.62      38.8     174.9    174.9       0.85
+     ff_cold   1.98      43.0     203.4    203.4       0.85
+     ff_hot    1.62      85.1     202.1    202.1       0.85
+     ff_hot    1.98      92.5     226.3    226.3       0.85
 
 Verdicts::
 
    VCTRL 0.70 to 0.85 V in 50 mV steps: every step at least 3%, f(0.85)/f(0.70) at least 2.0, MNV and MPS at least 50 mV above Vds,sat
      corner   VDD V    f low   f high change     least rise %        MNV mV        MPS mV  result
-     tt        1.62   147.58   454.95   3.08     30.4 at 0.85    10 at 0.85    19 at 0.85  MISS: converter MNV 10 mV above Vds,sat at 0.85 V; stage source MPS 19 mV above Vds,sat at 0.85 V
-     tt        1.98   149.07   484.19   3.25     35.7 at 0.85    87 at 0.70    97 at 0.70  pass
-     ss_cold   1.62    62.00   342.63   5.53     47.6 at 0.85    33 at 0.85    13 at 0.85  MISS: converter MNV 33 mV above Vds,sat at 0.85 V; stage source MPS 13 mV above Vds,sat at 0.85 V
-     ss_cold   1.98    62.87   362.99   5.77     53.8 at 0.85    74 at 0.70    53 at 0.70  pass
-     ss_hot    1.62   173.89   425.13   2.44     25.3 at 0.85    45 at 0.85    52 at 0.85  MISS: converter MNV 45 mV above Vds,sat at 0.85 V
-     ss_hot    1.98   175.71   445.56   2.54     28.4 at 0.85   119 at 0.70   133 at 0.70  pass
-     ff_cold   1.62   125.08   497.02   3.97     35.7 at 0.85    -5 at 0.85     1 at 0.85  MISS: converter MNV -5 mV above Vds,sat at 0.85 V; stage source MPS 1 mV above Vds,sat at 0.85 V
-     ff_cold   1.98   126.35   540.95   4.28     44.1 at 0.85    68 at 0.70    75 at 0.70  pass
-     ff_hot    1.62   271.44   581.68   2.14     20.9 at 0.85     9 at 0.85    49 at 0.85  MISS: converter MNV 9 mV above Vds,sat at 0.85 V; stage source MPS 49 mV above Vds,sat at 0.85 V
-     ff_hot    1.98   274.18   615.22   2.24     24.6 at 0.85   106 at 0.70   152 at 0.70  pass
+     tt        1.62   150.04   460.58   3.07     30.1 at 0.85     8 at 0.85    15 at 0.85  MISS: converter MNV 8 mV above Vds,sat at 0.85 V; stage source MPS 15 mV above Vds,sat at 0.85 V
+     tt        1.98   151.51   491.48   3.24     35.6 at 0.85    89 at 0.70    98 at 0.70  pass
+     ss_cold   1.62    63.17   347.42   5.50     47.2 at 0.85    31 at 0.85    11 at 0.85  MISS: converter MNV 31 mV above Vds,sat at 0.85 V; stage source MPS 11 mV above Vds,sat at 0.85 V
+     ss_cold   1.98    64.04   369.16   5.76     53.7 at 0.85    74 at 0.70    53 at 0.70  pass
+     ss_hot    1.62   176.81   430.68   2.44     25.1 at 0.85    42 at 0.85    48 at 0.85  MISS: converter MNV 42 mV above Vds,sat at 0.85 V; stage source MPS 48 mV above Vds,sat at 0.85 V
+     ss_hot    1.98   178.56   452.12   2.53     28.4 at 0.85   121 at 0.70   134 at 0.70  pass
+     ff_cold   1.62   127.01   502.50   3.96     35.3 at 0.85    -7 at 0.85    -2 at 0.85  MISS: converter MNV -7 mV above Vds,sat at 0.85 V; stage source MPS -2 mV above Vds,sat at 0.85 V
+     ff_cold   1.98   128.35   549.15   4.28     44.1 at 0.85    69 at 0.70    75 at 0.70  pass
+     ff_hot    1.62   275.53   588.84   2.14     20.8 at 0.85     6 at 0.85    45 at 0.85  MISS: converter MNV 6 mV above Vds,sat at 0.85 V; stage source MPS 45 mV above Vds,sat at 0.85 V
+     ff_hot    1.98   278.30   624.45   2.24     24.6 at 0.85   109 at 0.70   153 at 0.70  pass
 
    tuning: 5 passed, 5 failed
 
@@ -214,57 +216,97 @@ Sweep points::
 
    sweep points (margins above Vds,sat, loop node held at the clamp level)
      corner   VDD V VCTRL V    f MHz  rise %  IDD uA  MNV mV  MPS mV run ns time s  note
-     ff_cold   1.62    0.70   125.08       -    35.9      64      62    400    8.9
-     ff_cold   1.62    0.75   232.25    85.7    69.8      85      78    400    8.0
-     ff_cold   1.62    0.80   366.31    57.7   114.6      75      64    400    7.9
-     ff_cold   1.62    0.85   497.02    35.7   159.4      -5       1    400    8.7
-     ff_cold   1.98    0.70   126.35       -    39.7      68      75    400    8.6
-     ff_cold   1.98    0.75   234.89    85.9    75.4      91      96    400    8.1
-     ff_cold   1.98    0.80   375.33    59.8   124.7     120     121    400    8.0
-     ff_cold   1.98    0.85   540.95    44.1   186.2     152     145    400    8.5
-     ff_hot    1.62    0.70   271.44       -    78.0     100     136    400    8.2
-     ff_hot    1.62    0.75   374.13    37.8   111.8     123     144    400    8.0
-     ff_hot    1.62    0.80   481.05    28.6   148.6      86     107    400    8.0
-     ff_hot    1.62    0.85   581.68    20.9   184.4       9      49    400    8.0
-     ff_hot    1.98    0.70   274.18       -    84.5     106     152    400    8.3
-     ff_hot    1.98    0.75   378.93    38.2   119.8     139     173    400    7.9
-     ff_hot    1.98    0.80   493.83    30.3   160.8     177     193    400    7.9
-     ff_hot    1.98    0.85   615.22    24.6   205.7     213     210    400    8.9
-     ss_cold   1.62    0.70    62.00       -    19.0      70      42    400    7.6
-     ss_cold   1.62    0.75   132.39   113.5    42.2      90      56    400    7.8
-     ss_cold   1.62    0.80   232.08    75.3    77.4     104      66    400    7.6
-     ss_cold   1.62    0.85   342.63    47.6   117.9      33      13    400    7.8
-     ss_cold   1.98    0.70    62.87       -    21.4      74      53    400    7.6
-     ss_cold   1.98    0.75   134.04   113.2    45.9      94      70    400    7.8
-     ss_cold   1.98    0.80   236.00    76.1    83.3     125      95    400    7.6
-     ss_cold   1.98    0.85   362.99    53.8   132.9     161     121    400    7.9
-     ss_hot    1.62    0.70   173.89       -    53.9     114     119    400    8.2
-     ss_hot    1.62    0.75   252.89    45.4    81.8     144     132    400    8.0
-     ss_hot    1.62    0.80   339.39    34.2   113.8     122     111    400    7.8
-     ss_hot    1.62    0.85   425.13    25.3   146.5      45      52    400    8.0
-     ss_hot    1.98    0.70   175.71       -    58.0     119     133    400    7.9
-     ss_hot    1.98    0.75   255.78    45.6    87.0     154     154    400    8.3
-     ss_hot    1.98    0.80   346.95    35.6   121.7     196     176    400    7.6
-     ss_hot    1.98    0.85   445.56    28.4   160.4     239     196    400    7.9
-     tt        1.62    0.70   147.58       -    43.9      83      84    400    7.8
-     tt        1.62    0.75   240.74    63.1    75.0     108      99    400    7.9
-     tt        1.62    0.80   348.76    44.9   113.0      90      79    400    7.9
-     tt        1.62    0.85   454.95    30.4   151.9      10      19    400    7.9
-     tt        1.98    0.70   149.07       -    47.8      87      97    400    7.6
-     tt        1.98    0.75   243.41    63.3    80.4     115     118    400    8.0
-     tt        1.98    0.80   356.75    46.6   122.0     148     141    400    7.7
-     tt        1.98    0.85   484.19    35.7   171.4     184     162    400    8.2
+     ff_cold   1.62    0.70   127.01       -    38.8      65      63    400    7.6
+     ff_cold   1.62    0.75   235.87    85.7    75.9      87      79    400    8.0
+     ff_cold   1.62    0.80   371.49    57.5   125.1      74      62    400    8.8
+     ff_cold   1.62    0.85   502.50    35.3   174.9      -7      -2    400    8.8
+     ff_cold   1.98    0.70   128.35       -    43.0      69      75    400    7.9
+     ff_cold   1.98    0.75   238.56    85.9    81.9      93      97    400    9.2
+     ff_cold   1.98    0.80   381.10    59.7   135.9     122     122    400    9.0
+     ff_cold   1.98    0.85   549.15    44.1   203.4     155     146    400    9.4
+     ff_hot    1.62    0.70   275.53       -    85.1     103     136    400    9.1
+     ff_hot    1.62    0.75   379.54    37.7   122.1     125     143    400    8.5
+     ff_hot    1.62    0.80   487.56    28.5   162.6      84     104    400    7.9
+     ff_hot    1.62    0.85   588.84    20.8   202.1       6      45    400    8.7
+     ff_hot    1.98    0.70   278.30       -    92.5     109     153    400    8.6
+     ff_hot    1.98    0.75   384.46    38.1   131.2     143     174    400    8.2
+     ff_hot    1.98    0.80   501.00    30.3   176.2     181     195    400    7.6
+     ff_hot    1.98    0.85   624.45    24.6   226.3     218     210    400    9.2
+     ss_cold   1.62    0.70    63.17       -    20.6      71      43    400    8.9
+     ss_cold   1.62    0.75   134.79   113.4    46.0      92      57    400    8.8
+     ss_cold   1.62    0.80   236.00    75.1    84.6     104      66    400    9.1
+     ss_cold   1.62    0.85   347.42    47.2   129.5      31      11    400    8.2
+     ss_cold   1.98    0.70    64.04       -    23.2      74      53    400    9.1
+     ss_cold   1.98    0.75   136.46   113.1    49.9      96      71    400    8.8
+     ss_cold   1.98    0.80   240.12    76.0    91.0     127      96    400    8.2
+     ss_cold   1.98    0.85   369.16    53.7   145.6     164     122    400    7.6
+     ss_hot    1.62    0.70   176.81       -    59.0     116     119    400    8.8
+     ss_hot    1.62    0.75   256.79    45.2    89.5     146     132    400    8.3
+     ss_hot    1.62    0.80   344.34    34.1   124.8     121     108    400    7.3
+     ss_hot    1.62    0.85   430.68    25.1   161.0      42      48    400    7.8
+     ss_hot    1.98    0.70   178.56       -    63.5     121     134    400    8.8
+     ss_hot    1.98    0.75   259.79    45.5    95.3     158     155    400    7.6
+     ss_hot    1.98    0.80   352.13    35.5   133.6     200     177    400    7.0
+     ss_hot    1.98    0.85   452.12    28.4   177.2     243     197    400    7.2
+     tt        1.62    0.70   150.04       -    47.8      84      84    400   10.2
+     tt        1.62    0.75   244.61    63.0    81.8     110      99    400    8.3
+     tt        1.62    0.80   353.91    44.7   123.6      89      77    400   10.8
+     tt        1.62    0.85   460.58    30.1   166.6       8      15    400    7.8
+     tt        1.98    0.70   151.51       -    52.1      89      98    400   10.2
+     tt        1.98    0.75   247.29    63.2    87.7     117     118    400    8.3
+     tt        1.98    0.80   362.32    46.5   133.3     151     142    400   10.5
+     tt        1.98    0.85   491.48    35.6   187.7     188     163    400    9.2
 
-The committed sizing fails the check in 5 of the 10 cases, and the command exits with 1. At 1.62 V
-every corner misses the saturation margin at VCTRL 0.85 V. MNV comes down to -5 mV above Vds,sat at
-ff_cold and MPS to 1 mV. Every case meets the frequency rise and the frequency change. The limits
-were left as they are. The design review table, section Frequency after extraction, gives the cause
-and the attempts, and ``signoff/pending`` lists the design test at ff_cold and 1.62 V as a miss.
+The committed sizing fails the check in 5 of the 10 cases. ``rimos.tuning`` exits with 1, so
+``make own`` stops with an error. Every case at 1.98 V passes, and the least margin there is 53 mV
+for MPS at ss_cold and VCTRL 0.70 V. Every case meets the frequency rise and the frequency change,
+with at least 20.8 % a step and a change of at least 2.14, both at ff_hot and 1.62 V. Every case at
+1.62 V misses the saturation margin at VCTRL 0.85 V:
 
-An earlier run on the same day, with the start-up pull-up MSP at 0.42/4 µm, also found no settled
-frequency at ss_cold, 1.98 V and VCTRL 0.70 V, where the periods scattered over 24 % of their mean in
-3.2 µs. With MSP back at 0.42/8 µm that case passes.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
 
-At VCTRL 0.75 V the current stays within 150 µA at every corner and supply, up to 119.8 µA at ff_hot
-and 1.98 V. At 0.85 V it is between 117.9 and 205.7 µA, and above 150 µA in 7 of the 10 cases. The
+   * - Corner, 1.62 V
+     - MNV, mV
+     - MPS, mV
+     - Short of 50 mV, MNV and MPS
+   * - tt
+     - 8
+     - 15
+     - 42 and 35 mV
+   * - ss_cold
+     - 31
+     - 11
+     - 19 and 39 mV
+   * - ss_hot
+     - 42
+     - 48
+     - 8 and 2 mV
+   * - ff_cold
+     - -7
+     - -2
+     - 57 and 52 mV
+   * - ff_hot
+     - 6
+     - 45
+     - 44 and 5 mV
+
+At ff_cold both MNV and MPS are below Vds,sat. The limits were left as they are. The design review
+table, section Frequency after extraction, gives the cause and the attempts, and ``signoff/pending``
+lists the design test at ff_cold and 1.62 V as a miss. That test was not run on this sizing.
+
+At VCTRL 0.75 V the current stays within 150 µA at every corner and supply, up to 131.2 µA at ff_hot
+and 1.98 V. At 0.85 V it is between 129.5 and 226.3 µA, and above 150 µA in 8 of the 10 cases. The
 largest current of each sweep is at 0.85 V.
+
+Against the run of 2026-12-25, the frequencies are 1 to 2 % higher, the currents 8 to 11 % higher,
+and the margins at 1.62 V and 0.85 V 2 to 4 mV lower, so MPS at ss_hot now misses as well.
+
+Earlier runs
+~~~~~~~~~~~~
+
+On 2026-12-25, on the sizing resized for the frequency row, the same check failed the same five
+cases, with MNV at -5 mV and MPS at 1 mV at ff_cold, 1.62 V and VCTRL 0.85 V. An earlier run on that
+day, with the start-up pull-up MSP at 0.42/4 µm, also found no settled frequency at ss_cold, 1.98 V
+and VCTRL 0.70 V.

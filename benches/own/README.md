@@ -1,6 +1,6 @@
 # Own start-up and tuning checks
 
-ring3_bias has a start-up branch (MSP, MSN, MSK) that pulls on the vbp diode node while the cascode gate vcn is low. These checks show that the bias leaves its zero-current state and that the ring then runs, after a slow supply ramp and after a step on VCTRL, and they measure the range over which VCTRL tunes the frequency. Sign-off does not run them. The templates in this folder are the ngspice decks, and `rimos.startcheck` and `rimos.tuning` fill them in, run them and judge the results.
+ring3_bias has a start-up branch (MSP, MSN, MSK, MSC, MSR) that pulls the vbp diode node and vbc down while the cascode gate vcn is low. MSR is a pfet wired as a capacitor from the start-up node su to VDD, which lifts su with every fast VDD ramp, so that the start-up kick does not depend on the charge that a short power-down leaves on vcn. These checks show that the bias leaves its zero-current state and that the ring then runs, after a slow supply ramp and after a step on VCTRL, and they measure the range over which VCTRL tunes the frequency. Sign-off does not run them. The templates in this folder are the ngspice decks, and `rimos.startcheck` and `rimos.tuning` fill them in, run them and judge the results.
 
 ## Running the checks
 
@@ -9,7 +9,7 @@ You run both checks on the block's netlist:
     python3 -m rimos.startcheck build/ring3_sky130/ring3_sky130.spice
     python3 -m rimos.tuning build/ring3_sky130/ring3_sky130.spice
 
-`make own` does the same. The corners come from `signoff/ring3_sky130.limits.toml`. Each run gets its own folder under `build/own/`, and two ngspice processes run at a time, each on one thread. Each check prints every run with its time, then a result table, and exits non-zero on any miss or on any run that fails or leaves no readable output. `--corner` and `--vdd` restrict a check to some points. `--span LOW HIGH` makes `rimos.tuning` simulate a wider VCTRL span, while its verdict stays on the limits below. `rimos.tuning` also prints the mean VDD current of every point and, for each corner and supply, the current at 0.70 and 0.85 V and the largest over the sweep. The current has no limit, and a point whose current can't be read fails. On 2 workers `rimos.startcheck` takes about 5 minutes and `rimos.tuning` about 5 minutes.
+`make own` does the same. The corners come from `signoff/ring3_sky130.limits.toml`. Each run gets its own folder under `build/own/`, and two ngspice processes run at a time, each on one thread. Each check prints every run with its time, then a result table, and exits non-zero on any miss or on any run that fails or leaves no readable output. `--corner` and `--vdd` restrict a check to some points. `--span LOW HIGH` makes `rimos.tuning` simulate a wider VCTRL span, while its verdict stays on the limits below. `rimos.tuning` also prints the mean VDD current of every point and, for each corner and supply, the current at 0.70 and 0.85 V and the largest over the sweep. The current has no limit, and a point whose current can't be read fails. On 2 workers `rimos.startcheck` takes about 5 minutes and `rimos.tuning` about 3 minutes.
 
 ## Benches
 
