@@ -6,6 +6,12 @@ Each stage charges its loop node from a cascode pfet source and clamps it with a
 nfet. Interface stages restore full swing on the three outputs, and a bias block sets the stage current
 from VCTRL.
 
+VCTRL must come from a source referred to VSS that does not follow VDD. The frequency moves by about
+2 MHz per mV of VCTRL near 0.75 V (VCTRL tuning check on the schematic at tt, 1.98 V, 2026-12-26:
+151.5 MHz at 0.70 V, 247.3 MHz at 0.75 V and 362.3 MHz at 0.80 V), so the pushing figures hold only
+with VCTRL held fixed. A resistor divider from VDD, which moves 0.75 V by 0.42 V per volt of VDD, would
+push the frequency by about 350 %/V against the specification's 6 %/V.
+
 ## Fresh machine
 
 Run the whole flow on sky130A (the sizing from the models, which must equal the committed sizing file,
