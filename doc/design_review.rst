@@ -269,7 +269,8 @@ Interface trip margin
 
 The interface input MRN and the clamp MCL both see the loop node. When the node sits at the clamp level,
 MRN carries a multiple of the clamp current and pulls the restoring node r down against the load MRP,
-which carries two thirds of the stage current. The interface trips where the MRN current equals the MRP
+which carried two thirds of the stage current in the first interface (0.53 in the committed block, row
+H1). The interface trips where the MRN current equals the MRP
 current, so its trip point lies below the clamp level by an amount that grows with the ratio of MRN to
 the clamp. In steady oscillation the loop node is discharged before it settles at the clamp level, and
 r must cross the output inverter's threshold within the time that the node stays high, so the usable
